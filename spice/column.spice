@@ -1,0 +1,45 @@
+* hodsar column: core, capacitor bank, reference capacitor, bias and the kit cells between logic and analog
+
+.include spice/core.spice
+.include spice/sequencer.spice
+
+* the analog column, driven by logic levels (sequencer outputs or a bench)
+.subckt column_analog bus vref ibias phi_r clr_r phi_s clr_s ped strobe b9 b8 b7 b6 b5 b4 b3 b2 b1 b0
++ bias_en bias_hi cmp vdd vddh gnd
+
+* kit cells from logic to analog: one buf_1 a line
+xk_phr phi_r_k phi_r vdd gnd sg13g2_buf_1
+xk_clr clr_r_k clr_r vdd gnd sg13g2_buf_1
+xk_phs phi_s_k phi_s vdd gnd sg13g2_buf_1
+xk_cls clr_s_k clr_s vdd gnd sg13g2_buf_1
+xk_stb strobe_k strobe vdd gnd sg13g2_buf_1
+xk_ben bias_en_k bias_en vdd gnd sg13g2_buf_1
+xk_bhi bias_hi_k bias_hi vdd gnd sg13g2_buf_1
+
+* comparator decision back to logic
+xk_cmp cmp q vdd gnd sg13g2_buf_1
+
+xcore bus inp top phi_r_k clr_r_k phi_s_k clr_s_k tail bias_hi_k strobe_k q qb vdd vddh gnd core
+
+* C_R with its pedestal group; the bank on the other input
+xcref inp ped vref vdd gnd cref
+xbank top b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 vref vdd gnd bank
+
+xbias ibias bias_en_k bias_hi_k tail vdd gnd bias
+
+* estimated wire loads of the long nets: the bank's top plate and the reference line
+cw_topl top gnd 10f
+cw_vref vref gnd 20f
+
+.ends column_analog
+
+.subckt column bus clk rst_n mode start vref ibias done code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
++ vdd vddh gnd
+
+xseq clk rst_n start mode cmp phi_r clr_r phi_s clr_s ped strobe b9 b8 b7 b6 b5 b4 b3 b2 b1 b0
++ bias_en bias_hi done code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 vdd gnd sequencer
+
+xana bus vref ibias phi_r clr_r phi_s clr_s ped strobe b9 b8 b7 b6 b5 b4 b3 b2 b1 b0
++ bias_en bias_hi cmp vdd vddh gnd column_analog
+
+.ends column

@@ -1,0 +1,70 @@
+# hodsar
+
+hodsar is one column of a column-parallel successive-approximation ADC for a CMOS image sensor, on
+IHP SG13G2. It converts the difference between a pixel's reset level and its signal level (Vr - Vs)
+to 10 bits in 11.5 us at a 1 MHz clock, or to 8 bits in 1.2 us at 10 MHz in a fast mode. It is a
+charge-redistribution converter with no op-amp, after *CMOS Active Pixel Sensor with On-Chip
+Successive Approximation Analog-to-Digital Converter* (Zhou, Pain, Fossum), section II-A: the reset
+level is held on a reference capacitor at the comparator's positive input, the signal on the top plate
+of a binary capacitor bank at its negative input, and the bits are tried from the largest capacitor
+down so that the top plate climbs toward the reset level. The comparator draws bias only while it
+converts.
+
+```
+ bus ──┬── sampler R (level shifter, hv switch, clear) ── inp ──┬── C_R: 960 Cu to gnd, 64 Cu pedestal ◄── ped
+       │                                                        └──► preamp + ──► StrongARM latch ── q ─► cmp
+       └── sampler S (level shifter, hv switch, clear) ── top ──┬── bank: 1023 Cu binary + 1 dummy        ▲ strobe
+                                                                └──► preamp -   (rppd loads, 2 settings)
+                    bank plates ◄── kit inverter, then inverter on vref ◄── b[9:0]
+ ibias ──► bias: switched mirror, 8 or 60 uA, kicked gate ── tail ──► preamp
+ clk ──► sar_seq (SystemVerilog, in ngspice through d_cosim and Verilator) ── phases, bits, bias, done, code[9:0]
+```
+
+## Results
+
+Every figure below comes from the schematic netlists (nothing is drawn yet), at the typical corner
+(tt, 1.2 V, 3.3 V, 27 C) unless a corner is named, from the command given. The specification's limits
+are in `signoff/column.limits.toml`; `signoff/pending` lists every row that is not met yet, with its
+reason.
+
+| figure | value | limit | source | command |
+|---|---|---|---|---|
+| standard staircase, worst code error from the best-fit line | 0.77 LSB | 1.5 LSB | schematic | `signoff sim signoff/column.toml std_stair --corner tt` |
+| standard conversion time, start to done | 11.54 us | 12 us | schematic | same |
+| standard energy per conversion, wake-up included | 124 pJ | 300 pJ | schematic | same |
+| standard full scale | 0.569 V | | schematic | same |
+| input-referred noise, standard mode (an estimate from .noise plus kT/C) | 0.17 LSB | 0.4 LSB | schematic | `signoff sim signoff/column.toml noise --corner tt` |
+| idle current at ff_hot (85 C, 1.32 V, 3.6 V) | 80 nA | 100 nA | schematic | `signoff sim signoff/column.toml idle --corner ff_hot` |
+| preamplifier gain, standard / fast | 10.3 / 9.1 | | schematic | `signoff sim signoff/column.toml preamp --corner tt` |
+
+The figures at the other corners, and the fast mode's, are in the output of `signoff run
+signoff/column.toml`, which CI prints.
+
+## Use
+
+Two commands do everything on a fresh machine with the tools below, from the project's root:
+
+    make stair      # netlists, sequencer library, then the standard staircase at tt: codes and error
+    make test       # netlists, sequencer library, then the tests (python3 -m pytest -q tests)
+
+`make signoff` runs the whole sign-off, and `.ci/run` is what CI runs: it installs the Python
+packages, builds, tests, runs `signoff run` on each configuration in `signoff/` and prints
+`signoff/pending` and its own time.
+
+Required tools: ngspice 45 with its `vlnggen` script, Verilator, xschem, the IHP SG13G2 kit in
+`$PDK_ROOT/ihp-sg13g2`, Python 3 with numpy, scipy and pytest (`requirements.txt`), and `signoff`,
+the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off;
+`SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+## Layout of the repository
+
+| path | content |
+|---|---|
+| `cells/` | leaf cells as xschem schematics: sampler, preamp, latch, bank, cref, bias |
+| `spice/` | the levels above, by hand: `core.spice`, `column.spice`, and `sequencer.spice` (the d_cosim wrapper) |
+| `rtl/` | the sequencer, `sar_seq.sv`, and its one-vector wrapper for d_cosim |
+| `benches/` | plain ngspice decks, and `stimulus.py`, which writes the `*_stim.spice` files |
+| `hodsar/` | the measurements that benches run as `post` |
+| `signoff/` | `column.toml`, the locked `column.limits.toml`, and `pending` |
+| `doc/` | design review table, design notes |
+| `tests/` | pytest tests of the measurements and of the generated stimulus |
