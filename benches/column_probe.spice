@@ -21,4 +21,6 @@ let i_vref = i(vm_vref)
 let v_ibias = v(ibias)
 let i_ibias = i(vm_ibias)
 wrdata column.dat bus start done code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 phi_r phi_s bias_en strobe v_vdd i_vdd v_vddh i_vddh v_vref i_vref v_ibias i_ibias
+* simulation time, which CI prints for the standard staircase
+rusage time
 .endc

@@ -86,3 +86,22 @@ The fast gain is 7.33 at ff_hot against the plan's budget of 8 (preamp bench). r
 saturation at ss_cold with a 1.0 V common mode (7.1 there after a 14 % increase). The row
 ``preamp_gain_fast`` stays open; the specification's rows that depend on it are the fast staircase
 and the offset at the fast setting.
+
+Fast offset set by the bias turn-on kick
+----------------------------------------
+The offset bench at the fast setting gave a mean of +30 mV and a sigma of 4.6 mV over 30 samples at
+tt, against 2.9 mV for the standard setting (``signoff sim signoff/column.toml offset --corner tt``,
+schematic). In fast mode the bias turns on at 4h, after phi_r has opened, and with the top plate still
+far below inp the whole tail current goes through the inp device: a nominal run shows inp falling
+32 mV after the bias turns on. The size of that step follows the tail current, and the tail spreads
+from 56 to 74 uA over eight mismatch samples of the bias cell alone (its 1 uA input branch is one
+0.2u/1u unit). Making the input branch larger for matching slows the wake-up in proportion, since the
+1 uA reference sets the diode's gm. The sequencer cannot enable the bias during phi_r in fast mode
+without breaking the 300 ns wake-up limit. The row stays open with this analysis as its first attempt.
+
+Staircase bow in standard mode
+------------------------------
+With the 40 uA pixel the standard staircase shows a bow: the two ends about 1.1 LSB low and the middle
+about 0.9 LSB high at tt, 1.70 LSB worst at ff_hot (``signoff run signoff/column.toml``, schematic).
+With a 10 uA pixel the same circuit gave 0.77 LSB at tt. The preamplifier's signal-dependent input
+charge on the top plate accounts for an estimated 0.4 to 0.8 LSB; the rest is not traced yet.

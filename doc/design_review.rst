@@ -27,28 +27,28 @@ and the test or run that would fail if the fault came back. The state column say
        about 0.3 V at both tails.
      - ``preamp`` bench, rows ``preamp_gain_std`` and ``preamp_gain_fast`` at every corner; ``offset``
        bench at both settings, the worse reported.
-     - see below
+     - open: standard gain 8.3 to 13.2 met; fast gain 7.35 at ff_hot and the offset sigma (4.61 mV, set by the fast setting) pending
    * - DR2
      - The first fast strobe came 450 ns after bias enable, and both conversion times sat on their limits.
      - high
      - Half-cycle schedule: standard 23 half-cycles (11.5 us), fast 24 half-cycles (1.2 us) with bias
        enable 250 ns before the first strobe.
      - ``fast_stair.wake_ns``, ``std_stair.conv_us``, ``fast_stair.conv_us`` at every corner.
-     - see below
+     - met at tt, ss_cold, ff_hot: wake 250 ns, 11.54 us, 1.22 us
    * - DR3
      - One-stage vref drivers put idle plates at vref, and cmp came through an inverter: every code 0.
      - high
      - Two-stage plate drivers (plate at vref when the bit is 1), cmp = q through a buffer, outp rises
        with inp.
      - ``polarity`` bench, rows ``polarity_b9`` and ``polarity_cmp`` at every corner.
-     - see below
+     - met at tt, ss_cold, ff_hot
    * - DR4
      - One cap_cmim instance per bit breaks the binary ratios through the perimeter term: codes 510
        and 511 missing.
      - high
      - Bit k is 2^k unit instances, each on its own line with no m, plus a dummy unit.
      - The bank's netlist (1024 unit lines); ``model_dnl`` over 10 samples, with the model.
-     - model pending
+     - bank built as units; model pending
    * - DR5
      - The bench pixel and mirrors on the column's supplies would add about 400 pJ and 10 uA to the
        column's figures.
@@ -56,7 +56,7 @@ and the test or run that would fail if the fault came back. The state column say
      - The pixel, its current sink and the ibias source have their own bench supplies; only vdd, vddh,
        vref and ibias are metered, and a missing current trace fails the measurement.
      - ``tests/test_stair.py`` (known power, missing trace); rows ``energy_std``, ``energy_fast``, ``idle``.
-     - see below
+     - tests pass; energy 120.5 / 79.4 pJ at tt, idle 79.8 nA met
    * - DR6 (2nd-1)
      - A column with a negative offset reads code 0 for dark pixels: a dead zone of up to 15 LSB.
      - high
@@ -64,27 +64,32 @@ and the test or run that would fail if the fault came back. The state column say
        code 33; standard bias enable comes during phi_r.
      - Project rows ``dark_range`` and ``bright_range`` on the standard staircase at every corner (the
        zero and 0.5 V codes with 3 sigma of the specification's 4 mV offset).
-     - see below
+     - met at all three corners, standard and fast (rows ``fast_dark_range``, ``fast_bright_range`` too)
    * - DR7 (2nd-3)
      - A bright pixel after a dark one in fast mode: the bus falls on 10 uA alone, and the sample keeps
        about 6 LSB of the previous pixel. A rising staircase hides it.
      - high
      - Each sampler clears its capacitor to gnd before its phase, so the follower only charges upward.
+       The bench pixel's column current is 40 uA, as the second reading suggested, and both fast
+       sampling windows are 150 ns long, so their settling errors cancel at zero signal.
      - Both staircases visit their levels as 0, 7, 1, 6, 2, 5, 3, 4 of 7 steps.
-     - see below
+     - in both staircases; fast linearity pending at ss_cold
    * - DR8
      - The preamplifier's noise in its natural bandwidth gives 0.49 LSB with kT/C, against 0.4.
      - medium
      - A cap_cmim of about 30 fF at each preamplifier output.
      - ``noise`` row at every corner (an estimate from .noise plus kT/C).
-     - see below
+     - met: 0.145 to 0.208 LSB
    * - DR9 (2nd-4)
      - A sampler opening late while b9 moves, or phi_r still open while the bank dumps, shifts the
        sample by up to 20 mV with supply and temperature.
      - high
-     - Break-before-make everywhere, with a half-cycle gap before b9.
-     - ``offset`` bench with the real phase sequence; the sequencer's half-cycle schedule.
-     - see below
+     - Break-before-make everywhere: a clear opens on the edge where its switch's slower level shifter
+       starts to close, phi_r opens on the edge where phi_s starts, and phi_s ends a half-cycle (standard)
+       or two (fast) before b9.
+     - ``offset`` bench with the real phase sequence; project row ``break_before_make`` (``polarity``
+       bench) at every corner, from the switches' gate voltages.
+     - row ``break_before_make`` met, 0.34 ns least margin
    * - DR10 (2nd-5)
      - Nothing shows the comparator awake at the first fast strobe: no staircase level sits near half
        scale.
@@ -92,16 +97,16 @@ and the test or run that would fail if the fault came back. The state column say
      - ``fast_stair`` adds, after 20 us of idle each, conversions one 8-bit LSB either side of half scale,
        in its ``max_err_lsb``.
      - ``fast_stair.max_err_lsb`` at every corner.
-     - see below
+     - in ``fast_stair``; fast linearity pending at ss_cold
    * - DR11
      - The idle budget left out the kit cells, which can leak 50 to 100 nA at ff_hot.
      - medium
      - The fewest and smallest kit cells.
      - ``idle`` row at ff_hot, from a transient.
-     - see below
+     - met: 79.8 nA, above the 50 nA budget
    * - DR12
      - CI time at risk from long offset ramps and many whole-column runs.
      - low
-     - Offset by bisection (13 short transients a setting); one standard staircase a corner.
+     - Offset by bisection (11 short transients a setting); one standard staircase a corner.
      - CI prints its own time.
-     - see below
+     - spec runs took 996 s

@@ -22,23 +22,29 @@ converts.
 
 ## Results
 
-Every figure below comes from the schematic netlists (nothing is drawn yet), at the typical corner
-(tt, 1.2 V, 3.3 V, 27 C) unless a corner is named, from the command given. The specification's limits
-are in `signoff/column.limits.toml`; `signoff/pending` lists every row that is not met yet, with its
-reason.
+Every figure below comes from the schematic netlists (nothing is drawn yet), from
+`signoff run signoff/column.toml` (the run CI makes), at tt (1.2 V, 3.3 V, 27 C), ss_cold (1.08 V, 3.0 V,
+-20 C) and ff_hot (1.32 V, 3.6 V, 85 C). One bench at one corner is `signoff sim signoff/column.toml
+BENCH --corner CORNER`. The specification's limits are in `signoff/column.limits.toml`;
+`signoff/pending` lists every row that is not met yet, with its reason.
 
-| figure | value | limit | source | command |
-|---|---|---|---|---|
-| standard staircase, worst code error from the best-fit line | 0.77 LSB | 1.5 LSB | schematic | `signoff sim signoff/column.toml std_stair --corner tt` |
-| standard conversion time, start to done | 11.54 us | 12 us | schematic | same |
-| standard energy per conversion, wake-up included | 124 pJ | 300 pJ | schematic | same |
-| standard full scale | 0.569 V | | schematic | same |
-| input-referred noise, standard mode (an estimate from .noise plus kT/C) | 0.17 LSB | 0.4 LSB | schematic | `signoff sim signoff/column.toml noise --corner tt` |
-| idle current at ff_hot (85 C, 1.32 V, 3.6 V) | 80 nA | 100 nA | schematic | `signoff sim signoff/column.toml idle --corner ff_hot` |
-| preamplifier gain, standard / fast | 10.3 / 9.1 | | schematic | `signoff sim signoff/column.toml preamp --corner tt` |
+| figure | tt | ss_cold | ff_hot | limit | bench |
+|---|---|---|---|---|---|
+| standard staircase, worst code error from the best-fit line | 1.20 LSB | 1.12 LSB | 1.70 LSB (open) | 1.5 LSB | `std_stair` |
+| standard conversion time, start to done | 11.54 us | 11.54 us | 11.54 us | 12 us | `std_stair` |
+| standard energy per conversion, wake-up included | 120.5 pJ | | | 300 pJ | `std_stair` |
+| fast staircase, worst 8-bit code error | 0.92 LSB | 1.69 LSB (open) | 0.75 LSB | 1 LSB | `fast_stair` |
+| fast conversion time | 1.22 us | 1.22 us | 1.22 us | 1.3 us | `fast_stair` |
+| fast wake-up, bias enable to first strobe | 250 ns | 250 ns | 250 ns | 300 ns | `fast_stair` |
+| fast energy per conversion | 79.4 pJ | | | 250 pJ | `fast_stair` |
+| offset sigma, 30 samples, worse of both bias settings | 4.61 mV (open) | | | 4 mV | `offset` |
+| input-referred noise, standard (an estimate from .noise plus kT/C) | 0.17 LSB | 0.14 LSB | 0.21 LSB | 0.4 LSB | `noise` |
+| idle current | | | 79.8 nA | 100 nA | `idle` |
+| preamplifier gain, standard / fast | 10.3 / 9.1 | 13.2 / 11.3 | 8.3 / 7.35 | 8 (budget) | `preamp` |
 
-The figures at the other corners, and the fast mode's, are in the output of `signoff run
-signoff/column.toml`, which CI prints.
+The standard staircase at tt reads codes 68, 932, 196, 818, 323, 697, 449 and 574 for 0, 479, 70, 416,
+141, 348, 210 and 280 mV of Vr - Vs (full scale 0.57 V, so an LSB is about 0.556 mV, and a dark pixel
+reads about code 68 through the pedestal).
 
 ## Use
 
