@@ -9,7 +9,7 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist seq test stair signoff clean
+.PHONY: all deps netlist seq test stair signoff clean
 
 all: netlist seq
 
@@ -41,13 +41,17 @@ $(BUILD)/seq/sar_seq.so: $(SEQ_RTL)
 seq: $(BUILD)/seq/sar_seq.so
 # end sequencer library
 
-test: all
+deps:
+	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
+
+test: deps all
 	python3 -m pytest -q tests
 
-stair: all
+stair: deps all
 	signoff sim signoff/column.toml std_stair --corner tt
+	cat $(BUILD)/signoff/column.sim.std_stair/spec/std_stair/tt/post.log
 
-signoff: all
+signoff: deps all
 	signoff run signoff/column.toml
 
 clean:

@@ -8,4 +8,4 @@ vmode mode_s 0 {vdd}
 * start, one period wide, rising shortly before the sampling edge
 vstart start_s 0 pwl(0.000n 0 480.000n 0 480.500n {vdd} 580.000n {vdd} 580.500n 0)
 * pixel follower gate: reset level, signal after phi_r opens, reset again after phi_s
-vgate pix_gs 0 pwl(0.000n 2.08 660.000n 2.08 665.000n 1.9109 900.000n 1.9109 905.000n 2.08)
+vgate pix_gs 0 pwl(0.000n 2.316 660.000n 2.316 665.000n 2.1453 900.000n 2.1453 905.000n 2.316)

@@ -10,9 +10,10 @@ import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
 
-# pixel follower (bench model, 40 uA): gate for a 0.95 V reset level at tt, and its small-signal gain
-GATE_RESET_V = 2.08
-FOLLOWER_GAIN = 0.845
+# pixel follower (bench model, 40 uA): gate for a 0.95 V reset level on the bus at tt, after the
+# 200 mV drop of the 5 kOhm bus, and the small-signal gain to the bus
+GATE_RESET_V = 2.316
+FOLLOWER_GAIN = 0.837
 
 # staircase levels of Vr - Vs at the bus, 0 to 0.5 V, visited with dark and bright jumps
 LEVELS_V = [step * 0.5 / 7 for step in (0, 7, 1, 6, 2, 5, 3, 4)]

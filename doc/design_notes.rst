@@ -61,9 +61,9 @@ Turning the tail on moves a floating C_R by -10 mV (standard) to -12.5 mV (fast)
 what the plan allowed, partly because the cross caps couple the drop of the output common mode onto
 the inputs. The standard mode enables the bias during phi_r, while C_R is still driven, but the fast
 mode enables it at 4h, after phi_r, where a 32-unit pedestal (18.6 mV) would have kept only about
-6 mV. The pedestal group of C_R is now 64 units (about 37 mV), so a dark pixel reads about code 66
-in standard mode and code 11 in fast mode, with the range checked at 3 sigma of offset on both
-staircases.
+6 mV. The pedestal group of C_R is now 64 units (about 37 mV). A dark pixel reads code 95 in standard
+mode and code 8 in fast mode at tt (``signoff sim signoff/column.toml std_stair`` and ``fast_stair``,
+schematic), and the range is checked at 3 sigma of offset on both staircases at every corner.
 
 Bias mirror leakage and headroom
 --------------------------------
@@ -99,9 +99,10 @@ from 56 to 74 uA over eight mismatch samples of the bias cell alone (its 1 uA in
 1 uA reference sets the diode's gm. The sequencer cannot enable the bias during phi_r in fast mode
 without breaking the 300 ns wake-up limit. The row stays open with this analysis as its first attempt.
 
-Staircase bow in standard mode
-------------------------------
-With the 40 uA pixel the standard staircase shows a bow: the two ends about 1.1 LSB low and the middle
-about 0.9 LSB high at tt, 1.70 LSB worst at ff_hot (``signoff run signoff/column.toml``, schematic).
-With a 10 uA pixel the same circuit gave 0.77 LSB at tt. The preamplifier's signal-dependent input
-charge on the top plate accounts for an estimated 0.4 to 0.8 LSB; the rest is not traced yet.
+Bench reset level after raising the column current
+--------------------------------------------------
+When the bench pixel's column current went from 10 to 40 uA, its gate was set for 0.95 V at the
+follower's source, but the 5 kOhm bus then drops 200 mV, so the column saw a reset level of 0.75 V and
+signals down to 0.25 V. The standard staircase at tt went from 0.77 to 1.20 LSB with a bow (ends about
+1.1 LSB low, middle about 0.9 LSB high) and 1.70 LSB at ff_hot. The gate is now set for 0.95 V on the
+bus itself (2.316 V at tt, ``benches/stimulus.py``), as the specification's pixel has it.

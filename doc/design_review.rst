@@ -56,7 +56,7 @@ and the test or run that would fail if the fault came back. The state column say
      - The pixel, its current sink and the ibias source have their own bench supplies; only vdd, vddh,
        vref and ibias are metered, and a missing current trace fails the measurement.
      - ``tests/test_stair.py`` (known power, missing trace); rows ``energy_std``, ``energy_fast``, ``idle``.
-     - tests pass; energy 120.5 / 79.4 pJ at tt, idle 79.8 nA met
+     - tests pass; energy 125.4 / 82.8 pJ at tt, idle 79.8 nA met
    * - DR6 (2nd-1)
      - A column with a negative offset reads code 0 for dark pixels: a dead zone of up to 15 LSB.
      - high
@@ -73,7 +73,7 @@ and the test or run that would fail if the fault came back. The state column say
        The bench pixel's column current is 40 uA, as the second reading suggested, and both fast
        sampling windows are 150 ns long, so their settling errors cancel at zero signal.
      - Both staircases visit their levels as 0, 7, 1, 6, 2, 5, 3, 4 of 7 steps.
-     - in both staircases; fast linearity pending at ss_cold
+     - in both staircases, both met at all three corners (0.67 to 1.03 and 0.41 to 0.93 LSB)
    * - DR8
      - The preamplifier's noise in its natural bandwidth gives 0.49 LSB with kT/C, against 0.4.
      - medium
@@ -97,7 +97,7 @@ and the test or run that would fail if the fault came back. The state column say
      - ``fast_stair`` adds, after 20 us of idle each, conversions one 8-bit LSB either side of half scale,
        in its ``max_err_lsb``.
      - ``fast_stair.max_err_lsb`` at every corner.
-     - in ``fast_stair``; fast linearity pending at ss_cold
+     - in ``fast_stair``, about the nominal half scale (the measured one is pending); met at all three corners
    * - DR11
      - The idle budget left out the kit cells, which can leak 50 to 100 nA at ff_hot.
      - medium
@@ -109,4 +109,4 @@ and the test or run that would fail if the fault came back. The state column say
      - low
      - Offset by bisection (11 short transients a setting); one standard staircase a corner.
      - CI prints its own time.
-     - spec runs took 996 s
+     - CI took 848 s in all, 14 min

@@ -30,28 +30,28 @@ BENCH --corner CORNER`. The specification's limits are in `signoff/column.limits
 
 | figure | tt | ss_cold | ff_hot | limit | bench |
 |---|---|---|---|---|---|
-| standard staircase, worst code error from the best-fit line | 1.20 LSB | 1.12 LSB | 1.70 LSB (open) | 1.5 LSB | `std_stair` |
+| standard staircase, worst code error from the best-fit line | 0.91 LSB | 0.67 LSB | 1.03 LSB | 1.5 LSB | `std_stair` |
 | standard conversion time, start to done | 11.54 us | 11.54 us | 11.54 us | 12 us | `std_stair` |
-| standard energy per conversion, wake-up included | 120.5 pJ | | | 300 pJ | `std_stair` |
-| fast staircase, worst 8-bit code error | 0.92 LSB | 1.69 LSB (open) | 0.75 LSB | 1 LSB | `fast_stair` |
+| standard energy per conversion, wake-up included | 125.4 pJ | | | 300 pJ | `std_stair` |
+| fast staircase, worst 8-bit code error | 0.93 LSB | 0.63 LSB | 0.41 LSB | 1 LSB | `fast_stair` |
 | fast conversion time | 1.22 us | 1.22 us | 1.22 us | 1.3 us | `fast_stair` |
 | fast wake-up, bias enable to first strobe | 250 ns | 250 ns | 250 ns | 300 ns | `fast_stair` |
-| fast energy per conversion | 79.4 pJ | | | 250 pJ | `fast_stair` |
+| fast energy per conversion | 82.8 pJ | | | 250 pJ | `fast_stair` |
 | offset sigma, 30 samples, worse of both bias settings | 4.61 mV (open) | | | 4 mV | `offset` |
 | input-referred noise, standard (an estimate from .noise plus kT/C) | 0.17 LSB | 0.14 LSB | 0.21 LSB | 0.4 LSB | `noise` |
 | idle current | | | 79.8 nA | 100 nA | `idle` |
 | preamplifier gain, standard / fast | 10.3 / 9.1 | 13.2 / 11.3 | 8.3 / 7.35 | 8 (budget) | `preamp` |
 
-The standard staircase at tt reads codes 68, 932, 196, 818, 323, 697, 449 and 574 for 0, 479, 70, 416,
-141, 348, 210 and 280 mV of Vr - Vs (full scale 0.57 V, so an LSB is about 0.556 mV, and a dark pixel
-reads about code 68 through the pedestal).
+The standard staircase at tt reads codes 95, 987, 224, 861, 352, 735, 479 and 607 for 0, 496, 72, 426,
+143, 356, 214 and 285 mV of Vr - Vs (full scale 0.570 V, so an LSB is about 0.556 mV, and a dark pixel
+reads about code 95 through the pedestal and the comparator's offset).
 
 ## Use
 
 Two commands do everything on a fresh machine with the tools below, from the project's root:
 
-    make stair      # netlists, sequencer library, then the standard staircase at tt: codes and error
-    make test       # netlists, sequencer library, then the tests (python3 -m pytest -q tests)
+    make stair      # Python packages, netlists, sequencer library, then the standard staircase at tt: codes and error
+    make test       # the same set-up, then the tests (python3 -m pytest -q tests)
 
 `make signoff` runs the whole sign-off, and `.ci/run` is what CI runs: it installs the Python
 packages, builds, tests, runs `signoff run` on each configuration in `signoff/` and prints
