@@ -1,14 +1,17 @@
 Design notes
 ============
 
-Failures met while designing the column, each with its cause and the fix that went in.
+Failures met while designing the column, each with its cause and the fix that went in. Every figure
+here comes from the schematic netlists. Those that name no command come from short block runs in
+scratch decks, made while the cell was designed and not kept in the project; the others name their
+``signoff`` command.
 
 Fast sampling windows of unequal length
 ---------------------------------------
 The first fast schedule sampled the reset level for 150 ns and the signal for 200 ns. The bench
 pixel follower settles with a long tail onto the cleared 2.2 pF, so each sample is short of its level
 by an amount that depends on the window: at tt, -30.2 mV after 150 ns against -14.2 mV after 200 ns
-(sampler block run at tt, from the bus at 0.95 V, schematic). At zero signal inp - top came out about
+(block run of the sampler at tt, from the bus at 0.95 V). At zero signal inp - top came out about
 16 mV low, which ate most of the 18.6 mV pedestal and put a dark pixel near code 5 instead of 33.
 The fix is in the sequencer: phi_s now lasts 150 ns too ([3h, 6h) in fast mode), so the two errors
 cancel at zero signal and what is left is a gain error. The standard windows were equal already.

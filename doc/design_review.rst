@@ -109,4 +109,4 @@ and the test or run that would fail if the fault came back. The state column say
      - low
      - Offset by bisection (11 short transients a setting); one standard staircase a corner.
      - CI prints its own time.
-     - CI took 848 s in all, 14 min
+     - CI took 870 s in all, under 15 min
