@@ -16,8 +16,9 @@ vm_vref vref_m vref 0
 vb_vdd bvdd 0 {vdd}
 vb_vddh bvddh 0 {vddh}
 
-* bias current: 1 uA through a bench PMOS mirror on its own supply
-ib_ref ib_g 0 1u
+* bias current: ibias_ref through a bench PMOS mirror on its own supply
+.param ibias_ref=1u
+ib_ref ib_g 0 {ibias_ref}
 xib_d ib_g ib_g bvdd bvdd sg13_lv_pmos w=4u l=2u ng=1 m=1
 xib_m ib_o ib_g bvdd bvdd sg13_lv_pmos w=4u l=2u ng=1 m=1
 vm_ibias ib_o ibias 0

@@ -4,8 +4,8 @@
 .include benches/bench_supplies.spice
 .include benches/phase_sequence.spice
 
-* 1 uA into a second bias cell, standard setting (en = 1, hi = 0)
-iref 0 ibias_n 1u
+* the bench's bias current into a second bias cell, standard setting (en = 1, hi = 0)
+iref 0 ibias_n {ibias_ref}
 ven en 0 {vdd}
 vhi hi 0 0
 

@@ -10,6 +10,8 @@
 .param t_clr_s={t0 + (fast ? 2 : 0)*h}
 .param t_bias={t0 + (fast ? 4 : 0)*h}
 .param t_b9={t0 + (fast ? 8 : 3)*h}
+* pedestal: fast with the bias at 4h, standard with b9 at 3h, after both switches have opened
+.param t_ped={t0 + (fast ? 4 : 3)*h}
 .param t_strobe={t0 + (fast ? 9 : 4)*h}
 .param t_read={t_strobe + 0.8*h}
 .param t_stop={t_strobe + 0.9*h}
@@ -20,7 +22,7 @@ vbus bus_s 0 pwl(0 {vr} {t_r_end + 0.2*h} {vr} {t_r_end + 0.2*h + 5n} {vr - d})
 rbus bus_s bus 5k
 cbus bus 0 1p
 
-* phase sequence as the sequencer gives it, logic levels with 0.5 ns edges (pedestal held off)
+* phase sequence as the sequencer gives it, logic levels with 0.5 ns edges
 vclr_r clr_r 0 pwl(0 {vdd} {t0} {vdd} {t0 + e} 0)
 vphi_r phi_r 0 pwl(0 0 {t0} 0 {t0 + e} {vdd} {t_r_end} {vdd} {t_r_end + e} 0)
 vclr_s clr_s 0 pwl(0 {vdd} {t_clr_s} {vdd} {t_clr_s + e} 0)
@@ -29,7 +31,7 @@ vbias_en bias_en 0 pwl(0 0 {t_bias} 0 {t_bias + e} {vdd})
 vbias_hi bias_hi 0 pwl(0 0 {t_bias} 0 {t_bias + e} {vdd * fast})
 vb9 b9 0 pwl(0 0 {t_b9} 0 {t_b9 + e} {vdd})
 vstrobe strobe 0 pwl(0 0 {t_strobe} 0 {t_strobe + e} {vdd})
-vped ped 0 0
+vped ped 0 pwl(0 0 {t_ped} 0 {t_ped + e} {vdd})
 * the lower bits rise with b9 only when all_bits = 1 (full-scale step)
 vb8 b8 0 pwl(0 0 {t_b9} 0 {t_b9 + e} {vdd * all_bits})
 vb7 b7 0 pwl(0 0 {t_b9} 0 {t_b9 + e} {vdd * all_bits})
