@@ -10,15 +10,20 @@ import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
 
-# pixel follower (bench model, 40 uA): gate for a 0.95 V reset level on the bus at tt, after the
-# 200 mV drop of the 5 kOhm bus, and the small-signal gain to the bus
+# pixel follower (bench model, 40 uA): the reset level on the bus, the gate's first guess for it (tt,
+# after the 200 mV drop of the 5 kOhm bus) and the small-signal gain to the bus. Each deck sets the
+# gate for the reset level at its own corner in the lead-in, before the first conversion.
+RESET_V = 0.95
 GATE_RESET_V = 2.316
 FOLLOWER_GAIN = 0.837
+GATE_SEARCH_S = (0.4e-6, 0.8e-6, 1.2e-6)
+LEAD_IN_S = 1.5e-6
 
 # staircase levels of Vr - Vs at the bus, 0 to 0.5 V, visited with dark and bright jumps
 LEVELS_V = [step * 0.5 / 7 for step in (0, 7, 1, 6, 2, 5, 3, 4)]
 
-# nominal half scale of the fast mode at the bus (8-bit code 128 with the pedestal), and one 8-bit LSB
+# fast mode: the first guess of the MSB transition at the bus (8-bit code 128 with the pedestal), where
+# two probe conversions start the search for it, and one 8-bit LSB
 FAST_HALF_V = 0.267
 FAST_LSB_V = 2.2e-3
 
@@ -26,12 +31,17 @@ EDGE = 0.5e-9
 
 
 class Plan:
-    """One bench's timing: half-cycle, conversion start edges, levels, and the end of the run."""
+    """One bench's timing: half-cycle, conversion start edges, levels, and the end of the run.
 
-    def __init__(self, name, mode, half, starts, levels, end, reset_half, hold_half):
+    A level of None marks a conversion about the MSB transition, whose level the deck sets while it
+    runs: the probes (searching for the transition) and then the pair one LSB either side of it.
+    """
+
+    def __init__(self, name, mode, half, starts, levels, end, reset_half, hold_half, probes=0):
         self.name, self.mode, self.half = name, mode, half
         self.starts, self.levels, self.end = starts, levels, end
         self.reset_half, self.hold_half = reset_half, hold_half
+        self.probes = probes
 
 
 def std_plan():
@@ -41,17 +51,18 @@ def std_plan():
 
 
 def fast_plan():
-    half, frame, first, idle = 50e-9, 1.3e-6, 0.5e-6, 20e-6
-    starts = [first + index * frame for index in range(len(LEVELS_V))]
+    half, frame, idle = 50e-9, 1.3e-6, 20e-6
+    levels = [None, None] + LEVELS_V
+    starts = [LEAD_IN_S + index * frame for index in range(len(levels))]
     starts.append(starts[-1] + frame + idle)
     starts.append(starts[-1] + frame + idle)
-    levels = LEVELS_V + [FAST_HALF_V - FAST_LSB_V, FAST_HALF_V + FAST_LSB_V]
-    return Plan("fast_stair", 1, half, starts, levels, starts[-1] + frame, 3, 8)
+    levels += [None, None]
+    return Plan("fast_stair", 1, half, starts, levels, starts[-1] + frame, 3, 8, probes=2)
 
 
 def idle_plan():
-    half, first = 50e-9, 0.5e-6
-    return Plan("idle", 1, half, [first], [LEVELS_V[4]], first + 12.5e-6, 3, 8)
+    half = 50e-9
+    return Plan("idle", 1, half, [LEAD_IN_S], [LEVELS_V[4]], LEAD_IN_S + 12.5e-6, 3, 8)
 
 
 def pwl(points):
@@ -63,18 +74,22 @@ def pwl(points):
 def lines(plan):
     half = plan.half
     lead = min(40e-9, 0.4 * half)
-    gate = [(0, GATE_RESET_V)]
+    steps = [(0, 0)]
+    window = [(0, 0)]
     start = [(0, 0)]
     for when, level in zip(plan.starts, plan.levels):
         step = when + plan.reset_half * half + 0.2 * half
         back = when + plan.hold_half * half
-        signal = GATE_RESET_V - level / FOLLOWER_GAIN
-        gate += [(step, GATE_RESET_V), (step + 5e-9, signal), (back, signal), (back + 5e-9, GATE_RESET_V)]
+        if level is None:
+            window += [(step, 0), (step + 5e-9, 1), (back, 1), (back + 5e-9, 0)]
+        else:
+            signal = 0.0 - level / FOLLOWER_GAIN + 0.0
+            steps += [(step, 0), (step + 5e-9, signal), (back, signal), (back + 5e-9, 0)]
         high = "{vdd}"
         start += [(when - lead, 0), (when - lead + EDGE, high), (when + 2 * half - lead, high), (when + 2 * half - lead + EDGE, 0)]
     # the sequencer leaves reset two rising edges after rst_n: release it at the first falling edge
     reset_release = half
-    return [
+    text = [
         f"* {plan.name} stimulus, written by benches/stimulus.py: do not edit",
         f".param half={half * 1e9:g}n tstop={plan.end * 1e6:.4f}u",
         "* clock, rising at every whole period from t = 0",
@@ -84,9 +99,34 @@ def lines(plan):
         f"vmode mode_s 0 {'{vdd}' if plan.mode else '0'}",
         "* start, one period wide, rising shortly before the sampling edge",
         "vstart start_s 0 " + pwl(start),
-        "* pixel follower gate: reset level, signal after phi_r opens, reset again after phi_s",
-        "vgate pix_gs 0 " + pwl(gate),
+        "* pixel follower gate: the reset level (set by the deck), and the signal steps below it after",
+        "* phi_r opens",
+        f"vgreset pix_gr 0 dc {GATE_RESET_V}",
     ]
+    if plan.probes:
+        text += [
+            "vgate pix_gw pix_gr " + pwl(steps),
+            "* conversions about the MSB transition: a window times the step that the deck sets",
+            "vwindow window 0 " + pwl(window),
+            "vpair pair_step 0 dc 0",
+            "bpair pix_gs pix_gw v = v(window) * v(pair_step)",
+        ]
+    else:
+        text.append("vgate pix_gs pix_gr " + pwl(steps))
+    text += [
+        "* for the deck's searches",
+        f".csparam reset_v={RESET_V} gate_guess={GATE_RESET_V} follower_gain={FOLLOWER_GAIN}",
+        ".csparam " + " ".join(f"gate_stop{index}={when:.4g}" for index, when in enumerate(GATE_SEARCH_S)),
+        f".csparam probes={plan.probes} half_guess={FAST_HALF_V} pair_lsb={FAST_LSB_V}",
+    ]
+    about = [when for when, level in zip(plan.starts, plan.levels) if level is None]
+    for index, when in enumerate(about[:plan.probes]):
+        # top before b9 (8h), top and inp just before the first strobe (9h), and a stop once it is taken
+        text.append(f".csparam search{index}_b9={when + 8 * half - 2e-9:.6g} search{index}_look={when + 9 * half - 2e-9:.6g}"
+                    f" search{index}_stop={when + 9 * half + 20e-9:.6g}")
+    if plan.probes:
+        text.append(f".csparam pair_low_stop={about[plan.probes] + plan.hold_half * half + 20e-9:.6g}")
+    return text
 
 
 def render(plan):

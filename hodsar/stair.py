@@ -58,6 +58,45 @@ def sampled_inputs(waves, vdd, starts):
     return np.array(inputs)
 
 
+def reset_levels(waves, vdd, starts):
+    """The bus at each conversion's start edge: the pixel's settled reset level, the column idle."""
+    return np.array([waves.at("bus", start) for start in starts])
+
+
+def read_search(path):
+    """inp - top at the first strobe of the two probe conversions, as the fast deck wrote them."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file (the deck's MSB search did not finish)")
+    with open(path) as handle:
+        fields = handle.read().split()
+    if len(fields) != 4 or fields[:2] != ["search_diff_v", "="]:
+        raise MeasureError(f"{path}: expected 'search_diff_v = D0 D1', read {' '.join(fields)!r}")
+    try:
+        return float(fields[2]), float(fields[3])
+    except ValueError:
+        raise MeasureError(f"{path}: a difference is not a number") from None
+
+
+def msb_transition(probe_inputs, differences):
+    """The input where inp - top at the first strobe crosses zero, by the secant through both probes."""
+    (first, second), (first_diff, second_diff) = probe_inputs, differences
+    if first == second or first_diff == second_diff:
+        raise MeasureError("the two probe conversions do not span a secant")
+    slope = (second_diff - first_diff) / (second - first)
+    if slope <= 0:
+        raise MeasureError(f"inp - top falls as the input rises (slope {slope:g}): the search is wrong")
+    return second - second_diff / slope
+
+
+def half_scale_pair(pair_inputs, pair_codes, transition, lsb, bits_kept):
+    """Signed distance of the low and high pair from the MSB transition in LSB, and how many sit on the
+    wrong side of the MSB (low must read below half scale, high at or above it)."""
+    low, high = pair_inputs
+    half = 2 ** (bits_kept - 1)
+    wrong = int(pair_codes[0] >= half) + int(pair_codes[1] < half)
+    return (low - transition) / lsb, (high - transition) / lsb, wrong
+
+
 def best_fit(inputs, codes):
     """Best-fit line code = offset + gain * input; returns (worst |error| in LSB, LSB in V, offset in codes)."""
     inputs = np.asarray(inputs, dtype=float)
@@ -113,7 +152,7 @@ def idle_current(waves, start, stop):
     return total
 
 
-def staircase(waves, vdd, bits_kept, frame):
+def staircase(waves, vdd, bits_kept, frame, reset_v):
     """The staircase figures; bits_kept is 10 (standard) or 8 (fast, whose codes are read as code >> 2)."""
     found = conversions(waves, vdd)
     starts = [start for start, _, _ in found]
@@ -123,7 +162,10 @@ def staircase(waves, vdd, bits_kept, frame):
     worst, lsb, offset = best_fit(inputs, codes)
     top = 2 ** bits_kept - 1
     margin = OFFSET_SIGMA_V * 3 / lsb
+    resets = reset_levels(waves, vdd, starts)
     return {
+        "reset_v": float(np.mean(resets)),
+        "reset_err_mv": float(np.max(np.abs(resets - reset_v))) * 1e3,
         "codes": codes,
         "inputs": inputs,
         "max_err_lsb": worst,
@@ -143,9 +185,14 @@ def main(argv=None):
     parser.add_argument("--frame-us", type=float, help="conversion frame for energy (std 12, fast 1.3)")
     parser.add_argument("--idle-from-us", type=float, help="idle window start (idle mode)")
     parser.add_argument("--idle-to-us", type=float, help="idle window end (idle mode)")
+    parser.add_argument("--reset-v", type=float, help="the pixel's reset level on the bus (std, fast)")
+    parser.add_argument("--half-pair", action="store_true",
+                        help="fast: the first two conversions search the MSB transition, and the last two are the pair about it")
     args = parser.parse_args(argv)
     try:
         vdd = supply()
+        if args.mode != "idle" and (args.frame_us is None or args.reset_v is None):
+            raise MeasureError(f"{args.mode} needs --frame-us and --reset-v")
         waves = read_wrdata(os.path.join(run_dir(), "column.dat"))
         if args.mode == "idle":
             if args.idle_from_us is None or args.idle_to_us is None:
@@ -153,15 +200,28 @@ def main(argv=None):
             conversions(waves, vdd)
             figure("idle_na", idle_current(waves, args.idle_from_us * 1e-6, args.idle_to_us * 1e-6) * 1e9)
             return 0
-        if args.frame_us is None:
-            raise MeasureError(f"{args.mode} needs --frame-us")
-        result = staircase(waves, vdd, 10 if args.mode == "std" else 8, args.frame_us * 1e-6)
+        bits_kept = 10 if args.mode == "std" else 8
+        result = staircase(waves, vdd, bits_kept, args.frame_us * 1e-6, args.reset_v)
         print("codes: " + " ".join(str(code) for code in result["codes"]))
         print("inputs_mv: " + " ".join(f"{value * 1e3:.2f}" for value in result["inputs"]))
-        for name in ("max_err_lsb", "conv_us", "energy_pj", "fs_v", "lsb_mv", "dark_margin_lsb", "bright_margin_lsb"):
+        for name in ("max_err_lsb", "conv_us", "energy_pj", "fs_v", "lsb_mv", "dark_margin_lsb", "bright_margin_lsb",
+                     "reset_v", "reset_err_mv"):
             figure(name, result[name])
         if args.mode == "fast":
             figure("wake_ns", max(wake_times(waves, vdd, result["starts"])) * 1e9)
+        if args.half_pair:
+            inputs, codes = result["inputs"], result["codes"]
+            if inputs.size < 4:
+                raise MeasureError(f"{inputs.size} conversions: fewer than two probes and a pair")
+            differences = read_search(os.path.join(run_dir(), "msb_search.txt"))
+            transition = msb_transition(inputs[:2], differences)
+            low, high, wrong = half_scale_pair(inputs[-2:], codes[-2:], transition, result["lsb_mv"] * 1e-3, bits_kept)
+            figure("msb_transition_mv", transition * 1e3)
+            figure("pair_low_lsb", low)
+            figure("pair_high_lsb", high)
+            figure("pair_gap_min_lsb", min(abs(low), abs(high)))
+            figure("pair_gap_max_lsb", max(abs(low), abs(high)))
+            figure("pair_wrong", wrong)
         return 0
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)

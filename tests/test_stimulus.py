@@ -21,21 +21,39 @@ def test_staircase_visits_dark_and_bright_in_turn():
     assert steps == [0, 7, 1, 6, 2, 5, 3, 4]
 
 
-def test_fast_plan_ends_with_two_conversions_after_idle_about_half_scale():
+def test_fast_plan_probes_first_and_ends_with_a_pair_after_idle():
     stimulus = load()
     plan = stimulus.fast_plan()
     gaps = [later - earlier for earlier, later in zip(plan.starts, plan.starts[1:])]
     assert gaps[-2] >= 20e-6 and gaps[-1] >= 20e-6
-    low, high = plan.levels[-2:]
-    assert abs((high - low) - stimulus.FAST_LSB_V * 2) < 1e-12
-    assert low < stimulus.FAST_HALF_V < high
+    assert plan.levels[:2] == [None, None] and plan.levels[-2:] == [None, None]
+    assert plan.levels[2:-2] == stimulus.LEVELS_V
+    assert plan.probes == 2
+
+
+def test_first_conversion_after_the_reset_level_search():
+    stimulus = load()
+    for plan in (stimulus.std_plan(), stimulus.fast_plan(), stimulus.idle_plan()):
+        assert max(stimulus.GATE_SEARCH_S) + 0.2e-6 < plan.starts[0]
 
 
 def test_signal_gate_steps_after_phi_r_opens():
     stimulus = load()
     for plan in (stimulus.std_plan(), stimulus.fast_plan()):
         text = stimulus.render(plan)
-        assert "vgate pix_gs 0 pwl(" in text
-        first_start = plan.starts[0]
-        step = first_start + plan.reset_half * plan.half + 0.2 * plan.half
-        assert f"{step * 1e9:.3f}n" in text
+        assert "vgreset pix_gr 0 dc 2.316" in text
+        index = plan.levels.index(stimulus.LEVELS_V[1])
+        step = plan.starts[index] + plan.reset_half * plan.half + 0.2 * plan.half
+        signal = -stimulus.LEVELS_V[1] / stimulus.FOLLOWER_GAIN
+        assert f"{step * 1e9:.3f}n 0 {(step + 5e-9) * 1e9:.3f}n {signal:.5g}" in text
+
+
+def test_pair_window_covers_the_probes_and_the_pair_only():
+    stimulus = load()
+    plan = stimulus.fast_plan()
+    text = stimulus.render(plan)
+    window = next(line for line in text.splitlines() if line.startswith("vwindow "))
+    rises = window.count(" 1 ") // 2
+    assert rises == 4
+    assert "bpair pix_gs pix_gw v = v(window) * v(pair_step)" in text
+    assert "bpair" not in stimulus.render(stimulus.std_plan())
