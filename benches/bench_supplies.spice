@@ -17,7 +17,7 @@ vb_vdd bvdd 0 {vdd}
 vb_vddh bvddh 0 {vddh}
 
 * bias current: ibias_ref through a bench PMOS mirror on its own supply
-.param ibias_ref=1u
+.param ibias_ref=4u
 ib_ref ib_g 0 {ibias_ref}
 xib_d ib_g ib_g bvdd bvdd sg13_lv_pmos w=4u l=2u ng=1 m=1
 xib_m ib_o ib_g bvdd bvdd sg13_lv_pmos w=4u l=2u ng=1 m=1

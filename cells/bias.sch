@@ -32,31 +32,31 @@ C {lab_pin.sym} 320 370 0 0 {name=l13 sig_type=std_logic lab=kick}
 C {lab_pin.sym} 280 400 0 0 {name=l14 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 320 430 0 0 {name=l15 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 320 400 0 0 {name=l16 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=M6 w=0.2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=M6 w=0.8u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 220 0 0 {name=l17 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 580 250 0 0 {name=l18 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 620 280 0 0 {name=l19 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 620 250 0 0 {name=l20 sig_type=std_logic lab=gnd}
-T {unit, narrow and long for low DIBL} 670 205 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=M5 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4 units, 4 uA: half one unit's spread, 4x the wake gm} 670 205 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=M5 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 70 0 0 {name=l21 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 280 100 0 0 {name=l22 sig_type=std_logic lab=en}
 C {lab_pin.sym} 320 130 0 0 {name=l23 sig_type=std_logic lab=cut}
 C {lab_pin.sym} 320 100 0 0 {name=l24 sig_type=std_logic lab=gnd}
-T {diode connection, no dc current} 370 55 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 180 0 0 {name=M15 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {diode connection, no dc current: narrow, little leakage} 370 55 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 180 0 0 {name=M15 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 150 0 0 {name=l25 sig_type=std_logic lab=cut}
 C {lab_pin.sym} 280 180 0 0 {name=l26 sig_type=std_logic lab=en}
 C {lab_pin.sym} 320 210 0 0 {name=l27 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 320 180 0 0 {name=l28 sig_type=std_logic lab=gnd}
 T {stacked against idle leakage} 370 135 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 370 0 0 {name=M12 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 370 0 0 {name=M12 w=1.2u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 340 0 0 {name=l29 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 580 370 0 0 {name=l30 sig_type=std_logic lab=en}
 C {lab_pin.sym} 620 400 0 0 {name=l31 sig_type=std_logic lab=t1}
 C {lab_pin.sym} 620 370 0 0 {name=l32 sig_type=std_logic lab=gnd}
-T {unit source switch} 670 325 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 450 0 0 {name=M22 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4 unit source switches} 670 325 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 450 0 0 {name=M22 w=1.2u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 420 0 0 {name=l33 sig_type=std_logic lab=t1}
 C {lab_pin.sym} 580 450 0 0 {name=l34 sig_type=std_logic lab=en}
 C {lab_pin.sym} 620 480 0 0 {name=l35 sig_type=std_logic lab=gnd}
@@ -81,7 +81,7 @@ C {lab_pin.sym} 1220 220 0 0 {name=l43 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1180 250 0 0 {name=l44 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1220 280 0 0 {name=l45 sig_type=std_logic lab=s8}
 C {lab_pin.sym} 1220 250 0 0 {name=l46 sig_type=std_logic lab=gnd}
-T {8 units, 8 uA standard} 1270 205 0 0 0.2 0.2 {}
+T {8 units, 8 uA standard (x2)} 1270 205 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 370 0 0 {name=M13 w=2.4u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 340 0 0 {name=l47 sig_type=std_logic lab=s8}
 C {lab_pin.sym} 1180 370 0 0 {name=l48 sig_type=std_logic lab=en}
@@ -98,7 +98,7 @@ C {lab_pin.sym} 1520 220 0 0 {name=l55 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1480 250 0 0 {name=l56 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1520 280 0 0 {name=l57 sig_type=std_logic lab=s9}
 C {lab_pin.sym} 1520 250 0 0 {name=l58 sig_type=std_logic lab=gnd}
-T {52 more units, 60 uA fast} 1570 205 0 0 0.2 0.2 {}
+T {52 more units, 60 uA fast (x15)} 1570 205 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 370 0 0 {name=M14 w=15.6u l=0.13u ng=52 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 340 0 0 {name=l59 sig_type=std_logic lab=s9}
 C {lab_pin.sym} 1480 370 0 0 {name=l60 sig_type=std_logic lab=hien}
@@ -142,4 +142,12 @@ C {lab_pin.sym} 2120 270 0 0 {name=l87 sig_type=std_logic lab=hien}
 C {lab_pin.sym} 2080 300 0 0 {name=l88 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 2120 330 0 0 {name=l89 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 2120 300 0 0 {name=l90 sig_type=std_logic lab=gnd}
-T {Switched tail mirror, 8 or 60 times ibias, with a precharged gate} -220 -260 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 250 0 0 {name=M25 w=0.15u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 220 0 0 {name=l91 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 2380 250 0 0 {name=l92 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 2420 280 0 0 {name=l93 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 2420 250 0 0 {name=l94 sig_type=std_logic lab=gnd}
+T {tail clamp, a few uA} 2470 205 0 0 0.2 0.2 {}
+T {While the bias is off the clamp holds the tail near gnd, and during fast phi_r it sinks the few uA that} 2400 330 0 0 0.2 0.2 {}
+T {the inp device then passes, so the tail starts every turn-on from the same voltage however long the idle.} 2400 355 0 0 0.2 0.2 {}
+T {Switched tail mirror, 2 or 15 times ibias, with a precharged gate} -220 -260 0 0 0.3 0.3 {}
