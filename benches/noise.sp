@@ -9,8 +9,9 @@ iref 0 ibias_n {ibias_ref}
 ven en 0 {vdd}
 vhi hi 0 0
 
-* differential drive at the 0.95 V reset level, through noiseless controlled sources
-vcm cm 0 0.95
+* differential drive at the column's common mode (0.95 V reset level plus the 37 mV pedestal),
+* then at 1.0 V, through noiseless controlled sources; the figure is the worse of the two
+vcm cm 0 0.987
 vid id 0 0 ac 1
 einp inp cm id 0 0.5
 einn inn cm id 0 -0.5
@@ -38,39 +39,70 @@ let lsb = (top_after - top_before) / 1023
 set lsb = "$&lsb"
 
 option sparse
+let lsb_mv = $lsb*1e3
+echo "lsb_mv = $&lsb_mv"
+
+* Output noise is integrated from 1 kHz. Flicker noise below the conversion rate still differs
+* from one conversion to the next, so it is counted. kT/C is that of C_R and C_bank, each 1024
+* unit cap_cmim of 1.14 um x 1.14 um: the unit is estimated from 1.5 fF/um2 and 40 aF/um as
+* 2.13 fF, so each capacitor is about 2.18 pF.
+
+* common mode 0.987 V
+alter vcm dc = 0.987
 op
 let tkel = v(tk)
 set tkel = "$&tkel"
-
-* low-frequency differential gain
 ac lin 1 1k 1k
 let again = abs(v(outp)-v(outn))
 set again = "$&again"
-
-* Output noise is integrated from 1 kHz. Flicker noise below the conversion rate still differs
-* from one conversion to the next, so it is counted.
 noise v(outp,outn) vid dec 20 1k 100g
 setplot noise2
 let pre = onoise_total/$again
-
-* kT/C of C_R and C_bank, each 1024 unit cap_cmim of 1.14 um x 1.14 um. The unit is estimated
-* from 1.5 fF/um2 and 40 aF/um as 2.13 fF, so each capacitor is about 2.18 pF.
 let cunit = 1.5e-15*1.14*1.14 + 40e-18*4*1.14
 let csample = 1024*cunit
 let ktc = sqrt(2*1.380649e-23*$tkel/csample)
 let total = sqrt(pre^2 + ktc^2)
-
 let pre_mv = pre*1e3
 let ktc_mv = ktc*1e3
 let total_mv = total*1e3
-let noise_lsb = total/$lsb
-let lsb_mv = $lsb*1e3
-echo "noise_preamp_mv = $&pre_mv"
-echo "noise_ktc_mv = $&ktc_mv"
-echo "noise_total_mv = $&total_mv"
-echo "lsb_mv = $&lsb_mv"
+let noise_lsb_col = total/$lsb
+set noise_lsb_col = "$&noise_lsb_col"
+echo "noise_preamp_mv_col = $&pre_mv"
+echo "noise_ktc_mv_col = $&ktc_mv"
+echo "noise_total_mv_col = $&total_mv"
+echo "noise_gain_col = $again"
+echo "noise_lsb_col = $noise_lsb_col"
+
+* common mode 1.0 V
+alter vcm dc = 1.0
+op
+let tkel = v(tk)
+set tkel = "$&tkel"
+ac lin 1 1k 1k
+let again = abs(v(outp)-v(outn))
+set again = "$&again"
+noise v(outp,outn) vid dec 20 1k 100g
+setplot noise4
+let pre = onoise_total/$again
+let cunit = 1.5e-15*1.14*1.14 + 40e-18*4*1.14
+let csample = 1024*cunit
+let ktc = sqrt(2*1.380649e-23*$tkel/csample)
+let total = sqrt(pre^2 + ktc^2)
+let pre_mv = pre*1e3
+let ktc_mv = ktc*1e3
+let total_mv = total*1e3
+let noise_lsb_1v0 = total/$lsb
+set noise_lsb_1v0 = "$&noise_lsb_1v0"
+echo "noise_preamp_mv_1v0 = $&pre_mv"
+echo "noise_ktc_mv_1v0 = $&ktc_mv"
+echo "noise_total_mv_1v0 = $&total_mv"
+echo "noise_gain_1v0 = $again"
+echo "noise_lsb_1v0 = $noise_lsb_1v0"
+
+let nl_col = $noise_lsb_col
+let nl_1v0 = $noise_lsb_1v0
+let noise_lsb = max(nl_col, nl_1v0)
 echo "noise_lsb = $&noise_lsb"
-echo "noise_gain = $again"
 echo "noise_temp_k = $tkel"
 .endc
 .end

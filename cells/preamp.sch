@@ -38,35 +38,37 @@ C {lab_pin.sym} 380 320 0 0 {name=l14 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 420 350 0 0 {name=l15 sig_type=std_logic lab=ap}
 C {lab_pin.sym} 420 320 0 0 {name=l16 sig_type=std_logic lab=gnd}
 T {matched to M7} 470 275 0 0 0.2 0.2 {}
-T {The loads drop about 0.40 V (standard) and 0.43 V (fast) at tt, the most that keeps the pair saturated with 1 V in at 1.08 V.} 0 -30 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 100 100 0 0 {name=R1 w=1e-6 l=35.32e-6 b=9 m=1 model=rppd body=gnd spiceprefix=X}
-C {lab_pin.sym} 100 70 0 0 {name=l17 sig_type=std_logic lab=vdd}
+T {The PMOS sources carry the tail current and set the output common mode a PMOS Vsg below vdd, which follows the pair's Vgs} 0 -80 0 0 0.25 0.25 {}
+T {over process and temperature. Their gates sit at the outputs' midpoint, so the rppd loads carry no bias current and set} 0 -55 0 0 0.25 0.25 {}
+T {the differential gain alone; the outputs swing alike about the midpoint, so the cross caps cancel the Miller charge.} 0 -30 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 100 100 0 0 {name=R1 w=1e-6 l=60e-6 b=9 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 100 70 0 0 {name=l17 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 100 130 0 0 {name=l18 sig_type=std_logic lab=outn}
-T {94 k, w = 1 um for matching} 170 55 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 100 0 0 {name=R2 w=1e-6 l=35.32e-6 b=9 m=1 model=rppd body=gnd spiceprefix=X}
-C {lab_pin.sym} 400 70 0 0 {name=l19 sig_type=std_logic lab=vdd}
+T {157 k: gain 15 standard at tt, w = 1 um for matching} 170 55 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 100 0 0 {name=R2 w=1e-6 l=60e-6 b=9 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 400 70 0 0 {name=l19 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 400 130 0 0 {name=l20 sig_type=std_logic lab=outp}
 T {matched to R1} 470 55 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 40 0 0 {name=M3 w=4u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 10 0 0 {name=l21 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 680 40 0 0 {name=l22 sig_type=std_logic lab=hib}
-C {lab_pin.sym} 720 70 0 0 {name=l23 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 720 40 0 0 {name=l24 sig_type=std_logic lab=vdd}
-T {switch, small against R3} 770 -5 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 720 130 0 0 {name=R3 w=1e-6 l=29.71e-6 b=1 m=1 model=rppd body=gnd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 720 130 0 0 {name=R3 w=1e-6 l=70e-6 b=1 m=1 model=rppd body=gnd spiceprefix=X}
 C {lab_pin.sym} 720 100 0 0 {name=l25 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 720 160 0 0 {name=l26 sig_type=std_logic lab=outn}
-T {16 k, 13.7 k beside R1} 790 85 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 40 0 0 {name=M4 w=4u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 10 0 0 {name=l27 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 980 40 0 0 {name=l28 sig_type=std_logic lab=hib}
-C {lab_pin.sym} 1020 70 0 0 {name=l29 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 1020 40 0 0 {name=l30 sig_type=std_logic lab=vdd}
-T {matched to M3} 1070 -5 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1020 130 0 0 {name=R4 w=1e-6 l=29.71e-6 b=1 m=1 model=rppd body=gnd spiceprefix=X}
+T {36 k, 29 k beside R1: gain 15 fast at tt} 790 85 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1020 130 0 0 {name=R4 w=1e-6 l=70e-6 b=1 m=1 model=rppd body=gnd spiceprefix=X}
 C {lab_pin.sym} 1020 100 0 0 {name=l31 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 1020 160 0 0 {name=l32 sig_type=std_logic lab=outp}
 T {matched to R3} 1090 85 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -100 0 0 {name=M3 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -130 0 0 {name=l21 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 680 -100 0 0 {name=l22 sig_type=std_logic lab=hi}
+C {lab_pin.sym} 720 -70 0 0 {name=l23 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 720 -100 0 0 {name=l24 sig_type=std_logic lab=gnd}
+T {gate joining the fast legs at the midpoint} 770 -145 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -100 0 0 {name=M4 w=4u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -130 0 0 {name=l27 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 980 -100 0 0 {name=l28 sig_type=std_logic lab=hib}
+C {lab_pin.sym} 1020 -70 0 0 {name=l29 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 1020 -100 0 0 {name=l30 sig_type=std_logic lab=vdd}
+T {small against R3 + R4} 1070 -145 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 300 0 0 {name=M5 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 270 0 0 {name=l33 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 680 300 0 0 {name=l34 sig_type=std_logic lab=hi}
@@ -78,6 +80,10 @@ C {lab_pin.sym} 720 370 0 0 {name=l37 sig_type=std_logic lab=hib}
 C {lab_pin.sym} 680 400 0 0 {name=l38 sig_type=std_logic lab=hi}
 C {lab_pin.sym} 720 430 0 0 {name=l39 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 720 400 0 0 {name=l40 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rppd.sym} 1300 550 0 0 {name=R5 w=1e-6 l=300e-6 b=9 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 1300 520 0 0 {name=l57 sig_type=std_logic lab=an}
+C {lab_pin.sym} 1300 580 0 0 {name=l58 sig_type=std_logic lab=ap}
+T {780 k: holds the off side's middle node, which else floats on leakage and leaves history in the top plate's charge} 1370 505 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 100 550 0 0 {name=C1 w=4.45e-6 l=4.45e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 100 520 0 0 {name=l41 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 100 580 0 0 {name=l42 sig_type=std_logic lab=gnd}
@@ -87,12 +93,25 @@ C {lab_pin.sym} 400 520 0 0 {name=l43 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 400 580 0 0 {name=l44 sig_type=std_logic lab=gnd}
 T {matched to C1} 470 505 0 0 0.2 0.2 {}
 T {Cross caps cancel most of the Miller charge of M7 and M8, so the top plate sees a nearly linear load.} 700 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 600 0 0 {name=C3 w=2.8e-6 l=2.8e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 600 0 0 {name=C3 w=3.0e-6 l=3.0e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 700 570 0 0 {name=l45 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 700 630 0 0 {name=l46 sig_type=std_logic lab=outn}
-T {12 fF, near Cgd of M8} 770 555 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 600 0 0 {name=C4 w=2.8e-6 l=2.8e-6 m=1 model=cap_cmim spiceprefix=X}
+T {14 fF: Cgd of M8, as the outputs swing alike} 770 555 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 600 0 0 {name=C4 w=3.0e-6 l=3.0e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1000 570 0 0 {name=l47 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 1000 630 0 0 {name=l48 sig_type=std_logic lab=outp}
-T {12 fF, near Cgd of M7} 1070 555 0 0 0.2 0.2 {}
-T {Resistor-loaded NMOS preamplifier with two load settings} -220 -260 0 0 0.3 0.3 {}
+T {14 fF: matched to C3} 1070 555 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 300 0 0 {name=M9 w=120u l=0.3u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 270 0 0 {name=l49 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1280 300 0 0 {name=l50 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 1320 330 0 0 {name=l51 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1320 300 0 0 {name=l52 sig_type=std_logic lab=vdd}
+T {wide: Vsg about 0.2 V at ff, 85 C} 1370 255 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 300 0 0 {name=M10 w=120u l=0.3u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 270 0 0 {name=l53 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1580 300 0 0 {name=l54 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 1620 330 0 0 {name=l55 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1620 300 0 0 {name=l56 sig_type=std_logic lab=vdd}
+T {matched to M9} 1670 255 0 0 0.2 0.2 {}
+T {3 um fingers, L = 0.3 um: wide for a low Vsg, short for little output capacitance} 1300 200 0 0 0.2 0.2 {}
+T {NMOS preamplifier with PMOS source loads biased from the outputs' midpoint, and two gain settings} -220 -260 0 0 0.3 0.3 {}
