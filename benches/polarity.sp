@@ -31,9 +31,10 @@ meas tran top_after find v(xana.top) at=$&t_look_after
 let step = top_after - top_before
 set step9 = "$&step"
 
-* break-before-make of the samplers, standard then fast timing: the clear of C_R is off (gate
-* below 0.4 V) before switch R conducts (gate above 0.65 V, its output at gnd), and switch R is off
-* (gate below 1.6 V, 0.65 V above the reset level) before switch S conducts
+* break-before-make of the samplers, standard then fast timing, made by the column's interlock
+* (the row asks 1 ns): the clear of C_R is off (gate below 0.4 V) before switch R conducts (gate
+* above 0.65 V, its output at gnd), and switch R is off (gate below 1.6 V, 0.65 V above the reset
+* level) before switch S conducts
 foreach mode 1 0
   alterparam fast = $mode
   reset

@@ -1,7 +1,9 @@
 // SAR sequencer of the hodsar column.
 // A start sampled on a rising clk edge runs one conversion. The reset and signal levels are sampled
-// and the pedestal is raised, then one bit is tried per clock period from b9 down (to b0 in standard
-// mode, to b2 in fast mode), with the comparator strobed in the second half of each trial. The schedule
+// and the pedestal is raised (with b9 in standard mode, once both samplers have long been open), then
+// one bit is tried per clock period from b9 down (to b0 in standard mode, to b2 in fast mode), with the
+// comparator strobed in the second half of each trial. The samplers' phases meet on one edge; the
+// column's kit cells keep each switch off until the one before it has opened. The schedule
 // is counted in half-cycles, so the state is held in both-edge registers (a rising-edge and a
 // falling-edge flop whose XOR is the value), and every output is one of these registers.
 
@@ -84,7 +86,7 @@ module sar_seq (
       end else begin
         next.phi_r = 1'b0;
         next.phi_s = half == 5'd1;
-        next.ped   = half >= 5'd2;
+        next.ped   = half >= 5'd3;  // with b9, a half-cycle after phi_s has ended
       end
 
       // bit trials
