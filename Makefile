@@ -9,7 +9,7 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all deps netlist seq test stair signoff clean
+.PHONY: all deps netlist seq test stair signoff crossings clean
 
 all: netlist seq
 
@@ -53,6 +53,15 @@ stair: deps all
 
 signoff: deps all
 	signoff run signoff/column.toml
+
+# each block's shortest bench and both staircases at the crossings of the specification's ranges
+# (crossings/crossings.toml), outside CI: about 20 runs, the staircases several CPU-minutes each
+CROSSING_CORNERS := ss_cold_bcs,ff_hot_low,ff_hot_low_wcs,ss_hot_low
+CROSSING_BENCHES := std_stair fast_stair preamp noise polarity
+
+crossings: deps all
+	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 --out $(BUILD)/crossings
+	cat $(BUILD)/crossings/spec/table.md
 
 clean:
 	rm -rf $(BUILD)

@@ -109,3 +109,118 @@ follower's source, but the 5 kOhm bus then drops 200 mV, so the column saw a res
 signals down to 0.25 V. The standard staircase at tt went from 0.77 to 1.20 LSB with a bow (ends about
 1.1 LSB low, middle about 0.9 LSB high) and 1.70 LSB at ff_hot. The gate is now set for 0.95 V on the
 bus itself (2.316 V at tt, ``benches/stimulus.py``), as the specification's pixel has it.
+
+Bench reset level at the slow and fast corners
+----------------------------------------------
+The pixel gate was fixed at the 2.316 V that gives 0.95 V on the bus at tt, so the column saw a reset
+level of 0.906 V at ss_cold and 0.995 V at ff_hot, and the slow corner ran 45 mV easier than the
+specification's pixel. Each column deck now sets the gate itself: the lead-in before the first
+conversion stops the transient three times (0.4, 0.8 and 1.2 us), reads the bus and moves the gate by
+a Newton step with the follower's gain, so the gate source is ``vgreset`` (a dc source that the deck
+alters) with the signal steps in series. The staircases print the bus at every conversion's start as
+``reset_v``, and the rows ``reset_level_std`` and ``reset_level_fast`` hold it to 0.95 V within 5 mV.
+At tt the search leaves the gate at 2.31602 V and the bus 2 uV from 0.95 V (``signoff sim
+signoff/column.toml fast_stair --corner tt``, schematic).
+
+Fast half-scale pair about the nominal half scale
+-------------------------------------------------
+The two conversions that show the comparator awake after 20 us of idle sat one 8-bit LSB either side
+of a nominal half scale written into the stimulus, and at tt they were 0.4 and 1.5 LSB from the real
+transition. The fast staircase now starts with two probe conversions, four LSB either side of the
+nominal half scale, and stops after the first strobe of each to read inp - top at the comparator. A
+secant through the two gives the MSB transition, and b9's step on the top plate divided by 128 gives
+the LSB. The pair's levels are then set through ``vpair`` (a dc source that the deck alters, gated
+by a window with 5 ns edges). The post script finds the transition again from the probes' sampled
+inputs and prints where each of the pair sits, in LSB of the staircase's own fit, and whether it fell
+on the right side of the MSB. At tt the pair sat at -1.01 and +1.15 LSB and both read right
+(``signoff sim signoff/column.toml fast_stair --corner tt``, schematic). Two probes close together
+were tried first: the second step of a Newton search was only 1.9 mV, and the probe-to-probe
+difference in inp (1.2 mV, from the bias cell's history) made the slope meaningless, so the probes
+are now fixed and 8.8 mV apart.
+
+First fast conversion after a long idle
+---------------------------------------
+With the probes in front of the staircase, the first conversion of the fast run read 1.17 LSB low at
+tt, and the old staircase had its worst point on its first conversion as well (the zero-signal level,
+-0.93 LSB). A scratch run of four fast conversions at one level showed inp - top at the first strobe
+1.75 mV lower in the first conversion than in the three after it, which all agreed within 2 uV. The
+cause is the tail node, which floats while the bias is off. From the operating point it sits at
+0.40 V, and after a conversion the mirror leaves it near 0.02 V. During phi_r the inp device pulls
+it up, and it reached 0.91 V at bias enable in the first conversion against 0.88 V later, so the
+turn-on step that the tail couples into the floating C_R differed by about 28 mV of tail swing. In
+the field the tail would drift back over a long idle (such as a frame's blanking), so the first row
+after it would convert low. The standard mode is not affected, because its bias turns on while C_R is
+still driven. The bias cell now has a tail clamp (0.15u/4u, gate on the inverted enable) that holds
+the tail near gnd while the bias is off, and in fast mode sinks the few microamps that the inp device
+passes during phi_r. Every turn-on then starts from the same tail voltage. In the same scratch run
+with the present cells, the first conversion's inp - top differed from the later ones by 75 uV without
+the clamp and by 9 uV with it, and inp before b9 sat 5.6 mV higher, because the tail now falls less
+at turn-on. The clamp costs about 5 uA for the 150 ns of a fast phi_r and nothing in idle, where both
+inputs are cleared.
+
+Break-before-make from the level shifters alone
+-----------------------------------------------
+phi_r falls and phi_s rises on one clock edge, and the clear of C_R opens on the edge where R starts to
+close, so the order rested on the level shifter opening a switch faster than it closes one: R off to S
+on was 0.336 ns at tt and 0.339 ns at ff_hot, and clear off to R on 0.55 to 0.60 ns (``bbm`` bench,
+schematic). A mismatch of the level shifters could take that. The column now has an interlock of kit
+cells: switch R's control is an and2_1 of phi_r with a nor4_1 of the clear, and switch S's an and2_1 of
+phi_s with a nor4_1 of R's control. Each nor4_1 has its inputs tied and a 0.18 pF cap_cmim on its
+output, so it blocks a switch at once and releases it late through four PMOS in series. The least gap
+is now 1.97 ns at ff_hot, 3.07 ns at tt and 5.61 ns at ss_cold, 2.87 to 5.52 ns at the four crossings,
+and 2.99 ns in a 30-sample mismatch run at tt (``signoff sim signoff/column.toml bbm``, schematic). An
+inv_1 charging 0.3 pF gave only 1.03 ns at ff_hot, so the delay uses the slow pull-up of the nor4_1.
+With all four inputs of the second nor4_1 on phi_r its output sat high in idle and leaked 6.0 nA at
+ff_hot. Two of its inputs are on the clear, which holds it low in idle, and the interlock adds 0.8 nA
+(cell-only leakage run at ff, 85 C, 1.32 V).
+
+Pedestal on the edge where S opens
+----------------------------------
+In standard mode the pedestal rose at 2h, the edge where phi_s ends, so which came first depended on
+the corner. The sequencer now raises it with b9 at 3h, a half-cycle after both samplers have opened;
+fast mode keeps 4h. The ``bbm`` bench checks the order of the edges (clear R, R on, R off, S on, S off,
+pedestal) at every corner, each at least 1 ns after the one before. The old column broke four of them
+at every corner, and a pedestal moved back to 2h breaks one: its plate crosses 30 mV 0.11 ns before S's
+gate falls through 1.6 V. The bench looks for the pedestal at 30 mV after R's phase has ended, because
+at 30 mV from t = 0 it caught the 34 mV bump of the plate when R closes.
+
+Fast offset set by the bias turn-on kick, second attempt
+--------------------------------------------------------
+The reference branch of the bias mirror is now four 0.2u/1u units at 4 uA (ratios 2 and 15), with
+source switches scaled to match. The fast tail's spread fell from 8.8 % to 3.7 % sigma/mean over 30
+samples at tt (``signoff sim signoff/column.toml bias --corner tt``, schematic), and the wake from
+about 100 ns to 28 to 32 ns at the three corners. With the landed preamplifier the fast offset sigma
+went from 4.22 to 3.35 mV and the standard from 3.32 to 3.48 mV (``offset``, 30 samples at tt,
+schematic). A fit of the two runs, sigma squared = 3.14^2 + (31.5 mV x spread)^2, puts the 4 mV limit at a
+spread of 7.9 %, so the row ``bias_spread_fast`` asks for 6 %. The diode switches of the reference
+are 0.3 um wide: they carry no dc current, and this keeps the ibias leakage at ff_hot at 0.49 nA.
+
+The offset bench counted the fast pedestal as offset
+----------------------------------------------------
+Once the pedestal was driven at its real edge, the bench removed inp's step only inside the b9 window.
+That held the pedestal in standard mode, where it rises with b9, but not in fast mode, where it rises at
+4h with the bias, so the fast figure kept the pedestal's 37 mV. inp's step is now read from just before
+b9, in a run at the same input whose pedestal is still low there, to just before the strobe. The fast
+turn-on kick, which lands before b9, stays in the offset. The bench also bisects in six steps (0.78 mV)
+in place of ten, and a sample takes 48 s in place of 132 s.
+
+Preamplifier out of saturation at the hot, low-supply crossings
+---------------------------------------------------------------
+With rppd loads alone, the fixed 0.40 V drop left the self-cascoded pair about 50 mV from tail to
+output at 85 C and 1.08 V with 1.0 V in, because the pair's Vgs falls to 0.30 to 0.36 V there and the
+tail rises to 0.62 to 0.68 V. The gain was 0.55 / 1.09 at ff_hot_low, 0.08 / 0.23 at ff_hot_low_wcs and
+1.86 / 2.42 at ss_hot_low (standard / fast, preamp bench at 1.0 V in, ``signoff sim
+crossings/crossings.toml preamp``, schematic). A fixed or bled drop cannot suit both ss_cold and
+ff_hot_low, because the pair's Vgs moves by 0.16 V between them and rppd by 10 %.
+
+A second design put a symmetric PMOS load beside the resistors: a 36u/0.3u diode on each output and an
+equal cross-coupled device that cancels its conductance, so the output common mode sits a PMOS Vsg
+below vdd (following the pair's Vgs) and the rppd alone sets the gain. It reached a gain of 9.35 or
+more at all seven corners, both settings, at 0.987 V and 1.0 V in, and lowered the noise estimate
+to 0.147 LSB at tt. But the whole column's standard staircase at tt went from 0.51 to 2.47 LSB with a
+bow, ends low and middle high, and the dark code fell from 94 to 63 (``signoff sim
+signoff/column.toml std_stair --corner tt`` on two copies that differ only in the preamplifier,
+schematic). A scratch transient that swept the top plate showed why. The conducting output is held
+by its PMOS diode and moves about 0.05 V, while the other rises 0.3 V to vdd. The 12 fF cross caps
+then no longer cancel the upper device's Cgd, and the top plate's charge departs from a straight
+line by 6.5 to 7.4 fC over the input range, against 2.6 to 3.1 fC for the landed design.

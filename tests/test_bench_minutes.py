@@ -1,0 +1,42 @@
+import importlib.util
+import os
+import pathlib
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+
+def load():
+    spec = importlib.util.spec_from_file_location("bench_minutes", ROOT / ".ci" / "bench_minutes.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def run_folder(root, bench, corner, began, ended):
+    folder = root / "spec" / bench / corner
+    folder.mkdir(parents=True)
+    (folder / "run.log.cmd").write_text("ngspice -b run.sp\n")
+    (folder / "run.log").write_text("done\n")
+    os.utime(folder / "run.log.cmd", (began, began))
+    os.utime(folder / "run.log", (ended, ended))
+
+
+def test_minutes_add_up_per_bench(tmp_path):
+    run_folder(tmp_path, "offset", "tt", 1000, 1120)
+    run_folder(tmp_path, "offset", "ss_cold", 1000, 1060)
+    run_folder(tmp_path, "noise", "tt", 2000, 2030)
+    totals = load().bench_minutes(tmp_path)
+    assert totals["offset"] == (2, pytest.approx(3.0))
+    assert totals["noise"] == (1, pytest.approx(0.5))
+
+
+def test_missing_report_or_runs_fail(tmp_path, capsys):
+    module = load()
+    with pytest.raises(ValueError, match="no such folder"):
+        module.bench_minutes(tmp_path / "none")
+    (tmp_path / "spec" / "offset").mkdir(parents=True)
+    with pytest.raises(ValueError, match="no runs"):
+        module.bench_minutes(tmp_path)
+    assert module.main([str(tmp_path / "none")]) == 1
