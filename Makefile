@@ -9,9 +9,9 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all deps netlist seq test stair signoff crossings clean
+.PHONY: all deps netlist seq layout test stair signoff crossings plots clean
 
-all: netlist seq
+all: netlist seq layout
 
 netlist: $(NETLISTS)
 
@@ -41,6 +41,22 @@ $(BUILD)/seq/sar_seq.so: $(SEQ_RTL)
 seq: $(BUILD)/seq/sar_seq.so
 # end sequencer library
 
+# drawn core: layout/core.tcl writes build/layout/CELL.gds; Magic is run from
+# the output folder, so that the saved cells carry no folder in their names
+LAYOUT_CELLS := sampler preamp latch
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+layout:
+	rm -rf $(BUILD)/layout
+	mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/core.tcl) </dev/null >magic.log 2>&1 \
+	  || { tail -20 $(abspath $(BUILD))/layout/magic.log; exit 1; }
+	! grep -q 'Error parsing' $(BUILD)/layout/magic.log || { grep -A3 'Error parsing' $(BUILD)/layout/magic.log; exit 1; }
+	for c in $(LAYOUT_CELLS); do \
+	  test -s $(BUILD)/layout/$$c.gds || { echo "layout: no $(BUILD)/layout/$$c.gds"; exit 1; }; \
+	done
+# end drawn core
+
 deps:
 	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
 
@@ -56,12 +72,16 @@ signoff: deps all
 
 # each block's shortest bench and both staircases at the crossings of the specification's ranges
 # (crossings/crossings.toml), outside CI: about 20 runs, the staircases several CPU-minutes each
-CROSSING_CORNERS := ss_cold_bcs,ff_hot_low,ff_hot_low_wcs,ss_hot_low
-CROSSING_BENCHES := std_stair fast_stair preamp noise polarity
+CROSSING_CORNERS := ss_cold_vddh_high,ss_cold_bcs,ff_hot_low,ff_hot_wcs
+CROSSING_BENCHES := std_stair fast_stair preamp noise polarity bbm bias
 
 crossings: deps all
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 --out $(BUILD)/crossings
 	cat $(BUILD)/crossings/spec/table.md
+
+# datasheet plots of the drawn cells and the core's floorplan, from build/layout/CELL.gds
+plots: deps layout
+	python3 layout/plot.py --gds-dir $(BUILD)/layout --out doc
 
 clean:
 	rm -rf $(BUILD)

@@ -110,3 +110,103 @@ and the test or run that would fail if the fault came back. The state column say
      - Offset by bisection (11 short transients a setting); one standard staircase a corner.
      - CI prints its own time.
      - CI took 870 s in all, under 15 min
+
+Review of the first landing
+---------------------------
+
+The first landing (schematic, three corners) was reviewed by reading its netlists, sequencer, benches,
+measurements and configuration, and by running the whole sign-off, one standard conversion with the
+comparator's nodes saved, and both staircases on other pixel levels at tt and at four crossings of the
+specification's ranges. Each finding below failed in one of those runs or on paper.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 22 8
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - state
+   * - RV1
+     - The pixel gate was fixed for 0.95 V on the bus at tt, so the reset level was 0.906 V at ss_cold and
+       0.995 V at ff_hot: the slow corner ran 45 mV easier than the specification's pixel.
+     - high
+     - Each column deck sets the gate for 0.95 V on the bus in its lead-in, by three Newton steps.
+     - Rows ``reset_level_std`` and ``reset_level_fast`` (bus at every start, 0.95 V within 5 mV) at every
+       corner.
+     - @RV1@
+   * - RV2
+     - The fast offset was set by the bias turn-on kick: +30 mV mean and 4.6 mV sigma from a tail current
+       that spread about 11 % (one 0.2u/1u reference unit).
+     - high
+     - A reference of four units at 4 uA (ratios 2 and 15), which halves the spread and speeds the wake,
+       and a tail clamp while the bias is off, which lowers the kick and makes it the same in every
+       conversion.
+     - ``bias`` bench with 30 samples (row ``bias_spread_fast``); ``offset`` at both settings as two rows
+       (``offset_std_sigma``, ``offset_fast_sigma``) and the specification's row on the worse, with the
+       pedestal at its real edge.
+     - @RV2@
+   * - RV3
+     - The R to S break-before-make rested on a 0.34 ns race of the level shifters on one clock edge; an
+       overlap shorts the held C_R to the cleared bank through the bus.
+     - high
+     - An interlock of kit cells: each switch's control is gated by a slow-release nor4_1 of the one
+       before it.
+     - Row ``break_before_make`` (1 ns or more, every corner) and ``break_before_make_mismatch`` (``bbm``
+       bench, 30 samples at tt).
+     - @RV3@
+   * - RV4
+     - The fast preamplifier gain was 7.35 at ff_hot, and at the hot, low-supply crossings the pair left
+       saturation and the gain fell below 1.
+     - high
+     - PMOS current-source loads whose gates sit at the outputs' midpoint through the rppd loads, so the
+       output common mode follows the pair's Vgs and the resistors set the gain.
+     - Rows ``preamp_gain_std`` and ``preamp_gain_fast`` at every corner, at 0.987 V and 1.0 V in;
+       ``make crossings``.
+     - @RV4@
+   * - RV5
+     - Linearity failed at crossings of the ranges: the standard staircase at ss, -20 C, low supplies with
+       bcs passives (1.53 LSB) and the fast one at ff, 85 C, low supplies (1.32 LSB).
+     - high
+     - Found by block runs: a first fast conversion after a long idle read low (the floating tail, now
+       clamped), and the preamplifier left saturation hot at low supply (RV4).
+     - ``make crossings`` (both staircases at four crossings); rows ``fast_linearity_low_supply`` (ff_hot at
+       1.08 V and 3.0 V) and ``std_linearity_slow_hot`` (ss_cold at 85 C) in CI.
+     - @RV5@
+   * - RV6
+     - Standard mode raised the pedestal on the edge where phi_s opens, so its order against S's opening
+       depended on the corner.
+     - medium
+     - The pedestal rises with b9 at 3h in standard mode; fast mode keeps 4h. The offset bench drives the
+       pedestal at its real edge.
+     - Row ``edge_order`` (``bbm`` bench) at every corner.
+     - @RV6@
+   * - RV7
+     - The fast half-scale pair sat about the nominal half scale, 0.4 and 1.5 LSB from the real transition.
+     - medium
+     - Two probe conversions find the MSB transition in the same run; the pair is set from it.
+     - Rows ``fast_half_pair``, ``fast_half_pair_near`` and ``fast_half_pair_apart``.
+     - @RV7@
+   * - RV8
+     - CI's cost: 124 CPU-minutes, near the 120 minutes that a 2-core machine allows, before the drawn core
+       and the model.
+     - medium
+     - The offset bench bisects in six steps (48 s a sample in place of 132 s); ``.ci/run`` prints
+       minutes for each bench and CPU-minutes in all; the crossings run in ``make crossings``.
+     - ``.ci/run``'s printed figures.
+     - @RV8@
+   * - RV9
+     - A circuit fault planted in a cell that will be drawn tests LVS, not the circuit.
+     - medium
+     - The circuit fault is in the bias cell, which stays schematic: the fast tail's switches on en.
+     - ``[[fault]] bias_fast_on_en``, caught by ``bias_tail_std``.
+     - @RV9@
+   * - RV10
+     - The preamplifier's gain rows ran at 0.95 V, the column at about 0.99 V.
+     - medium
+     - The preamp and noise benches run at the column's common mode (0.987 V) and at 1.0 V, each row on
+       the worse.
+     - Rows ``preamp_gain_std``, ``preamp_gain_fast`` and ``noise`` at every corner.
+     - @RV10@

@@ -1,5 +1,6 @@
 * hodsar core: the two samplers, the preamplifier and the latch (the drawn part of the column)
-* Wire loads are estimates for the schematic, until the layout is extracted.
+* Each cell's own wiring comes from its extracted layout; the loads below are estimates for the
+* nets between the cells, which are not placed yet.
 
 .subckt core bus inp top phi_r clr_r phi_s clr_s tail hi strobe q qb vdd vddh gnd
 
@@ -13,7 +14,7 @@ xpre inp top outp outn tail hi vdd gnd preamp
 * StrongARM latch: q = 1 when inp > top at the strobe
 xlat outp outn strobe q qb vdd gnd latch
 
-* estimated wire loads
+* estimated loads of the nets between the cells
 cw_inp inp gnd 5f
 cw_top top gnd 5f
 cw_outp outp gnd 2f
