@@ -249,39 +249,85 @@ proc draw_sampler {} {
 # PMOS under the vdd rail at y 13.5. Between the rows two bands of Metal3
 # tracks, a lower one for NMOS terminals and an upper one for PMOS terminals,
 # joined by Metal4 links past the ends, so no drop crosses another.
+# Each half's tracks stay over that half, at the same heights on both sides:
+# its own nets (in d x y o) and the other half's x and o (xo oo), which
+# change sides at the axis (proc cross). clk and tail alone span the axis.
 
-# track heights
+# track heights by role
 array set TY {
-    L:tail 2.75 L:inp 3.3 L:inn 3.3 L:da 3.85 L:db 3.85 L:xa 4.4 L:xb 4.95
-    L:ya 5.5 L:yb 5.5 L:q 6.05 L:qb 6.6
-    U:qb 7.4 U:q 7.95 U:ya 8.5 U:yb 8.5 U:clk 9.05 U:xb 9.6 U:xa 10.15
-    U:da 10.7 U:db 10.7
+    L:clk 1.9 L:tail 2.75 L:in 3.3 L:d 3.85 L:x 4.4 L:xo 4.95 L:y 5.5 L:o 6.05 L:oo 6.6
+    U:o 7.4 U:oo 7.95 U:xo 8.5 U:x 9.05 U:y 9.6 U:clk 10.15 U:d 10.7
+}
+# role of each net in the half drawn (S -1 left, 1 right, 0 the axis)
+array set ROLE {
+    -1,inp in -1,da d -1,xa x -1,xb xo -1,ya y -1,qb o -1,q oo
+    1,inn in 1,db d 1,xb x 1,xa xo 1,yb y 1,q o 1,qb oo
+}
+
+# track of a net (band:net) in the half drawn: key band:role, and its side
+proc tkey {key} {
+    global S ROLE
+    lassign [split $key :] b net
+    if {$net eq "tail"} { return [list $b:$net 0] }
+    if {$net eq "clk"} { return [list $b:$net $S] }
+    return [list $b:$ROLE($S,$net) $S]
 }
 
 # terminal onto a track, and the track's reach
 proc dn {name t key {own 0}} {
     global TY TX
-    drop $name $t $TY($key) 1 $own
-    lappend TX($key) [tx $name $t]
+    lassign [tkey $key] k s
+    drop $name $t $TY($k) 1 $own
+    lappend TX($k,$s) [tx $name $t]
 }
 proc gn {name t key} {
     global TY TX
-    gdrop $name $t $TY($key)
-    lappend TX($key) [tx $name $t]
+    lassign [tkey $key] k s
+    gdrop $name $t $TY($k)
+    lappend TX($k,$s) [tx $name $t]
 }
 
 # lower track to upper track of one net
 proc link {net x} {
     global TY TX
-    via via3 $x $TY(L:$net)
-    via via3 $x $TY(U:$net)
-    wire metal4 $x [expr {$TY(L:$net) - 0.05}] $x [expr {$TY(U:$net) + 0.05}]
-    lappend TX(L:$net) $x
-    lappend TX(U:$net) $x
+    lassign [tkey L:$net] kl s
+    lassign [tkey U:$net] ku
+    via via3 $x $TY($kl)
+    via via3 $x $TY($ku)
+    wire metal4 $x [expr {$TY($kl) - 0.05}] $x [expr {$TY($ku) + 0.05}]
+    lappend TX($kl,$s) $x
+    lappend TX($ku,$s) $x
+}
+
+# the x (or o) nets change sides at the axis: the net of side s4 goes over
+# on Metal4 from its own track (role r) to the other side's track (role ro),
+# the other net along the mirror path on Metal3; the band's other crossing
+# takes the other net on Metal4, so each net has one of each
+proc cross {b r ro s4} {
+    global TY TX
+    set c 0.8
+    set d 0.25
+    set y1 $TY($b:$r)
+    set y2 $TY($b:$ro)
+    # Metal4 net
+    via via3 [expr {$s4 * $c}] $y1
+    via via3 [expr {-$s4 * $c}] $y2
+    set e [expr {$c + 0.05}]
+    wire metal4 [expr {$s4 * $e}] $y1 [expr {-$s4 * $d}] $y1
+    wire metal4 [expr {-$s4 * $d}] $y1 [expr {-$s4 * $d}] $y2
+    wire metal4 [expr {-$s4 * $d}] $y2 [expr {-$s4 * $e}] $y2
+    lappend TX($b:$r,$s4) [expr {$s4 * $c}]
+    lappend TX($b:$ro,[expr {-$s4}]) [expr {-$s4 * $c}]
+    # Metal3 net, the mirror path
+    wire metal3 [expr {$s4 * $d}] $y1 [expr {$s4 * $d}] $y2
+    lappend TX($b:$r,[expr {-$s4}]) [expr {$s4 * $d}]
+    lappend TX($b:$ro,$s4) [expr {$s4 * $d}]
 }
 
 # one half: s = 1 right, -1 left
 proc latch_half {s} {
+    global S TY
+    set S $s
     if {$s > 0} {
         lassign {m3 m5 m15 m18 m19 m11 m9 m7 m14 m16 m17} n2 n4 n13 n22 n23 p10 p8 p6 p12 p20 p21
         lassign {inn db xb xa yb q qb 0} in d x xo y o oo or
@@ -313,6 +359,8 @@ proc latch_half {s} {
     # reset and cross-coupled PMOS
     dn $p10 D U:$d
     gn $p10 G U:clk
+    # clk down to the tail device, beside the crossings
+    wire metal2 [tx $p10 G] $TY(L:clk) [tx $p10 G] $TY(U:clk)
     dn $p8 D U:$x
     gn $p8 G U:clk
     dn $p6 D U:$x
@@ -345,24 +393,46 @@ proc latch_half {s} {
 }
 
 proc draw_latch {} {
-    global TY TX
+    global TY TX S
     array unset TX
-    # tail device on the axis
+    # tail device on the axis, gate (clk) out to both halves on Metal2
+    set S 0
     dev m1 sg13_lv_nmos 0 0.5 0 w 1.0 l 0.13 botc 0 viagate 0 viasrc 0  ;# tail
     dn m1 D L:tail
-    gn m1 G U:clk
+    gdrop m1 G $TY(L:clk) 0
     strap m1 S -0.9
+    # the tail drop's mirror image above the source, so tail sees both
+    # halves alike; no via1 onto the source's Metal1
+    set x [expr {-[tx m1 D]}]
+    set y [ty m1 D]
+    wire metal2 $x [expr {$y + 0.05}] $x [expr {$y - 0.55}]
+    via via2 $x $y
+    via via3 $x $y
+    rect metal3 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    wire metal4 $x [expr {$y - 0.05}] $x [expr {$TY(L:tail) + 0.05}]
+    via via3 $x $TY(L:tail)
+    lappend TX(L:tail,0) $x
     latch_half 1
     latch_half -1
-    foreach key [array names TX] { track $TY($key) {*}$TX($key) }
+    wire metal2 [tx m10 G] $TY(L:clk) [tx m11 G] $TY(L:clk)
+    # x and o change sides; each net once on Metal4, once on Metal3
+    cross L x xo -1
+    cross U x xo 1
+    cross L o oo 1
+    cross U o oo -1
+    foreach key [array names TX] {
+        lassign [split $key ,] k s
+        track $TY($k) {*}$TX($key)
+    }
     ptap -8.6 8.6 -0.9 0
     ntap -8.6 8.6 13.5 0
     rect nwell -9.0 11.0 9.0 14.0
     # ports
-    foreach {net key x} {inp L:inp -1.65 inn L:inn 1.65 clk U:clk 0.6 q U:q 5.0 qb U:qb -5.0} {
+    foreach {net key x} {inp L:in -1.65 inn L:in 1.65 q U:o 5.0 qb U:o -5.0} {
         set y $TY($key)
         pin $net metal3 [expr {$x - 0.15}] [expr {$y - 0.1}] [expr {$x + 0.15}] [expr {$y + 0.1}]
     }
+    pin clk metal2 -0.15 [expr {$TY(L:clk) - 0.1}] 0.15 [expr {$TY(L:clk) + 0.1}]
     pin gnd metal1 -1.0 -1.05 1.0 -0.75
     pin vdd metal1 -1.0 13.35 1.0 13.65
 }
