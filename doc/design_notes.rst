@@ -224,3 +224,66 @@ schematic). A scratch transient that swept the top plate showed why. The conduct
 by its PMOS diode and moves about 0.05 V, while the other rises 0.3 V to vdd. The 12 fF cross caps
 then no longer cancel the upper device's Cgd, and the top plate's charge departs from a straight
 line by 6.5 to 7.4 fC over the input range, against 2.6 to 3.1 fC for the landed design.
+
+Preamplifier linearity with a PMOS load
+---------------------------------------
+The load that met the gain rows at every crossing broke the staircase (see the preamplifier notes
+above), so the preamplifier was drawn a third time, with the pair, the output caps and the cross caps
+kept. Each output now has a PMOS current source (120u/0.3u) whose gate sits at ``mid``, and the rppd
+loads run from each output to ``mid``. The PMOS pair is then a diode for the common mode alone: the
+output common mode sits a PMOS Vsg below vdd and follows the pair's Vgs, while the resistors carry no
+bias current and set the differential gain. When the pair is steered, both outputs swing alike about
+``mid``, so the cross caps cancel the Miller charge again. Three steps were needed (scratch copies of the
+standard staircase deck with only the preamplifier changed, and ``signoff sim signoff/column.toml
+std_stair --corner tt``, schematic):
+
+#. With 12 fF cross caps the staircase was 1.31 LSB with a bow. With the pair steered, ``ap`` floated on
+   leakage with a microsecond time constant, and its excursion coupled through M8's gate into the top
+   plate: the top plate's charge departed from a line by 4.6 fC in a 20 us sweep and 3.6 fC in an
+   80 us sweep, so it depended on history.
+#. A 200 kOhm rppd between ``an`` and ``ap`` made the charge static (1.8 fC): 0.72 LSB, with the ends
+   now high and the middle low.
+#. 774 kOhm between ``an`` and ``ap`` and 14 fF cross caps: 0.654 LSB at tt. The gain is 9.33 or more at
+   the seven corners and crossings of the preamp bench, the noise estimate 0.171 LSB at tt, and ten
+   mismatch samples at ff_hot_low show no hysteresis.
+
+What is left is a weak bow from the gates' own capacitance against voltage, and it grows at the cold
+corner: the standard staircase at ss_cold reads 1.25 LSB, ends high and middle low (``signoff run
+signoff/column.toml``, schematic). R5 is 774 kOhm of rppd, about 3 mm of resistor and 40 % of the
+preamplifier's area; rhigh would make it about five times shorter.
+
+Drawing the core
+----------------
+The core is drawn by ``layout/core.tcl`` with the kit's Magic generators. These points cost a DRC or LVS
+run each (``signoff run signoff/core.toml --only drc,lvs,pex``):
+
+- ``flatten -nolabels`` also drops the top cell's own port labels, so the ports are recorded while
+  drawing and labelled after flattening.
+- With a via1 on the drain or source of a 0.3 um thin NMOS, the generator's Metal1 comes 0.16 um from
+  the gate contact (M1.b, 0.18 um); and on a thin 0.5 um PMOS its Metal2 gate pad comes 0.12 um from the
+  drain stubs (M2.b). The script puts its own vias further out, and gates leave on Metal1.
+- Drain strips of small devices, short Metal2 stubs and 0.3 um via landings are under the minimum
+  areas (M1.d, M2.d to M4.d): stubs grow away from the gate, and landings between stacked vias are
+  0.4 um square.
+- With one gate contact the generator shifts a device off its origin, so the script reads every
+  terminal's position from the generated cell's labels.
+- Magic writes rppd without its EXTBlock layer, so the build copies each rppd cell's pSD onto 111/0 with a
+  short KLayout step. A ``preamp.mag`` left in the build folder was reloaded under a new drawing and gave an
+  empty GDS, so the script deletes it first.
+- rppd strings are straight segments, and the kit's model counts each bend's heads. The segment lengths
+  (10 x 60.90, 2 x 70.50 and 34 x 88.31 um) are chosen so that each string has the schematic's
+  resistance; the extracted gain is within 0.001 of the schematic's.
+
+Latch extraction decided one way only
+-------------------------------------
+The first drawn latch passed DRC and LVS, but its extracted netlist decided the same way for -30, +30
+and -30 mV in (``signoff sim signoff/core.toml latch_decision --corner tt``). Its Metal3 tracks of the
+cross-coupled nets ran the full width, so one side's track lay over the other side's devices, and the
+clock ran up the axis beside xb's track: da-xa was 5.33 fF against db-xb 3.54 fF, clk-xb 0.85 fF against
+clk-xa 0.21 fF, and net totals were up to 2.8 fF apart, which is tens of mV of offset at a few fF a
+node. Each half's tracks now stay over that half at the heights of its mirror, the cross-coupled nets
+change sides in crossings at the axis (each net once on Metal4 and once on Metal3), and the clock rises
+at 0.9 um either side of the axis. Mirrored nets now agree within 0.014 fF and clk's coupling to xa
+and xb within 0.002 fF. The one-finger tail device still couples 0.065 fF more to da than to db. The
+decision at 1 mV on the extraction takes 1.68 ns at tt, 2.76 ns at ss_cold and 1.27 ns at ff_hot
+(schematic 0.77 and 1.24 ns), and the latch's remaining offset is 0.1 to 0.3 mV at tt.
