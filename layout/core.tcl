@@ -145,23 +145,16 @@ proc strap {name t yr} {
     rect metal1 [expr {$x - 0.15}] [expr {min([ty $name $t], $yr)}] [expr {$x + 0.15}] [expr {max([ty $name $t], $yr)}]
 }
 
-# substrate tap rail (gnd), contacts 0.16 high, centre y
-proc ptap {x1 x2 y {hv 1}} {
-    set c [expr {$hv ? "hvpsc" : "psc"}]
-    set d [expr {$hv ? "hvpsd" : "psd"}]
+# tap rail, contacts 0.16 high, centre y: p for the substrate (gnd), n for an n-well
+proc tap {kind x1 x2 y {hv 1}} {
+    set c [expr {$hv ? "hv${kind}sc" : "${kind}sc"}]
+    set d [expr {$hv ? "hv${kind}sd" : "${kind}sd"}]
     rect $d [expr {$x1 - 0.07}] [expr {$y - 0.15}] [expr {$x2 + 0.07}] [expr {$y + 0.15}]
     rect $c $x1 [expr {$y - 0.08}] $x2 [expr {$y + 0.08}]
     rect metal1 [expr {$x1 - 0.07}] [expr {$y - 0.15}] [expr {$x2 + 0.07}] [expr {$y + 0.15}]
 }
-
-# n-well tap rail
-proc ntap {x1 x2 y {hv 1}} {
-    set c [expr {$hv ? "hvnsc" : "nsc"}]
-    set d [expr {$hv ? "hvnsd" : "nsd"}]
-    rect $d [expr {$x1 - 0.07}] [expr {$y - 0.15}] [expr {$x2 + 0.07}] [expr {$y + 0.15}]
-    rect $c $x1 [expr {$y - 0.08}] $x2 [expr {$y + 0.08}]
-    rect metal1 [expr {$x1 - 0.07}] [expr {$y - 0.15}] [expr {$x2 + 0.07}] [expr {$y + 0.15}]
-}
+proc ptap {x1 x2 y {hv 1}} { tap p $x1 $x2 $y $hv }
+proc ntap {x1 x2 y {hv 1}} { tap n $x1 $x2 $y $hv }
 
 # --- sampler ---------------------------------------------------------------
 # columns: A ctl inverter (m7 over m8), B and C the shifter's halves

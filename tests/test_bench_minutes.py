@@ -1,17 +1,12 @@
-import importlib.util
 import os
-import pathlib
 
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
+from script import load_script
 
 
 def load():
-    spec = importlib.util.spec_from_file_location("bench_minutes", ROOT / ".ci" / "bench_minutes.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script("bench_minutes", ".ci/bench_minutes.py")
 
 
 def run_folder(root, bench, corner, began, ended):

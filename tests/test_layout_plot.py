@@ -1,13 +1,11 @@
-import importlib.util
 import struct
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-spec = importlib.util.spec_from_file_location("layout_plot", ROOT / "layout" / "plot.py")
-plot = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(plot)
+from script import load_script
+
+plot = load_script("layout_plot", "layout/plot.py")
 
 
 def png_size(path):

@@ -1,14 +1,8 @@
-import importlib.util
-import pathlib
-
-ROOT = pathlib.Path(__file__).resolve().parent.parent
+from script import load_script
 
 
 def load():
-    spec = importlib.util.spec_from_file_location("stimulus", ROOT / "benches" / "stimulus.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script("stimulus", "benches/stimulus.py")
 
 
 def test_committed_stimulus_is_what_the_generator_writes():
