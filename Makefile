@@ -9,9 +9,9 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all deps netlist seq layout test stair signoff crossings plots clean
+.PHONY: all deps netlist seq layout extract test stair signoff crossings plots clean
 
-all: netlist seq layout
+all: netlist seq layout extract
 
 netlist: $(NETLISTS)
 
@@ -54,6 +54,16 @@ layout:
 	! grep -q 'Error parsing' $(BUILD)/layout/magic.log || { grep -A3 'Error parsing' $(BUILD)/layout/magic.log; exit 1; }
 	for c in $(LAYOUT_CELLS); do \
 	  test -s $(BUILD)/layout/$$c.gds || { echo "layout: no $(BUILD)/layout/$$c.gds"; exit 1; }; \
+	done
+
+# the column simulates the drawn cells from the sign-off's own extraction (signoff extract, on the
+# core's configuration), with each transistor's parallel fingers merged by layout/extracted.py
+extract: layout netlist
+	rm -rf build/extracted $(BUILD)/merged
+	signoff extract signoff/core.toml $(LAYOUT_CELLS)
+	mkdir -p $(BUILD)/merged
+	for c in $(LAYOUT_CELLS); do \
+	  python3 layout/extracted.py build/extracted/$$c.spice $(BUILD)/xschem/$$c.spice $(BUILD)/merged/$$c.spice || exit 1; \
 	done
 # end drawn core
 

@@ -94,11 +94,11 @@ end
 
 let offset_std_mv = offsets[0] * 1000
 let offset_fast_mv = offsets[1] * 1000
-if abs(offset_std_mv) > abs(offset_fast_mv)
-  let offset_mv = offset_std_mv
-else
-  let offset_mv = offset_fast_mv
-end
+* the specification's figure is the fast setting's offset, the setting with the bias turn-on kick in
+* it; the standard setting's sigma is a row of its own under the same limit. (Taking, sample by
+* sample, whichever setting's offset is larger mixes two populations whose means differ by about
+* 16 mV, and its sigma then measures that difference, not a spread.)
+let offset_mv = offset_fast_mv
 echo "offset_std_mv = $&offset_std_mv"
 echo "offset_fast_mv = $&offset_fast_mv"
 echo "offset_mv = $&offset_mv"

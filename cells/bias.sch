@@ -145,9 +145,16 @@ C {lab_pin.sym} 2120 300 0 0 {name=l90 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 250 0 0 {name=M25 w=0.15u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 220 0 0 {name=l91 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 2380 250 0 0 {name=l92 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 2420 280 0 0 {name=l93 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 2420 280 0 0 {name=l93 sig_type=std_logic lab=c25}
 C {lab_pin.sym} 2420 250 0 0 {name=l94 sig_type=std_logic lab=gnd}
-T {tail clamp, a few uA} 2470 205 0 0 0.2 0.2 {}
-T {While the bias is off the clamp holds the tail near gnd, and during fast phi_r it sinks the few uA that} 2400 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 250 0 0 {name=M26 w=0.15u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 220 0 0 {name=l95 sig_type=std_logic lab=c25}
+C {lab_pin.sym} 2580 250 0 0 {name=l96 sig_type=std_logic lab=c25}
+C {lab_pin.sym} 2620 280 0 0 {name=l97 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 2620 250 0 0 {name=l98 sig_type=std_logic lab=gnd}
+T {tail clamp, a few uA, over a diode} 2470 205 0 0 0.2 0.2 {}
+T {While the bias is off the clamp holds the tail low, and during fast phi_r it sinks the few uA that} 2400 330 0 0 0.2 0.2 {}
 T {the inp device then passes, so the tail starts every turn-on from the same voltage however long the idle.} 2400 355 0 0 0.2 0.2 {}
+T {The diode M26 leaves the idle tail some 70 mV above gnd, so the preamplifier's pair, whose gates are} 2400 380 0 0 0.2 0.2 {}
+T {cleared to gnd, is held off: its leakage through the clamp fell from 82 to 3 nA at ff_hot.} 2400 405 0 0 0.2 0.2 {}
 T {Switched tail mirror, 2 or 15 times ibias, with a precharged gate} -220 -260 0 0 0.3 0.3 {}

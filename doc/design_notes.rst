@@ -287,3 +287,47 @@ at 0.9 um either side of the axis. Mirrored nets now agree within 0.014 fF and c
 and xb within 0.002 fF. The one-finger tail device still couples 0.065 fF more to da than to db. The
 decision at 1 mV on the extraction takes 1.68 ns at tt, 2.76 ns at ss_cold and 1.27 ns at ff_hot
 (schematic 0.77 and 1.24 ns), and the latch's remaining offset is 0.1 to 0.3 mV at tt.
+
+Column decks four times slower on the extracted core
+----------------------------------------------------
+The first sign-off of the column on the drawn core ran each deck on the sign-off's own extraction, and
+every staircase ran past its 20-minute limit, where the schematic's took 8 to 12 CPU-minutes; an offset
+sample took 3.3 CPU-minutes in place of 48 s (``signoff run signoff/column.toml``). The preamplifier's
+extraction has 169 transistor instances, one for each drawn finger (the input pair and self-cascodes 16
+fingers a device, the PMOS loads 40, and their dummies), against 15 instances with ng in the schematic,
+and each is one PSP evaluation a time step. The column now simulates the sign-off's extraction
+(``signoff extract signoff/core.toml``) with each transistor's parallel fingers merged into one
+instance with m and the mean of the fingers' junction areas and perimeters (``make extract``,
+``layout/extracted.py``): 83 instances, every coupling capacitor kept. Magic's own ``ext2spice merge``
+was tried first and not kept: it sums the areas onto one finger, which m then multiplies again. The
+merged preamplifier gives the same gains as the unmerged one to five digits at tt (14.665 and 14.940,
+``preamp`` bench), and the kit's mismatch model scales each instance's threshold spread with
+1/sqrt(m W L), so a merged device draws the spread of its fingers together. A standard staircase at tt
+then takes 11 CPU-minutes.
+
+The offset figure mixed the two settings
+----------------------------------------
+The offset bench gave, for each sample, whichever setting's offset was larger in magnitude. On the
+extracted core at tt (30 samples) the standard setting's offset was -3.85 mV mean and 1.98 mV sigma
+and the fast setting's +11.92 mV mean and 2.03 mV sigma, so in most samples the fast one was taken, in
+a few the standard one, and the sigma of that mixture was 4.11 mV: the 15.8 mV between the two means,
+not a spread. The specification's figure is now the fast setting's offset, the one with the bias
+turn-on kick in it, and the standard setting keeps its own row (``offset_std_sigma``) under the same
+limit. The fast setting's mean offset, +11.9 mV, is a systematic shift of the dark code, which the
+rows ``fast_dark_range`` and ``fast_bright_range`` hold.
+
+Idle current through the tail clamp
+-----------------------------------
+On the extracted core the idle row read 162.9 nA at ff_hot against 100 (``signoff run
+signoff/column.toml``). A copy of the idle deck with a zero-volt source in each cell's vdd put 82.5 nA
+in the preamplifier, 18.7 nA in the bank's kit inverters, 6.7 nA in the bias, 4.8 nA in the latch, 1.7 nA
+in C_R's pedestal driver and the rest in the kit cells between logic and analog. In idle both inputs are
+cleared to gnd and the tail clamp held the tail at 7.6 mV, so the input pair (80 um of 0.18 um NMOS
+a side with its self-cascodes) sat at Vgs = -7.6 mV and passed its off current from the PMOS loads,
+whose gates follow the outputs, through the clamp. The clamp now pulls the tail to gnd through a
+diode-connected NMOS (0.15u/1u). In idle the tail then rests some 70 mV up, where the pair's leakage
+equals the diode's, and the preamplifier draws 2.7 nA; a 0.15u/4u diode gave 1.6 nA. The column's idle
+current is 82.0 nA at ff_hot (``signoff sim signoff/column.toml idle --corner ff_hot``, extracted core).
+During fast phi_r the tail now sits a diode drop higher, and the fast setting's mean offset rose from
++11.9 to +14.9 mV and its sigma from 2.03 to 2.23 mV (``offset``, 30 samples at tt); the standard setting
+moved from -3.85 to -4.05 mV and from 1.98 to 2.04 mV.
