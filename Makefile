@@ -78,6 +78,7 @@ stair: deps all
 	cat $(BUILD)/signoff/column.sim.std_stair/spec/std_stair/tt/post.log
 
 signoff: deps all
+	signoff run signoff/core.toml
 	signoff run signoff/column.toml
 
 # each block's shortest bench and both staircases at the crossings of the specification's ranges

@@ -9,6 +9,9 @@
 .csparam t_end={t_b9 + 0.1*h}
 .csparam t_r_end={t_r_end}
 .tran 1n {t_b9}
+* largest time step: 1 ns in fast mode, 5 ns in standard mode, whose half-cycles are 500 ns; the
+* edges themselves are taken in steps well under 1 ns
+.csparam t_max={fast ? 1n : 5n}
 
 .control
 set num_threads=1
@@ -22,7 +25,7 @@ set order_wrong = 0
 foreach mode 1 0
   alterparam fast = $mode
   reset
-  tran 1n $&t_end
+  tran 1n $&t_end 0 $&t_max
   * a failed measure keeps the value set before it
   let clear_r_off = -1
   let clear_s_off = -1

@@ -7,7 +7,7 @@
 .include benches/bench_supplies.spice
 
 .param t_std=100n t_fast=1.3u t_on=900n e=0.5n
-.param cm=0.99
+.param cm=0.978
 
 * logic levels with 0.5 ns edges, through the kit buffers
 vbias_en bias_en 0 pwl(0 0 {t_std} 0 {t_std + e} {vdd} {t_std + t_on} {vdd} {t_std + t_on + e} 0
@@ -32,7 +32,8 @@ xpre inp inn outp outn tail_p bias_hi_k vdd 0 preamp
 xlat outp outn 0 q qb vdd 0 latch
 
 .option method=gear
-.tran 0.5n {t_fast + t_on + 10n}
+* largest time step 2 ns, against wake-up times of 24 to 31 ns
+.tran 0.5n {t_fast + t_on + 10n} 0 2n
 
 .csparam t_off={t_std - 10n}
 .csparam t_std={t_std + e / 2}

@@ -4,6 +4,11 @@
 .include benches/column_bench.spice
 .include spice/column.spice
 .option method=gear reltol=1e-4
-.tran 1n {tstop}
+* 1 TOhm from every node to gnd: the operating point of the extracted column did not converge at tt
+* in fast mode without it; about 1 pA a node, far below the idle and energy figures
+.option rshunt=1e12
+* largest time step 5 ns: 1 ns gave the same codes within one code at one level (tt, ss_cold), in
+* twice the CPU time
+.tran 1n {tstop} 0 5n
 .include benches/column_probe.spice
 .end

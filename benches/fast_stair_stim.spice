@@ -19,6 +19,6 @@ bpair pix_gs pix_gw v = v(window) * v(pair_step)
 .csparam reset_v=0.95 gate_guess=2.316 follower_gain=0.837
 .csparam gate_stop0=4e-07 gate_stop1=8e-07 gate_stop2=1.2e-06
 .csparam probes=2 half_guess=0.267 pair_lsb=0.0022
-.csparam search0_b9=1.898e-06 search0_look=1.948e-06 search0_stop=1.97e-06
-.csparam search1_b9=3.198e-06 search1_look=3.248e-06 search1_stop=3.27e-06
+.csparam search0_b9=1.948e-06 search0_look=1.998e-06 search0_stop=2.02e-06
+.csparam search1_b9=3.248e-06 search1_look=3.298e-06 search1_stop=3.32e-06
 .csparam pair_low_stop=3.492e-05

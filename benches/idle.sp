@@ -4,6 +4,7 @@
 .include benches/column_bench.spice
 .include spice/column.spice
 .option method=gear reltol=1e-4
-.tran 1n {tstop}
+* largest time step 5 ns: the idle current is read as an average over microseconds
+.tran 1n {tstop} 0 5n
 .include benches/column_probe.spice
 .end

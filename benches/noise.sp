@@ -9,9 +9,9 @@ iref 0 ibias_n {ibias_ref}
 ven en 0 {vdd}
 vhi hi 0 0
 
-* differential drive at the column's common mode (0.95 V reset level plus the 37 mV pedestal),
+* differential drive at the column's common mode (0.95 V reset level plus the 28 mV pedestal),
 * then at 1.0 V, through noiseless controlled sources; the figure is the worse of the two
-vcm cm 0 0.987
+vcm cm 0 0.978
 vid id 0 0 ac 1
 einp inp cm id 0 0.5
 einn inn cm id 0 -0.5
@@ -47,8 +47,8 @@ echo "lsb_mv = $&lsb_mv"
 * unit cap_cmim of 1.14 um x 1.14 um: the unit is estimated from 1.5 fF/um2 and 40 aF/um as
 * 2.13 fF, so each capacitor is about 2.18 pF.
 
-* common mode 0.987 V
-alter vcm dc = 0.987
+* common mode 0.978 V
+alter vcm dc = 0.978
 op
 let tkel = v(tk)
 set tkel = "$&tkel"

@@ -4,17 +4,19 @@
 
 .option method=gear reltol=1e-4
 .tran 1n {t_stop}
+* time step, which is also the largest: 50 a half-cycle in standard mode
+.csparam t_step={fast ? 2n : 10n}
 
 .control
 set num_threads=1
-save v(cmp) v(xana.top) v(xana.inp) v(xana.clr_r_k) v(xana.xcore.xsr.gate) v(xana.xcore.xss.gate)
+save v(cmp) v(xana.top) v(xana.inp)
 * each tran makes a new plot, so results are carried in variables
 
 * full-scale step: every bit at once, from a low signal level
 alterparam all_bits = 1
 alterparam d = 0.5
 reset
-tran 1n $&t_stop
+tran $&t_step $&t_stop
 meas tran top_before find v(xana.top) at=$&t_look_before
 meas tran top_after find v(xana.top) at=$&t_look_after
 let step = top_after - top_before
@@ -25,37 +27,19 @@ set step_all = "$&step"
 alterparam all_bits = 0
 alterparam d = 0.29
 reset
-tran 1n $&t_stop
+tran $&t_step $&t_stop
 meas tran top_before find v(xana.top) at=$&t_look_before
 meas tran top_after find v(xana.top) at=$&t_look_after
 let step = top_after - top_before
 set step9 = "$&step"
 
-* break-before-make of the samplers, standard then fast timing, made by the column's interlock
-* (the row asks 1 ns): the clear of C_R is off (gate below 0.4 V) before switch R conducts (gate
-* above 0.65 V, its output at gnd), and switch R is off (gate below 1.6 V, 0.65 V above the reset
-* level) before switch S conducts
-foreach mode 1 0
-  alterparam fast = $mode
-  reset
-  tran 1n $&t_stop
-  meas tran clear_off when v(xana.clr_r_k)=0.4 fall=1
-  meas tran reset_on when v(xana.xcore.xsr.gate)=0.65 rise=1
-  meas tran reset_off when v(xana.xcore.xsr.gate)=1.6 fall=1
-  meas tran signal_on when v(xana.xcore.xss.gate)=0.65 rise=1
-  let gap_clear = (reset_on - clear_off) * 1e9
-  let gap_phase = (signal_on - reset_off) * 1e9
-  set gap_clear_$mode = "$&gap_clear"
-  set gap_phase_$mode = "$&gap_phase"
-end
-
 foreach target 0.005 -0.005
   set d_now = 0.29
   set first = 1
-  repeat 4
+  repeat 3
     alterparam d = $d_now
     reset
-    tran 1n $&t_stop
+    tran $&t_step $&t_stop
     let input_difference = v(xana.inp) - v(xana.top)
     meas tran difference find input_difference at=$&t_look_after
     meas tran decision find v(cmp) at=$&t_read
@@ -94,16 +78,5 @@ echo "b9_ratio = $&b9_ratio"
 echo "above_mv = $&above_mv"
 echo "below_mv = $&below_mv"
 echo "wrong = $&wrong"
-let gaps = vector(4)
-let gaps[0] = $gap_clear_0
-let gaps[1] = $gap_phase_0
-let gaps[2] = $gap_clear_1
-let gaps[3] = $gap_phase_1
-let bbm_ns = vecmin(gaps)
-echo "bbm_clear_std_ns = $gap_clear_0"
-echo "bbm_phase_std_ns = $gap_phase_0"
-echo "bbm_clear_fast_ns = $gap_clear_1"
-echo "bbm_phase_fast_ns = $gap_phase_1"
-echo "bbm_ns = $&bbm_ns"
 .endc
 .end

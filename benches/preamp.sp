@@ -1,10 +1,10 @@
 * hodsar preamp: differential gain at both tail settings, biased by the bias cell, loaded by the latch,
-* at the column's common mode (0.95 V reset level plus the 37 mV pedestal) and at 1.0 V; each
+* at the column's common mode (0.95 V reset level plus the 28 mV pedestal) and at 1.0 V; each
 * setting's figure is the worse of the two. The tail current at balance, column common mode, is
 * printed for each setting: the bias cell sets it, and the preamplifier must not starve it.
 .include benches/bench_supplies.spice
 
-.param hi_level=0 cm=0.987
+.param hi_level=0 cm=0.978
 ven bias_en 0 {vdd}
 vhi bias_hi 0 {vdd * hi_level}
 vcm cm 0 {cm}
@@ -24,7 +24,7 @@ xlat outp outn 0 q qb vdd 0 latch
 set num_threads=1
 * column common mode, then 1.0 V
 let cms = vector(2)
-let cms[0] = 0.987
+let cms[0] = 0.978
 let cms[1] = 1.0
 let gains = vector(4)
 let currents = vector(4)

@@ -121,9 +121,9 @@ def lines(plan):
     ]
     about = [when for when, level in zip(plan.starts, plan.levels) if level is None]
     for index, when in enumerate(about[:plan.probes]):
-        # top before b9 (8h), top and inp just before the first strobe (9h), and a stop once it is taken
-        text.append(f".csparam search{index}_b9={when + 8 * half - 2e-9:.6g} search{index}_look={when + 9 * half - 2e-9:.6g}"
-                    f" search{index}_stop={when + 9 * half + 20e-9:.6g}")
+        # top before b9 (9h), top and inp just before the first strobe (10h), and a stop once it is taken
+        text.append(f".csparam search{index}_b9={when + 9 * half - 2e-9:.6g} search{index}_look={when + 10 * half - 2e-9:.6g}"
+                    f" search{index}_stop={when + 10 * half + 20e-9:.6g}")
     if plan.probes:
         text.append(f".csparam pair_low_stop={about[plan.probes] + plan.hold_half * half + 20e-9:.6g}")
     return text

@@ -9,7 +9,7 @@ C {ipin.sym} -600 -160 0 0 {name=p2 lab=ped}
 C {iopin.sym} -600 -120 0 0 {name=p3 lab=vref}
 C {iopin.sym} -600 -80 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -600 -40 0 0 {name=p5 lab=gnd}
-T {reference cap, 1024 units as in the bank, 64 of them on the pedestal driver} -400 -400 0 0 0.3 0.3 {}
+T {reference cap, 1024 units as in the bank, 48 of them on the pedestal driver} -400 -400 0 0 0.3 0.3 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -200 0 0 0 {name=x1 VDD=vdd VSS=gnd prefix=sg13g2_ }
 N -240 0 -260 0 {lab=ped}
 C {lab_pin.sym} -260 0 0 0 {name=l6 sig_type=std_logic lab=ped}
@@ -32,7 +32,7 @@ N 0 -70 -20 -70 {lab=drive}
 C {lab_pin.sym} -20 -70 0 0 {name=l10 sig_type=std_logic lab=drive}
 N 40 -70 60 -70 {lab=vref}
 C {lab_pin.sym} 60 -70 2 0 {name=l11 sig_type=std_logic lab=vref}
-T {sized as bit 6 (64 units)} 90 -100 0 0 0.25 0.25 {}
+T {sized as bit 6 (64 units), for 48} 90 -100 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 20 70 0 0 {name=MN1
 l=0.13u
 w=0.75u
@@ -50,7 +50,7 @@ C {lab_pin.sym} -20 70 0 0 {name=l14 sig_type=std_logic lab=drive}
 N 40 70 60 70 {lab=gnd}
 C {lab_pin.sym} 60 70 2 0 {name=l15 sig_type=std_logic lab=gnd}
 T {sized as bit 6} 90 40 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 200 -200 0 0 {name=CP[63:0]
+C {sg13g2_pr/cap_cmim.sym} 200 -200 0 0 {name=CP[47:0]
 model=cap_cmim
 w=1.14u
 l=1.14u
@@ -60,8 +60,8 @@ N 200 -230 200 -250 {lab=top}
 C {lab_pin.sym} 200 -250 1 0 {name=l16 sig_type=std_logic lab=top}
 N 200 -170 200 -150 {lab=plate}
 C {lab_pin.sym} 200 -150 3 0 {name=l17 sig_type=std_logic lab=plate}
-T {pedestal group, 64 units: about 37 mV, so the fast mode keeps a margin after the bias turn-on kick} 220 -160 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 600 -200 0 0 {name=CG[959:0]
+T {pedestal group, 48 units: about 28 mV, which centres both modes' codes in their ranges} 220 -160 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 600 -200 0 0 {name=CG[975:0]
 model=cap_cmim
 w=1.14u
 l=1.14u
@@ -71,4 +71,4 @@ N 600 -230 600 -250 {lab=top}
 C {lab_pin.sym} 600 -250 1 0 {name=l18 sig_type=std_logic lab=top}
 N 600 -170 600 -150 {lab=gnd}
 C {lab_pin.sym} 600 -150 3 0 {name=l19 sig_type=std_logic lab=gnd}
-T {960 units on gnd} 620 -160 0 0 0.25 0.25 {}
+T {976 units on gnd} 620 -160 0 0 0.25 0.25 {}

@@ -331,3 +331,72 @@ current is 82.0 nA at ff_hot (``signoff sim signoff/column.toml idle --corner ff
 During fast phi_r the tail now sits a diode drop higher, and the fast setting's mean offset rose from
 +11.9 to +14.9 mV and its sigma from 2.03 to 2.23 mV (``offset``, 30 samples at tt); the standard setting
 moved from -3.85 to -4.05 mV and from 1.98 to 2.04 mV.
+
+Sampling with the comparator on
+-------------------------------
+On the extracted core the standard staircase's zero-signal code was 82 at tt, 112 at ss_cold and 78 at
+ff_hot, the 0.5 V code at ss_cold was 5.7 LSB short of the range's edge at 3 sigma of offset (row
+``bright_range``), and the fast staircase at ss_cold read 1.10 LSB against 1 (``signoff run
+signoff/column.toml``). A copy of the standard staircase deck at ss_cold, run by hand for one conversion
+with the preamplifier's nodes saved, showed the cause. The standard bias came on with phi_r, while the top
+plate was cleared to gnd, so the whole tail went through the inp device, whose drain fell to 0.31 V with
+its source at 0.31 V: deep triode. When S then sampled and the top plate rose to 0.95 V, the tail rose by
+190 mV and the drain by 240 mV, and the floating C_R rose 21.6 mV with them through the device's channel
+capacitance. The step depends on how far into triode the device goes, so on the corner. The fast mode has
+the same mechanism at its bias turn-on, which lands while S samples.
+
+A first change, the tail clamp straight to gnd again in place of its diode, left the fast staircase at
+ss_cold at 1.06 LSB (``signoff sim signoff/column.toml fast_stair --corner ss_cold`` on a scratch copy),
+so the diode was not the cause. The sequencer now enables the bias only once both samplers have opened:
+at 2h in standard mode, as S opens, and at 7h in fast mode, a half-cycle after S has opened. Both inputs
+then float in the same state at turn-on, whatever the signal. With the fast bias at 7h and b9 at 8h the
+comparator had 100 ns to wake, and the half-scale pair after 20 us of idle read one code wrong at ss_cold
+(its first strobe decided about 3 mV off the probe conversions' transition); the fast conversion now
+takes one half-cycle more, b9 at 9h and the first strobe at 10h, 150 ns after bias enable, and lasts
+1.27 us against the specification's 1.3 us. On the scratch copy with bias at 2h and 7h (before the extra
+half-cycle) the standard staircase read 0.47 LSB at tt and 0.71 LSB at ss_cold, zero-signal codes 75
+and 74, and the fast one 0.63 LSB at ss_cold.
+
+Operating point of the fast staircase at tt
+-------------------------------------------
+On the extracted core the fast staircase deck at tt failed its operating point (gmin and source
+stepping both failed), and ngspice went on with a broken lead-in. An operating point of the same deck
+converged with ``.option rshunt=1e12``, which both staircase decks now set: 1 TOhm from every node to gnd,
+about 1 pA a node.
+
+First fast decision after 20 us of idle
+---------------------------------------
+With the bias enabled after both samples, the fast half-scale pair at ss_cold read one code wrong: the
+conversion one LSB below the MSB transition read 128 (``fast_half_pair``, ``signoff run
+signoff/column.toml``). Two things add up. The probe conversions place the pair from inp - top just
+before the first strobe, which leaves out the comparator's own offset at that strobe, about 3 mV at
+ss_cold, so the pair sat at -0.74 and +1.39 LSB about the transition of the staircase's best-fit line.
+And the first decision after a long idle moves: a hand-run copy of the fast staircase deck at ss_cold with
+the preamplifier's nodes saved shows the outputs' midpoint (the PMOS loads' gate) at 0.80 V just before
+bias enable after 20 us of idle, against 0.77 V after the 150 ns gap of the staircase, because with the
+bias off only the few microamps of the tail clamp set the outputs, and they drift for microseconds. The
+first strobe, 150 ns later, finds the midpoint settled (0.632 V in every conversion), but the inputs have
+taken the outputs' different swing through the pair's capacitances. Runs at ss_cold, 64-unit pedestal:
+
+- bias at 4h, while S samples (the first design): pair right (-1.14 and +1.29 LSB), but the fast staircase
+  at 1.10 LSB and the standard one 5.7 LSB short of its range (above);
+- bias after both samples, at 7h with b9 at 8h (100 ns of wake): pair -0.75 and +1.39 LSB, one wrong;
+- the same with b9 at 9h (150 ns of wake): -0.74 and +1.39 LSB, one wrong;
+- that, with two more hard tail clamps (0.15u/4u) on while either sampler conducts, so that the pair
+  passes a few microamps through its loads in every conversion: -1.66 and +0.96 LSB, one wrong the other
+  way, and 1.66 LSB apart, past the 1.5 of ``fast_half_pair_near``; not kept.
+
+With the pedestal at 48 units (next note) the pair reads right at all three corners, at -0.83 and +1.32
+LSB at ss_cold. The movement after a long idle is still there, and the least gap, 0.83 LSB, is the
+margin that is left. A bias that keeps the loads' midpoint at its working level in idle would remove it.
+
+Pedestal of 48 units
+--------------------
+Once the bias came on after both samples, the kick no longer lowered the codes, and with the 64-unit
+pedestal the zero-signal codes rose to 75 (standard) and 19 (fast); the fast 0.5 V code at ff_hot was
+then 2.5 LSB from the top of the range at 3 sigma of offset (``fast_bright_range``), against 13.5 LSB at
+the dark end. With 48 units (about 28 mV) both modes are centred: a dark pixel reads code 58 to 60 in
+standard mode and 14 to 15 in fast mode, and the margins at 3 sigma of the specification's 4 mV are 36 to
+38 LSB (dark) and 23 to 40 LSB (bright) in standard mode, 8.5 to 9.5 and 6.5 to 10.5 LSB in fast mode
+(``signoff run signoff/column.toml``). The preamplifier and noise benches now run at the common mode
+that this gives, 0.978 V, and at 1.0 V, and the bias bench at 0.978 V.

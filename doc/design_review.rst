@@ -5,8 +5,9 @@ The plan of the column was reviewed before design work started, by reading the s
 plan and working concrete cases through them, and a second reading added five more cases. Nothing was
 simulated in the review. Each finding below is a case that failed on paper, with the fix now in the design
 and the test or run that would fail if the fault came back. The state column says what the last run showed
-(``signoff run signoff/column.toml``, schematic netlists); a state of *pending* means the covering row is on
-``signoff/pending``.
+(``signoff run signoff/column.toml``: the samplers, preamplifier and latch from the sign-off's extraction of
+their layout, the bank, C_R and bias from their schematics); a state of *pending* means the covering row is
+on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -31,8 +32,9 @@ and the test or run that would fail if the fault came back. The state column say
    * - DR2
      - The first fast strobe came 450 ns after bias enable, and both conversion times sat on their limits.
      - high
-     - Half-cycle schedule: standard 23 half-cycles (11.5 us), fast 24 half-cycles (1.2 us) with bias
-       enable 250 ns before the first strobe.
+     - Half-cycle schedule: standard 23 half-cycles (11.5 us), fast 25 half-cycles (1.27 us) with bias
+       enable 150 ns before the first strobe (250 ns until the bias moved after both samples, see the
+       design notes).
      - ``fast_stair.wake_ns``, ``std_stair.conv_us``, ``fast_stair.conv_us`` at every corner.
      - met at tt, ss_cold, ff_hot: wake 250 ns, 11.54 us, 1.22 us
    * - DR3
@@ -60,8 +62,8 @@ and the test or run that would fail if the fault came back. The state column say
    * - DR6 (2nd-1)
      - A column with a negative offset reads code 0 for dark pixels: a dead zone of up to 15 LSB.
      - high
-     - C_R has a 32-unit pedestal group that goes to vref after phi_r, so a dark pixel reads about
-       code 33; standard bias enable comes during phi_r.
+     - C_R has a pedestal group that goes to vref after phi_r (32 units in the plan, 48 now), so a dark
+       pixel reads about code 50 in standard mode and 14 in fast mode.
      - Project rows ``dark_range`` and ``bright_range`` on the standard staircase at every corner (the
        zero and 0.5 V codes with 3 sigma of the specification's 4 mV offset).
      - met at all three corners, standard and fast (rows ``fast_dark_range``, ``fast_bright_range`` too)
@@ -163,7 +165,7 @@ specification's ranges. Each finding below failed in one of those runs or on pap
      - high
      - PMOS current-source loads whose gates sit at the outputs' midpoint through the rppd loads, so the
        output common mode follows the pair's Vgs and the resistors set the gain.
-     - Rows ``preamp_gain_std`` and ``preamp_gain_fast`` at every corner, at 0.987 V and 1.0 V in;
+     - Rows ``preamp_gain_std`` and ``preamp_gain_fast`` at every corner, at the common mode and at 1.0 V in;
        ``make crossings``.
      - @RV4@
    * - RV5
@@ -172,8 +174,9 @@ specification's ranges. Each finding below failed in one of those runs or on pap
      - high
      - Found by block runs: a first fast conversion after a long idle read low (the floating tail, now
        clamped), and the preamplifier left saturation hot at low supply (RV4).
-     - ``make crossings`` (both staircases at four crossings); rows ``fast_linearity_low_supply`` (ff_hot at
-       1.08 V and 3.0 V) and ``std_linearity_slow_hot`` (ss_cold at 85 C) in CI.
+     - ``make crossings`` (each block's shortest bench and both staircases at four crossings, figures in
+       ``doc/crossings.rst``); the short benches' supply crossings as rows with ``at`` in CI
+       (``preamp_gain_std_low_supply``, ``preamp_gain_fast_low_supply``, ``break_before_make_vddh_high``).
      - @RV5@
    * - RV6
      - Standard mode raised the pedestal on the edge where phi_s opens, so its order against S's opening
@@ -206,7 +209,7 @@ specification's ranges. Each finding below failed in one of those runs or on pap
    * - RV10
      - The preamplifier's gain rows ran at 0.95 V, the column at about 0.99 V.
      - medium
-     - The preamp and noise benches run at the column's common mode (0.987 V) and at 1.0 V, each row on
+     - The preamp and noise benches run at the column's common mode (0.978 V, 0.987 V before the pedestal went to 48 units) and at 1.0 V, each row on
        the worse.
      - Rows ``preamp_gain_std``, ``preamp_gain_fast`` and ``noise`` at every corner.
      - @RV10@

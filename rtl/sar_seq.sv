@@ -2,7 +2,8 @@
 // A start sampled on a rising clk edge runs one conversion. The reset and signal levels are sampled
 // and the pedestal is raised (with b9 in standard mode, once both samplers have long been open), then
 // one bit is tried per clock period from b9 down (to b0 in standard mode, to b2 in fast mode), with the
-// comparator strobed in the second half of each trial. The samplers' phases meet on one edge; the
+// comparator strobed in the second half of each trial. The bias is enabled only once both samplers
+// have opened, so that its turn-on finds both inputs floating in the same state whatever the signal. The samplers' phases meet on one edge; the
 // column's kit cells keep each switch off until the one before it has opened. The schedule
 // is counted in half-cycles, so the state is held in both-edge registers (a rising-edge and a
 // falling-edge flop whose XOR is the value), and every output is one of these registers.
@@ -67,11 +68,10 @@ module sar_seq (
         next.phi_r   = 1'b1;
         next.clr_r_n = 1'b1;
         next.clr_s_n = !mode_in;
-        next.bias_en = !mode_in;
       end
     end else begin
       half  = state.half + 5'd1;
-      first = state.fast ? 5'd8 : 5'd3;
+      first = state.fast ? 5'd9 : 5'd3;
       last  = state.fast ? 10'b00_0000_0100 : 10'b00_0000_0001;
       next.half = half;
 
@@ -81,12 +81,14 @@ module sar_seq (
         next.phi_s   = half >= 5'd3 && half < 5'd6;  // 150 ns, as long as phi_r, so the pixel's settling error cancels
         next.clr_s_n = half >= 5'd2;
         next.ped     = half >= 5'd4;
-        next.bias_en = half >= 5'd4;
-        next.bias_hi = half >= 5'd4;
+        // a half-cycle after S has opened, 150 ns before the first strobe
+        next.bias_en = half >= 5'd7;
+        next.bias_hi = half >= 5'd7;
       end else begin
         next.phi_r = 1'b0;
         next.phi_s = half == 5'd1;
         next.ped   = half >= 5'd3;  // with b9, a half-cycle after phi_s has ended
+        next.bias_en = half >= 5'd2;  // as S opens: 1 us before the first strobe
       end
 
       // bit trials

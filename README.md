@@ -2,65 +2,92 @@
 
 hodsar is one column of a column-parallel successive-approximation ADC for a CMOS image sensor, on
 IHP SG13G2. It converts the difference between a pixel's reset level and its signal level (Vr - Vs)
-to 10 bits in 11.5 us at a 1 MHz clock, or to 8 bits in 1.2 us at 10 MHz in a fast mode. It is a
+to 10 bits in 11.5 us at a 1 MHz clock, or to 8 bits in 1.27 us at 10 MHz in a fast mode. It is a
 charge-redistribution converter with no op-amp, after *CMOS Active Pixel Sensor with On-Chip
 Successive Approximation Analog-to-Digital Converter* (Zhou, Pain, Fossum), section II-A: the reset
 level is held on a reference capacitor at the comparator's positive input, the signal on the top plate
 of a binary capacitor bank at its negative input, and the bits are tried from the largest capacitor
 down so that the top plate climbs toward the reset level. The comparator draws bias only while it
-converts.
+converts, and its bias comes on only once both samples are held.
 
 ```
- bus ──┬── sampler R (level shifter, hv switch, clear) ── inp ──┬── C_R: 960 Cu to gnd, 64 Cu pedestal ◄── ped
+ bus ──┬── sampler R (level shifter, hv switch, clear) ── inp ──┬── C_R: 976 Cu to gnd, 48 Cu pedestal ◄── ped
        │                                                        └──► preamp + ──► StrongARM latch ── q ─► cmp
        └── sampler S (level shifter, hv switch, clear) ── top ──┬── bank: 1023 Cu binary + 1 dummy        ▲ strobe
-                                                                └──► preamp -   (rppd loads, 2 settings)
+                                                                └──► preamp -
                     bank plates ◄── kit inverter, then inverter on vref ◄── b[9:0]
- ibias ──► bias: switched mirror, 8 or 60 uA, kicked gate ── tail ──► preamp
+ preamp: NMOS pair with self-cascodes, PMOS loads whose gates sit at the outputs' midpoint through
+         rppd loads (a second rppd leg on each side in the fast setting), 30 fF at each output
+ ibias ──► bias: 4 uA reference, switched mirror x2 or x15 (8 or 60 uA), kicked gate, tail clamp over a diode
+ phi_r, phi_s, clears ──► interlock of kit cells (nor4_1 slow release, and2_1): each switch waits for the one before
  clk ──► sar_seq (SystemVerilog, in ngspice through d_cosim and Verilator) ── phases, bits, bias, done, code[9:0]
 ```
 
 ## Results
 
-Every figure below comes from the schematic netlists (nothing is drawn yet), from
-`signoff run signoff/column.toml` (the run CI makes), at tt (1.2 V, 3.3 V, 27 C), ss_cold (1.08 V, 3.0 V,
--20 C) and ff_hot (1.32 V, 3.6 V, 85 C). One bench at one corner is `signoff sim signoff/column.toml
-BENCH --corner CORNER`. The specification's limits are in `signoff/column.limits.toml`;
-`signoff/pending` lists every row that is not met yet, with its reason.
+The samplers, the preamplifier and the latch are drawn (`layout/core.tcl`) and every column figure
+below simulates them from the sign-off's extraction of that layout (`signoff extract
+signoff/core.toml`, each transistor's parallel fingers merged into one instance by
+`layout/extracted.py`); the capacitor bank, C_R, the bias cell and the kit cells are simulated from
+their schematics and the kit's SPICE. The figures come from `signoff run signoff/column.toml` (the run CI
+makes) at tt (1.2 V, 3.3 V, 27 C), ss_cold (1.08 V, 3.0 V, -20 C) and ff_hot (1.32 V, 3.6 V, 85 C).
+One bench at one corner is `signoff sim signoff/column.toml BENCH --corner CORNER`. The
+specification's limits are in `signoff/column.limits.toml`; `signoff/pending` lists every row that is
+not met yet, with its reason.
 
 | figure | tt | ss_cold | ff_hot | limit | bench |
 |---|---|---|---|---|---|
-| standard staircase, worst code error from the best-fit line | 0.91 LSB | 0.67 LSB | 1.03 LSB | 1.5 LSB | `std_stair` |
+| standard staircase, worst code error from the best-fit line | 0.47 LSB | 0.79 LSB | 0.64 LSB | 1.5 LSB | `std_stair` |
 | standard conversion time, start to done | 11.54 us | 11.54 us | 11.54 us | 12 us | `std_stair` |
-| standard energy per conversion, wake-up included | 125.4 pJ | | | 300 pJ | `std_stair` |
-| fast staircase, worst 8-bit code error | 0.93 LSB | 0.63 LSB | 0.41 LSB | 1 LSB | `fast_stair` |
-| fast conversion time | 1.22 us | 1.22 us | 1.22 us | 1.3 us | `fast_stair` |
-| fast wake-up, bias enable to first strobe | 250 ns | 250 ns | 250 ns | 300 ns | `fast_stair` |
-| fast energy per conversion | 82.8 pJ | | | 250 pJ | `fast_stair` |
-| offset sigma, 30 samples, worse of both bias settings | 4.61 mV (open) | | | 4 mV | `offset` |
-| input-referred noise, standard (an estimate from .noise plus kT/C) | 0.17 LSB | 0.14 LSB | 0.21 LSB | 0.4 LSB | `noise` |
-| idle current | | | 79.8 nA | 100 nA | `idle` |
-| preamplifier gain, standard / fast | 10.3 / 9.1 | 13.2 / 11.3 | 8.3 / 7.35 | 8 (budget) | `preamp` |
+| standard energy per conversion, wake-up included | 129.8 pJ | | | 300 pJ | `std_stair` |
+| fast staircase, worst 8-bit code error | 0.38 LSB | 0.62 LSB | 0.63 LSB | 1 LSB | `fast_stair` |
+| fast conversion time | 1.27 us | 1.27 us | 1.27 us | 1.3 us | `fast_stair` |
+| fast wake-up, bias enable to first strobe | 150 ns | 150 ns | 150 ns | 300 ns | `fast_stair` |
+| fast energy per conversion | 74.3 pJ | | | 250 pJ | `fast_stair` |
+| offset sigma, 30 samples, fast setting (the specification's figure) | 2.14 mV | | | 4 mV (stretch 2) | `offset` |
+| offset sigma, 30 samples, standard setting | 2.05 mV | | | 4 mV | `offset` |
+| input-referred noise, standard (an estimate from .noise plus kT/C) | 0.16 LSB | 0.14 LSB | 0.19 LSB | 0.4 LSB | `noise` |
+| idle current | | | 81.4 nA | 100 nA | `idle` |
+| preamplifier gain, standard / fast (worse of 0.978 V and 1.0 V in) | 14.6 / 14.9 | 18.1 / 16.9 | 11.4 / 12.2 | 8 (budget) | `preamp` |
+| break-before-make, least gap | 3.16 ns | 5.76 ns | 2.04 ns | 1 ns | `bbm` |
 
-The standard staircase at tt reads codes 95, 987, 224, 861, 352, 735, 479 and 607 for 0, 496, 72, 426,
-143, 356, 214 and 285 mV of Vr - Vs (full scale 0.570 V, so an LSB is about 0.556 mV, and a dark pixel
-reads about code 95 through the pedestal and the comparator's offset).
+The offset's mean is -1.2 mV at the standard setting and +9.3 mV at the fast one (the bias turn-on's
+kick). The standard staircase at tt reads codes 59, 970, 190, 842, 321, 712, 452 and 582 for 0, 496, 72,
+426, 143, 356, 214 and 285 mV of Vr - Vs (full scale about 0.56 V, so an LSB is about 0.55 mV; a dark
+pixel reads about code 59 through the 48-unit pedestal). At four crossings of the specification's ranges
+outside the three corners (`make crossings`) the staircases read as in `doc/crossings.rst`.
+
+## Drawn core
+
+`signoff run signoff/core.toml` checks the drawn cells: DRC, LVS and one row on each block alone, from
+its extracted netlist. Areas from its figures (sign-off's own measure of each cell):
+
+| cell | area | row on the extraction |
+|---|---|---|
+| sampler (one cell, used for R and S) | 132.05 um² | held error after a fast window |
+| preamp | 13087 um² | standard gain at 0.987 V in |
+| latch | 334.78 um² | decision time at 1 mV |
+
+`make plots` draws `doc/layout_*.png` from the GDS with KLayout's Python module.
 
 ## Use
 
 Two commands do everything on a fresh machine with the tools below, from the project's root:
 
-    make stair      # Python packages, netlists, sequencer library, then the standard staircase at tt: codes and error
+    make stair      # Python packages, netlists, sequencer library, layout and extraction, then the standard staircase at tt
     make test       # the same set-up, then the tests (python3 -m pytest -q tests)
 
-`make signoff` runs the whole sign-off, and `.ci/run` is what CI runs: it installs the Python
-packages, builds, tests, runs `signoff run` on each configuration in `signoff/` and prints
-`signoff/pending` and its own time.
+`make signoff` runs the whole sign-off (`signoff/core.toml`, then `signoff/column.toml`), and `.ci/run`
+is what CI runs: it installs the Python packages, builds, tests, runs `signoff run` on each configuration
+in `signoff/` and prints each bench's CPU-minutes, `signoff/pending` and its own time. `make crossings`
+runs each block's shortest bench and both staircases at four crossings of the specification's ranges,
+outside CI (`crossings/crossings.toml`; figures in `doc/crossings.rst`).
 
-Required tools: ngspice 45 with its `vlnggen` script, Verilator, xschem, the IHP SG13G2 kit in
-`$PDK_ROOT/ihp-sg13g2`, Python 3 with numpy, scipy and pytest (`requirements.txt`), and `signoff`,
-the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off;
-`SIGNOFF OPEN` means that everything that failed is on the pending list.
+Required tools: ngspice 45 with its `vlnggen` script, Verilator, xschem, Magic, netgen, KLayout with
+its Python module, the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, Python 3 with numpy, scipy, pytest and
+klayout (`requirements.txt`), and `signoff`, the project's sign-off command, which also extracts the
+drawn cells. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means
+that everything that failed is on the pending list.
 
 ## Layout of the repository
 
@@ -69,8 +96,10 @@ the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff
 | `cells/` | leaf cells as xschem schematics: sampler, preamp, latch, bank, cref, bias |
 | `spice/` | the levels above, by hand: `core.spice`, `column.spice`, and `sequencer.spice` (the d_cosim wrapper) |
 | `rtl/` | the sequencer, `sar_seq.sv`, and its one-vector wrapper for d_cosim |
-| `benches/` | plain ngspice decks, and `stimulus.py`, which writes the `*_stim.spice` files |
+| `layout/` | `core.tcl` (Magic script that draws the core), `extracted.py` (merges fingers), `plot.py` (PNGs) |
+| `benches/` | plain ngspice decks of the column, `core/` decks of each drawn block alone, and `stimulus.py`, which writes the `*_stim.spice` files |
 | `hodsar/` | the measurements that benches run as `post` |
-| `signoff/` | `column.toml`, the locked `column.limits.toml`, and `pending` |
-| `doc/` | design review table, design notes |
-| `tests/` | pytest tests of the measurements and of the generated stimulus |
+| `signoff/` | `column.toml`, `core.toml`, the locked `*.limits.toml`, and `pending` |
+| `crossings/` | the configuration of `make crossings` |
+| `doc/` | design review table, design notes, crossings, layout plots |
+| `tests/` | pytest tests of the measurements, the generated stimulus, the merging and the plots; `faults/`, the planted faults |
