@@ -28,7 +28,7 @@ on ``signoff/pending``.
        about 0.3 V at both tails.
      - ``preamp`` bench, rows ``preamp_gain_std`` and ``preamp_gain_fast`` at every corner; ``offset``
        bench at both settings, the worse reported.
-     - open: standard gain 8.3 to 13.2 met; fast gain 7.35 at ff_hot and the offset sigma (4.61 mV, set by the fast setting) pending
+     - met: standard gain 11.4 to 18.1, fast 12.2 to 16.9 at the three corners (worse of 0.978 V and 1.0 V in); offset sigma 2.05 mV (standard) and 2.14 mV (fast), 30 samples at tt
    * - DR2
      - The first fast strobe came 450 ns after bias enable, and both conversion times sat on their limits.
      - high
@@ -36,7 +36,7 @@ on ``signoff/pending``.
        enable 150 ns before the first strobe (250 ns until the bias moved after both samples, see the
        design notes).
      - ``fast_stair.wake_ns``, ``std_stair.conv_us``, ``fast_stair.conv_us`` at every corner.
-     - met at tt, ss_cold, ff_hot: wake 250 ns, 11.54 us, 1.22 us
+     - met at tt, ss_cold, ff_hot: wake 150 ns, 11.54 us, 1.27 us
    * - DR3
      - One-stage vref drivers put idle plates at vref, and cmp came through an inverter: every code 0.
      - high
@@ -58,7 +58,7 @@ on ``signoff/pending``.
      - The pixel, its current sink and the ibias source have their own bench supplies; only vdd, vddh,
        vref and ibias are metered, and a missing current trace fails the measurement.
      - ``tests/test_stair.py`` (known power, missing trace); rows ``energy_std``, ``energy_fast``, ``idle``.
-     - tests pass; energy 125.4 / 82.8 pJ at tt, idle 79.8 nA met
+     - tests pass; energy 129.8 / 74.3 pJ at tt, idle 81.4 nA met
    * - DR6 (2nd-1)
      - A column with a negative offset reads code 0 for dark pixels: a dead zone of up to 15 LSB.
      - high
@@ -66,7 +66,7 @@ on ``signoff/pending``.
        pixel reads about code 50 in standard mode and 14 in fast mode.
      - Project rows ``dark_range`` and ``bright_range`` on the standard staircase at every corner (the
        zero and 0.5 V codes with 3 sigma of the specification's 4 mV offset).
-     - met at all three corners, standard and fast (rows ``fast_dark_range``, ``fast_bright_range`` too)
+     - met at all three corners: standard 36 to 38 LSB (dark) and 23 to 40 LSB (bright), fast 8.5 to 9.5 and 6.5 to 10.5 LSB (rows ``fast_dark_range``, ``fast_bright_range``)
    * - DR7 (2nd-3)
      - A bright pixel after a dark one in fast mode: the bus falls on 10 uA alone, and the sample keeps
        about 6 LSB of the previous pixel. A rising staircase hides it.
@@ -75,13 +75,13 @@ on ``signoff/pending``.
        The bench pixel's column current is 40 uA, as the second reading suggested, and both fast
        sampling windows are 150 ns long, so their settling errors cancel at zero signal.
      - Both staircases visit their levels as 0, 7, 1, 6, 2, 5, 3, 4 of 7 steps.
-     - in both staircases, both met at all three corners (0.67 to 1.03 and 0.41 to 0.93 LSB)
+     - in both staircases, both met at all three corners (0.47 to 0.79 and 0.38 to 0.63 LSB)
    * - DR8
      - The preamplifier's noise in its natural bandwidth gives 0.49 LSB with kT/C, against 0.4.
      - medium
      - A cap_cmim of about 30 fF at each preamplifier output.
      - ``noise`` row at every corner (an estimate from .noise plus kT/C).
-     - met: 0.145 to 0.208 LSB
+     - met: 0.140 to 0.192 LSB
    * - DR9 (2nd-4)
      - A sampler opening late while b9 moves, or phi_r still open while the bank dumps, shifts the
        sample by up to 20 mV with supply and temperature.
@@ -89,29 +89,29 @@ on ``signoff/pending``.
      - Break-before-make everywhere: a clear opens on the edge where its switch's slower level shifter
        starts to close, phi_r opens on the edge where phi_s starts, and phi_s ends a half-cycle (standard)
        or two (fast) before b9.
-     - ``offset`` bench with the real phase sequence; project row ``break_before_make`` (``polarity``
+     - ``offset`` bench with the real phase sequence; project row ``break_before_make`` (``bbm``
        bench) at every corner, from the switches' gate voltages.
-     - row ``break_before_make`` met, 0.34 ns least margin
+     - met: 2.04 ns least gap (ff_hot), 3.09 ns over 30 mismatch samples at tt
    * - DR10 (2nd-5)
      - Nothing shows the comparator awake at the first fast strobe: no staircase level sits near half
        scale.
      - medium
-     - ``fast_stair`` adds, after 20 us of idle each, conversions one 8-bit LSB either side of half scale,
-       in its ``max_err_lsb``.
-     - ``fast_stair.max_err_lsb`` at every corner.
-     - in ``fast_stair``, about the nominal half scale (the measured one is pending); met at all three corners
+     - ``fast_stair`` adds, after 20 us of idle each, conversions one 8-bit LSB either side of the MSB
+       transition that two probe conversions find in the same run (RV7).
+     - Rows ``fast_half_pair``, ``fast_half_pair_near``, ``fast_half_pair_apart`` at every corner.
+     - met at all three corners: the pair at -0.83 to -1.23 and +0.87 to +1.32 LSB about the transition
    * - DR11
      - The idle budget left out the kit cells, which can leak 50 to 100 nA at ff_hot.
      - medium
      - The fewest and smallest kit cells.
      - ``idle`` row at ff_hot, from a transient.
-     - met: 79.8 nA, above the 50 nA budget
+     - met: 81.4 nA at ff_hot, above the 50 nA budget
    * - DR12
      - CI time at risk from long offset ramps and many whole-column runs.
      - low
      - Offset by bisection (11 short transients a setting); one standard staircase a corner.
      - CI prints its own time.
-     - CI took 870 s in all, under 15 min
+     - the column's benches took 119.5 CPU-minutes in the last sign-off (RV8)
 
 Review of the first landing
 ---------------------------
@@ -138,7 +138,7 @@ specification's ranges. Each finding below failed in one of those runs or on pap
      - Each column deck sets the gate for 0.95 V on the bus in its lead-in, by three Newton steps.
      - Rows ``reset_level_std`` and ``reset_level_fast`` (bus at every start, 0.95 V within 5 mV) at every
        corner.
-     - @RV1@
+     - met at all three corners: within 0.004 mV (standard) and 0.20 mV (fast) of 0.95 V
    * - RV2
      - The fast offset was set by the bias turn-on kick: +30 mV mean and 4.6 mV sigma from a tail current
        that spread about 11 % (one 0.2u/1u reference unit).
@@ -149,7 +149,7 @@ specification's ranges. Each finding below failed in one of those runs or on pap
      - ``bias`` bench with 30 samples (row ``bias_spread_fast``); ``offset`` at both settings as two rows
        (``offset_std_sigma``, ``offset_fast_sigma``) and the specification's row on the worse, with the
        pedestal at its real edge.
-     - @RV2@
+     - met: fast tail spread 0.037 (sigma/mean, 30 samples); offset sigma 2.05 mV standard and 2.14 mV fast over 30 samples at tt, the stretch of 2 mV missed; the bias now comes on after both samples (design notes, "Sampling with the comparator on")
    * - RV3
      - The R to S break-before-make rested on a 0.34 ns race of the level shifters on one clock edge; an
        overlap shorts the held C_R to the cleared bank through the bus.
@@ -158,7 +158,7 @@ specification's ranges. Each finding below failed in one of those runs or on pap
        before it.
      - Row ``break_before_make`` (1 ns or more, every corner) and ``break_before_make_mismatch`` (``bbm``
        bench, 30 samples at tt).
-     - @RV3@
+     - met: least gap 2.04 ns (ff_hot), 3.16 ns (tt), 5.76 ns (ss_cold), 5.56 ns at ss_cold with vddh 3.6 V; 3.09 ns least over 30 samples
    * - RV4
      - The fast preamplifier gain was 7.35 at ff_hot, and at the hot, low-supply crossings the pair left
        saturation and the gain fell below 1.
@@ -167,7 +167,7 @@ specification's ranges. Each finding below failed in one of those runs or on pap
        output common mode follows the pair's Vgs and the resistors set the gain.
      - Rows ``preamp_gain_std`` and ``preamp_gain_fast`` at every corner, at the common mode and at 1.0 V in;
        ``make crossings``.
-     - @RV4@
+     - met: standard 11.4 to 18.1, fast 12.2 to 16.9; at ff_hot with 1.08 V and 3.0 V, 10.05 and 9.33
    * - RV5
      - Linearity failed at crossings of the ranges: the standard staircase at ss, -20 C, low supplies with
        bcs passives (1.53 LSB) and the fast one at ff, 85 C, low supplies (1.32 LSB).
@@ -177,7 +177,7 @@ specification's ranges. Each finding below failed in one of those runs or on pap
      - ``make crossings`` (each block's shortest bench and both staircases at four crossings, figures in
        ``doc/crossings.rst``); the short benches' supply crossings as rows with ``at`` in CI
        (``preamp_gain_std_low_supply``, ``preamp_gain_fast_low_supply``, ``break_before_make_vddh_high``).
-     - @RV5@
+     - run once: every row met at the four crossings, standard staircase 0.67 to 0.93 LSB, fast 0.52 to 0.86 LSB (``doc/crossings.rst``, with the earlier misses)
    * - RV6
      - Standard mode raised the pedestal on the edge where phi_s opens, so its order against S's opening
        depended on the corner.
@@ -185,13 +185,13 @@ specification's ranges. Each finding below failed in one of those runs or on pap
      - The pedestal rises with b9 at 3h in standard mode; fast mode keeps 4h. The offset bench drives the
        pedestal at its real edge.
      - Row ``edge_order`` (``bbm`` bench) at every corner.
-     - @RV6@
+     - met: no edge out of order at the three corners and the four crossings
    * - RV7
      - The fast half-scale pair sat about the nominal half scale, 0.4 and 1.5 LSB from the real transition.
      - medium
      - Two probe conversions find the MSB transition in the same run; the pair is set from it.
      - Rows ``fast_half_pair``, ``fast_half_pair_near`` and ``fast_half_pair_apart``.
-     - @RV7@
+     - met at all three corners, least gap 0.83 LSB (ss_cold); the first decision after 20 us of idle still moves (design notes)
    * - RV8
      - CI's cost: 124 CPU-minutes, near the 120 minutes that a 2-core machine allows, before the drawn core
        and the model.
@@ -199,17 +199,17 @@ specification's ranges. Each finding below failed in one of those runs or on pap
      - The offset bench bisects in six steps (48 s a sample in place of 132 s); ``.ci/run`` prints
        minutes for each bench and CPU-minutes in all; the crossings run in ``make crossings``.
      - ``.ci/run``'s printed figures.
-     - @RV8@
+     - the column's benches: 119.5 CPU-minutes in the last sign-off (offset 49.7, fast_stair 34.8, std_stair 16.1, bbm 9.3, the rest 9.6), with the staircases' largest time step at 5 ns; ``.ci/run`` prints its own total
    * - RV9
      - A circuit fault planted in a cell that will be drawn tests LVS, not the circuit.
      - medium
      - The circuit fault is in the bias cell, which stays schematic: the fast tail's switches on en.
      - ``[[fault]] bias_fast_on_en``, caught by ``bias_tail_std``.
-     - @RV9@
+     - met: the fault's copy fails ``bias_tail_std`` (faults check passed)
    * - RV10
      - The preamplifier's gain rows ran at 0.95 V, the column at about 0.99 V.
      - medium
      - The preamp and noise benches run at the column's common mode (0.978 V, 0.987 V before the pedestal went to 48 units) and at 1.0 V, each row on
        the worse.
      - Rows ``preamp_gain_std``, ``preamp_gain_fast`` and ``noise`` at every corner.
-     - @RV10@
+     - met: gains at the column's common mode (0.978 V with the 48-unit pedestal) and at 1.0 V, the worse at every corner; noise 0.14 to 0.19 LSB
