@@ -400,3 +400,9 @@ standard mode and 14 to 15 in fast mode, and the margins at 3 sigma of the speci
 38 LSB (dark) and 23 to 40 LSB (bright) in standard mode, 8.5 to 9.5 and 6.5 to 10.5 LSB in fast mode
 (``signoff run signoff/column.toml``). The preamplifier and noise benches now run at the common mode
 that this gives, 0.978 V, and at 1.0 V, and the bias bench at 0.978 V.
+
+CI's CPU-minutes read zero
+--------------------------
+``.ci/run`` printed "0.0 CPU-minutes" on a clean clone after 885 s of work on 8 cores: it ran the shell's
+``times`` inside a command substitution, a subshell with no children of its own. It now writes ``times``
+from its own shell to a file and parses that, and fails when the figure cannot be read or reads zero.

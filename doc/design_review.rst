@@ -111,7 +111,7 @@ on ``signoff/pending``.
      - low
      - Offset by bisection (11 short transients a setting); one standard staircase a corner.
      - CI prints its own time.
-     - the column's benches took 119.5 CPU-minutes in the last sign-off (RV8)
+     - CI took 885 s of wall time on a clean clone; the column's benches 109.9 CPU-minutes (RV8)
 
 Review of the first landing
 ---------------------------
@@ -199,7 +199,7 @@ specification's ranges. Each finding below failed in one of those runs or on pap
      - The offset bench bisects in six steps (48 s a sample in place of 132 s); ``.ci/run`` prints
        minutes for each bench and CPU-minutes in all; the crossings run in ``make crossings``.
      - ``.ci/run``'s printed figures.
-     - the column's benches: 119.5 CPU-minutes in the last sign-off (offset 49.7, fast_stair 34.8, std_stair 16.1, bbm 9.3, the rest 9.6), with the staircases' largest time step at 5 ns; ``.ci/run`` prints its own total
+     - ``.ci/run`` on a clean clone: 885 s of wall time on 8 cores, the column's benches 109.9 CPU-minutes (offset 49.0, fast_stair 29.5, std_stair 13.4, bbm 8.7, the rest 9.3) and the core's 0.2, with the staircases' largest time step at 5 ns; CI prints its own CPU total
    * - RV9
      - A circuit fault planted in a cell that will be drawn tests LVS, not the circuit.
      - medium

@@ -29,7 +29,8 @@ The samplers, the preamplifier and the latch are drawn (`layout/core.tcl`) and e
 below simulates them from the sign-off's extraction of that layout (`signoff extract
 signoff/core.toml`, each transistor's parallel fingers merged into one instance by
 `layout/extracted.py`); the capacitor bank, C_R, the bias cell and the kit cells are simulated from
-their schematics and the kit's SPICE. The figures come from `signoff run signoff/column.toml` (the run CI
+their schematics and the kit's SPICE, so the sign-off's own table marks every column row "on the
+schematic". The figures come from `signoff run signoff/column.toml` (the run CI
 makes) at tt (1.2 V, 3.3 V, 27 C), ss_cold (1.08 V, 3.0 V, -20 C) and ff_hot (1.32 V, 3.6 V, 85 C).
 One bench at one corner is `signoff sim signoff/column.toml BENCH --corner CORNER`. The
 specification's limits are in `signoff/column.limits.toml`; `signoff/pending` lists every row that is
