@@ -3,10 +3,11 @@
 // and the pedestal is raised (with b9 in standard mode, once both samplers have long been open), then
 // one bit is tried per clock period from b9 down (to b0 in standard mode, to b2 in fast mode), with the
 // comparator strobed in the second half of each trial. The bias is enabled only once both samplers
-// have opened, so that its turn-on finds both inputs floating in the same state whatever the signal. The samplers' phases meet on one edge; the
-// column's kit cells keep each switch off until the one before it has opened. The schedule
-// is counted in half-cycles, so the state is held in both-edge registers (a rising-edge and a
-// falling-edge flop whose XOR is the value), and every output is one of these registers.
+// have opened, so that its turn-on kick lands on two floating inputs, never on one held and one driven.
+// The samplers' phases meet on one edge; the column's kit cells keep each switch off until the one
+// before it has opened. The schedule is counted in half-cycles, so the state is held in both-edge
+// registers (a rising-edge and a falling-edge flop whose XOR is the value), and every output is one of
+// these registers.
 
 module sar_seq (
   input  logic       clk,
