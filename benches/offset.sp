@@ -22,7 +22,9 @@
 .control
 set num_threads=1
 save v(cmp) v(xana.top) v(xana.inp)
-* bisection: a 50 mV window about the first run's estimate, 6 steps of 0.78 mV at the end
+* bisection: a 50 mV window about the first run's estimate, 5 steps of 1.56 mV at the end (the flip is
+* taken at the last interval's middle, so the figure carries up to 0.78 mV of rounding, which only
+* widens the sigma)
 * each tran makes a new plot, so results are carried in vectors of the constant plot
 let flips = vector(2)
 let middles = vector(2)
@@ -45,7 +47,7 @@ foreach mode 0 1
   set upper = "$&upper"
   set window_low = "$&lower"
   set window_high = "$&upper"
-  repeat 6
+  repeat 5
     let middle = ($lower + $upper) / 2
     set middle = "$&middle"
     alterparam d = $middle

@@ -348,12 +348,12 @@ the same mechanism at its bias turn-on, which lands while S samples.
 A first change, the tail clamp straight to gnd again in place of its diode, left the fast staircase at
 ss_cold at 1.06 LSB (``signoff sim signoff/column.toml fast_stair --corner ss_cold`` on a scratch copy),
 so the diode was not the cause. The sequencer now enables the bias only once both samplers have opened:
-at 2h in standard mode, as S opens, and at 7h in fast mode, a half-cycle after S has opened. Both inputs
-then float in the same state at turn-on, whatever the signal. With the fast bias at 7h and b9 at 8h the
-comparator had 100 ns to wake, and the half-scale pair after 20 us of idle read one code wrong at ss_cold
-(its first strobe decided about 3 mV off the probe conversions' transition); the fast conversion now
-takes one half-cycle more, b9 at 9h and the first strobe at 10h, 150 ns after bias enable, and lasts
-1.27 us against the specification's 1.3 us. On the scratch copy with bias at 2h and 7h (before the extra
+at 2h in standard mode, as S opens, and at 7h in fast mode, a half-cycle after S has opened. The turn-on
+then lands on two floating inputs, and C_R is no longer held while the pair's state changes under it.
+With the fast bias at 7h and b9 at 8h the comparator had 100 ns to wake; the fast conversion now takes
+one half-cycle more, b9 at 9h and the first strobe at 10h, 150 ns after bias enable, and lasts 1.27 us
+against the specification's 1.3 us. (The half-scale pair after 20 us of idle read one code wrong at
+ss_cold with either wake; see "First fast decision after 20 us of idle".) On the scratch copy with bias at 2h and 7h (before the extra
 half-cycle) the standard staircase read 0.47 LSB at tt and 0.71 LSB at ss_cold, zero-signal codes 75
 and 74, and the fast one 0.63 LSB at ss_cold.
 
