@@ -14,8 +14,10 @@ is_ref bvdd is_g 40u
 xis_d is_g is_g 0 0 sg13_hv_nmos w=16u l=2u ng=1 m=1
 xis_m bus is_g 0 0 sg13_hv_nmos w=16u l=2u ng=1 m=1
 
-* clock and control through kit buffers on the bench supply, 0.5 ns source edges
-xbclk clk clk_s bvdd 0 sg13g2_buf_2
+* clock and control through kit buffers on the bench supply, 0.5 ns source edges; the clock through a
+* kit and2 first, whose other input stops it in long idles (benches/stimulus.py)
+xbcg clk_g clk_s clk_run_s bvdd 0 sg13g2_and2_1
+xbclk clk clk_g bvdd 0 sg13g2_buf_2
 xbrst rst_n rst_s bvdd 0 sg13g2_buf_1
 xbmode mode mode_s bvdd 0 sg13g2_buf_1
 xbstart start start_s bvdd 0 sg13g2_buf_1

@@ -2,6 +2,8 @@
 .param half=50n tstop=14.0000u
 * clock, rising at every whole period from t = 0
 vclk clk_s 0 pulse(0 {vdd} 0 0.5n 0.5n {half-0.5n} {2*half})
+* clock enable, gating the clock through a kit and2 in the bench: low in long idles
+vclkrun clk_run_s 0 {vdd}
 * reset released at the first falling edge
 vrst rst_s 0 pwl(0 0 50.000n 0 50.500n {vdd})
 vmode mode_s 0 {vdd}

@@ -7,8 +7,8 @@
 * 1 TOhm from every node to gnd: the operating point of the extracted column did not converge at tt
 * in fast mode without it; about 1 pA a node, far below the idle and energy figures
 .option rshunt=1e12
-* largest time step 10 ns, a fiftieth of a half-cycle: 1 ns and 5 ns gave the same codes but one code
-* at one level (ss_cold), 5 ns in half the CPU time of 1 ns
-.tran 1n {tstop} 0 10n
+* largest time step 5 ns: 1 ns gave the same codes but one code at one level (ss_cold), in twice the
+* CPU time; 10 ns saved no time
+.tran 1n {tstop} 0 5n
 .include benches/column_probe.spice
 .end

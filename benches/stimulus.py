@@ -29,6 +29,10 @@ FAST_LSB_V = 2.2e-3
 
 EDGE = 0.5e-9
 
+# the bench stops its clock in an idle this long or longer: the sequencer holds its state, and the
+# column's analog part sees no clock (it reaches only the sequencer), so only the run's time steps change
+CLOCK_STOP_IDLE_S = 10e-6
+
 
 class Plan:
     """One bench's timing: half-cycle, conversion start edges, levels, and the end of the run.
@@ -37,11 +41,30 @@ class Plan:
     runs: the probes (searching for the transition) and then the pair one LSB either side of it.
     """
 
-    def __init__(self, name, mode, half, starts, levels, end, reset_half, hold_half, probes=0):
+    def __init__(self, name, mode, half, starts, levels, end, reset_half, hold_half, probes=0, frame=None):
         self.name, self.mode, self.half = name, mode, half
         self.starts, self.levels, self.end = starts, levels, end
         self.reset_half, self.hold_half = reset_half, hold_half
         self.probes = probes
+        self.frame = frame
+
+    def clock_stops(self):
+        """(stop, restart) of the clock in each idle longer than CLOCK_STOP_IDLE_S between conversions.
+
+        The clock stops a microsecond after the conversion's frame and runs again two microseconds
+        before the next start, each time in the middle of a low half-cycle, so that no pulse is cut.
+        """
+        stops = []
+        if self.frame is None:
+            return stops
+        period = 2 * self.half
+        for earlier, later in zip(self.starts, self.starts[1:]):
+            if later - earlier - self.frame < CLOCK_STOP_IDLE_S:
+                continue
+            stop = (int((earlier + self.frame + 1e-6) / period) + 0.75) * period
+            restart = (int((later - 2e-6) / period) + 0.75) * period
+            stops.append((stop, restart))
+        return stops
 
 
 def std_plan():
@@ -57,7 +80,7 @@ def fast_plan():
     starts.append(starts[-1] + frame + idle)
     starts.append(starts[-1] + frame + idle)
     levels += [None, None]
-    return Plan("fast_stair", 1, half, starts, levels, starts[-1] + frame, 3, 8, probes=2)
+    return Plan("fast_stair", 1, half, starts, levels, starts[-1] + frame, 3, 8, probes=2, frame=frame)
 
 
 def idle_plan():
@@ -69,6 +92,16 @@ def pwl(points):
     """A PWL source's argument; a value may be a number or a parameter expression."""
     text = " ".join(f"{time * 1e9:.3f}n {value if isinstance(value, str) else format(value, '.5g')}" for time, value in points)
     return f"pwl({text})"
+
+
+def clock_run(plan):
+    stops = plan.clock_stops()
+    if not stops:
+        return "vclkrun clk_run_s 0 {vdd}"
+    points = [(0, "{vdd}")]
+    for stop, restart in stops:
+        points += [(stop, "{vdd}"), (stop + EDGE, 0), (restart, 0), (restart + EDGE, "{vdd}")]
+    return "vclkrun clk_run_s 0 " + pwl(points)
 
 
 def lines(plan):
@@ -94,6 +127,8 @@ def lines(plan):
         f".param half={half * 1e9:g}n tstop={plan.end * 1e6:.4f}u",
         "* clock, rising at every whole period from t = 0",
         f"vclk clk_s 0 pulse(0 {{vdd}} 0 {EDGE * 1e9:g}n {EDGE * 1e9:g}n {{half-{EDGE * 1e9:g}n}} {{2*half}})",
+        "* clock enable, gating the clock through a kit and2 in the bench: low in long idles",
+        clock_run(plan),
         "* reset released at the first falling edge",
         f"vrst rst_s 0 pwl(0 0 {reset_release * 1e9:.3f}n 0 {(reset_release + EDGE) * 1e9:.3f}n {{vdd}})",
         f"vmode mode_s 0 {'{vdd}' if plan.mode else '0'}",

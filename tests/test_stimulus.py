@@ -51,3 +51,23 @@ def test_pair_window_covers_the_probes_and_the_pair_only():
     assert rises == 4
     assert "bpair pix_gs pix_gw v = v(window) * v(pair_step)" in text
     assert "bpair" not in stimulus.render(stimulus.std_plan())
+
+
+def test_clock_stops_only_inside_the_fast_idles_on_a_low_half_cycle():
+    stimulus = load()
+    plan = stimulus.fast_plan()
+    stops = plan.clock_stops()
+    assert len(stops) == 2
+    period = 2 * plan.half
+    for (stop, restart), (earlier, later) in zip(stops, [(plan.starts[-3], plan.starts[-2]), (plan.starts[-2], plan.starts[-1])]):
+        # after the conversion's frame, and well before the next start
+        assert earlier + plan.frame + 0.9e-6 < stop < restart < later - 1.9e-6
+        # in the low half of a period: the clock is high for the first half of each period
+        for when in (stop, restart):
+            phase = when / period - int(when / period)
+            assert 0.6 < phase < 0.9
+    text = stimulus.render(plan)
+    assert f"{stops[0][0] * 1e9:.3f}n {{vdd}} {(stops[0][0] + stimulus.EDGE) * 1e9:.3f}n 0" in text
+    for other in (stimulus.std_plan(), stimulus.idle_plan()):
+        assert other.clock_stops() == []
+        assert "vclkrun clk_run_s 0 {vdd}" in stimulus.render(other)
