@@ -406,3 +406,16 @@ CI's CPU-minutes read zero
 ``.ci/run`` printed "0.0 CPU-minutes" on a clean clone after 885 s of work on 8 cores: it ran the shell's
 ``times`` inside a command substitution, a subshell with no children of its own. It now writes ``times``
 from its own shell to a file and parses that, and fails when the figure cannot be read or reads zero.
+
+CI's CPU time on the edge of its budget
+---------------------------------------
+Four runs of ``.ci/run`` on clean clones of nearly the same commit gave the column's benches 109.9,
+156.0, 150.1 and 146.8 CPU-minutes: the same deck (the standard staircase at tt) took 266 s in the first
+and 398 s in the second, so the machine's speed moved by some 40 % between runs. Against the budget of
+150 CPU-minutes for the whole of CI: the offset bench now bisects in five steps (1.56 mV, a rounding that
+only widens the sigma: 2.14 to 2.18 mV at the fast setting), and the bench stops its clock in the fast
+staircase's two 20 us idles through a kit and2 (the column's analog part sees no clock, and the codes
+came out the same; 93 000 to 80 000 time points at tt). A largest time step of 10 ns in place of 5 ns
+for the standard staircase saved no time and was not kept. The last run took 148.3 CPU-minutes and
+1249 s; the model and agree benches, with their budget of 190, will need the offset bench's runs cut
+further.

@@ -28,7 +28,7 @@ on ``signoff/pending``.
        about 0.3 V at both tails.
      - ``preamp`` bench, rows ``preamp_gain_std`` and ``preamp_gain_fast`` at every corner; ``offset``
        bench at both settings, the worse reported.
-     - met: standard gain 11.4 to 18.1, fast 12.2 to 16.9 at the three corners (worse of 0.978 V and 1.0 V in); offset sigma 2.05 mV (standard) and 2.14 mV (fast), 30 samples at tt
+     - met: standard gain 11.4 to 18.1, fast 12.2 to 16.9 at the three corners (worse of 0.978 V and 1.0 V in); offset sigma 2.12 mV (standard) and 2.18 mV (fast), 30 samples at tt
    * - DR2
      - The first fast strobe came 450 ns after bias enable, and both conversion times sat on their limits.
      - high
@@ -111,7 +111,7 @@ on ``signoff/pending``.
      - low
      - Offset by bisection (11 short transients a setting); one standard staircase a corner.
      - CI prints its own time.
-     - CI took 885 s of wall time on a clean clone; the column's benches 109.9 CPU-minutes (RV8)
+     - CI took 148.3 CPU-minutes and 1249 s of wall time on a clean clone (RV8)
 
 Review of the first landing
 ---------------------------
@@ -149,7 +149,7 @@ specification's ranges. Each finding below failed in one of those runs or on pap
      - ``bias`` bench with 30 samples (row ``bias_spread_fast``); ``offset`` at both settings as two rows
        (``offset_std_sigma``, ``offset_fast_sigma``) and the specification's row on the worse, with the
        pedestal at its real edge.
-     - met: fast tail spread 0.037 (sigma/mean, 30 samples); offset sigma 2.05 mV standard and 2.14 mV fast over 30 samples at tt, the stretch of 2 mV missed; the bias now comes on after both samples (design notes, "Sampling with the comparator on")
+     - met: fast tail spread 0.037 (sigma/mean, 30 samples); offset sigma 2.12 mV standard and 2.18 mV fast over 30 samples at tt, the stretch of 2 mV missed; the bias now comes on after both samples (design notes, "Sampling with the comparator on")
    * - RV3
      - The R to S break-before-make rested on a 0.34 ns race of the level shifters on one clock edge; an
        overlap shorts the held C_R to the cleared bank through the bus.
@@ -199,7 +199,7 @@ specification's ranges. Each finding below failed in one of those runs or on pap
      - The offset bench bisects in six steps (48 s a sample in place of 132 s); ``.ci/run`` prints
        minutes for each bench and CPU-minutes in all; the crossings run in ``make crossings``.
      - ``.ci/run``'s printed figures.
-     - ``.ci/run`` on a clean clone: 885 s of wall time on 8 cores, the column's benches 109.9 CPU-minutes (offset 49.0, fast_stair 29.5, std_stair 13.4, bbm 8.7, the rest 9.3) and the core's 0.2, with the staircases' largest time step at 5 ns; CI prints its own CPU total
+     - ``.ci/run`` on a clean clone: 148.3 CPU-minutes in all and 1249 s of wall time on 8 cores (the column's benches 146.8: offset 63.1, fast_stair 39.5, std_stair 20.3, bbm 10.6, the rest 13.3); the same benches took 109.9 to 156.0 CPU-minutes over four clean-clone runs, so the margin to 150 is thin (design notes)
    * - RV9
      - A circuit fault planted in a cell that will be drawn tests LVS, not the circuit.
      - medium

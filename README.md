@@ -45,15 +45,15 @@ not met yet, with its reason.
 | fast conversion time | 1.27 us | 1.27 us | 1.27 us | 1.3 us | `fast_stair` |
 | fast wake-up, bias enable to first strobe | 150 ns | 150 ns | 150 ns | 300 ns | `fast_stair` |
 | fast energy per conversion | 74.3 pJ | | | 250 pJ | `fast_stair` |
-| offset sigma, 30 samples, fast setting (the specification's figure) | 2.14 mV | | | 4 mV (stretch 2) | `offset` |
-| offset sigma, 30 samples, standard setting | 2.05 mV | | | 4 mV | `offset` |
+| offset sigma, 30 samples, fast setting (the specification's figure) | 2.18 mV | | | 4 mV (stretch 2) | `offset` |
+| offset sigma, 30 samples, standard setting | 2.12 mV | | | 4 mV | `offset` |
 | input-referred noise, standard (an estimate from .noise plus kT/C) | 0.16 LSB | 0.14 LSB | 0.19 LSB | 0.4 LSB | `noise` |
 | idle current | | | 81.4 nA | 100 nA | `idle` |
 | preamplifier gain, standard / fast (worse of 0.978 V and 1.0 V in) | 14.6 / 14.9 | 18.1 / 16.9 | 11.4 / 12.2 | 8 (budget) | `preamp` |
 | break-before-make, least gap | 3.16 ns | 5.76 ns | 2.04 ns | 1 ns | `bbm` |
 
 The offset's mean is -1.2 mV at the standard setting and +9.3 mV at the fast one (the bias turn-on's
-kick). The standard staircase at tt reads codes 59, 970, 190, 842, 321, 712, 452 and 582 for 0, 496, 72,
+kick); the bench bisects to 1.56 mV, whose rounding is in the sigma. The standard staircase at tt reads codes 59, 970, 190, 842, 321, 712, 452 and 582 for 0, 496, 72,
 426, 143, 356, 214 and 285 mV of Vr - Vs (full scale about 0.56 V, so an LSB is about 0.55 mV; a dark
 pixel reads about code 59 through the 48-unit pedestal). At four crossings of the specification's ranges
 outside the three corners (`make crossings`) the staircases read as in `doc/crossings.rst`.
