@@ -9,8 +9,8 @@
 .csparam t_end={t_b9 + 0.1*h}
 .csparam t_r_end={t_r_end}
 .tran 1n {t_b9}
-* largest time step: 1 ns in fast mode, 5 ns in standard mode, whose half-cycles are 500 ns; the
-* edges themselves are taken in steps well under 1 ns
+* largest time step: 1 ns in fast mode, 5 ns in standard mode, whose half-cycles are 500 ns; ngspice
+* shortens its step at each source edge, where the gaps are measured
 .csparam t_max={fast ? 1n : 5n}
 
 .control

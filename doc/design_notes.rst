@@ -368,7 +368,7 @@ First fast decision after 20 us of idle
 ---------------------------------------
 With the bias enabled after both samples, the fast half-scale pair at ss_cold read one code wrong: the
 conversion one LSB below the MSB transition read 128 (``fast_half_pair``, ``signoff run
-signoff/column.toml``). Two things add up. The probe conversions place the pair from inp - top just
+signoff/column.toml``, extracted core). Two things add up. The probe conversions place the pair from inp - top just
 before the first strobe, which leaves out the comparator's own offset at that strobe, about 3 mV at
 ss_cold, so the pair sat at -0.74 and +1.39 LSB about the transition of the staircase's best-fit line.
 And the first decision after a long idle moves: a hand-run copy of the fast staircase deck at ss_cold with
@@ -398,8 +398,8 @@ then 2.5 LSB from the top of the range at 3 sigma of offset (``fast_bright_range
 the dark end. With 48 units (about 28 mV) both modes are centred: a dark pixel reads code 58 to 60 in
 standard mode and 14 to 15 in fast mode, and the margins at 3 sigma of the specification's 4 mV are 36 to
 38 LSB (dark) and 23 to 40 LSB (bright) in standard mode, 8.5 to 9.5 and 6.5 to 10.5 LSB in fast mode
-(``signoff run signoff/column.toml``). The preamplifier and noise benches now run at the common mode
-that this gives, 0.978 V, and at 1.0 V, and the bias bench at 0.978 V.
+(``signoff run signoff/column.toml``, extracted core). The preamplifier and noise benches now run at the
+common mode that this gives, 0.978 V, and at 1.0 V, and the bias bench at 0.978 V.
 
 CI's CPU-minutes read zero
 --------------------------
