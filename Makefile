@@ -96,3 +96,23 @@ plots: deps layout
 
 clean:
 	rm -rf $(BUILD)
+
+# --- sequencer verification -------------------------------------------------------------
+# The self-checking bench (Verilator) and the reset test (Icarus), built from source in build/logic
+# on every run. Each prints its figure (failures, reset_unknowns); a compile or run that fails stops make.
+LOGIC := $(BUILD)/logic
+LOGIC_BENCH := rtl/sar_seq.sv rtl/sar_seq_cosim.sv verif/sar_seq_model.sv verif/tb_sar_seq.sv
+LOGIC_RESET := rtl/sar_seq.sv verif/tb_sar_seq_reset.sv
+
+.PHONY: logic
+
+logic:
+	rm -rf $(LOGIC)
+	mkdir -p $(LOGIC)
+	verilator --binary --timing --timescale 1ns/1ps -Wall -j 2 --top-module tb_sar_seq \
+	  -Mdir $(LOGIC)/bench -o tb_sar_seq $(LOGIC_BENCH) >$(LOGIC)/verilator.log 2>&1 \
+	  || { tail -30 $(LOGIC)/verilator.log; exit 1; }
+	$(LOGIC)/bench/tb_sar_seq
+	iverilog -g2012 -Wall -Wno-timescale -o $(LOGIC)/reset.vvp $(LOGIC_RESET)
+	vvp -n $(LOGIC)/reset.vvp
+# --- end sequencer verification ---------------------------------------------------------

@@ -1,0 +1,136 @@
+"""The sequencer's bench and reset test in Icarus, on the design and on broken copies of it.
+
+The bench runs here with 100 conversions in place of the 1000 that `make logic` runs in Verilator.
+"""
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from script import ROOT
+
+BENCH = ["verif/sar_seq_model.sv", "verif/tb_sar_seq.sv"]
+RESET = ["verif/tb_sar_seq_reset.sv"]
+
+
+def copy_design(folder):
+    """rtl/ and verif/ in FOLDER, for a change to the copy."""
+    for part in ("rtl", "verif"):
+        shutil.copytree(ROOT / part, folder / part)
+    return folder
+
+
+def edit(path, old, new):
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+
+
+def simulate(folder, sources, parameters=()):
+    """Compiles and runs in Icarus: (exit status, output)."""
+    image = folder / "sim.vvp"
+    compiled = subprocess.run(
+        ["iverilog", "-g2012", "-Wno-timescale", *parameters, "-o", str(image), *sources],
+        cwd=folder, capture_output=True, text=True, timeout=120)
+    if compiled.returncode != 0:
+        return compiled.returncode, compiled.stdout + compiled.stderr
+    run = subprocess.run(["vvp", "-n", str(image)], cwd=folder, capture_output=True, text=True, timeout=120)
+    return run.returncode, run.stdout + run.stderr
+
+
+def figure(output, name):
+    found = re.findall(rf"^{name} = (\d+)$", output, re.MULTILINE)
+    assert len(found) == 1, output
+    return int(found[0])
+
+
+def run_bench(folder, conversions=100, parameters=()):
+    return simulate(folder, ["rtl/sar_seq.sv", "rtl/sar_seq_cosim.sv", *BENCH],
+                    [f"-Ptb_sar_seq.CONVERSIONS={conversions}", *parameters])
+
+
+def test_bench_passes_the_design(tmp_path):
+    status, output = run_bench(copy_design(tmp_path))
+    assert status == 0, output
+    assert figure(output, "failures") == 0
+    assert re.search(r"^checks: (\d+) \(12 signals", output, re.MULTILINE)
+    assert int(re.search(r"^checks: (\d+)", output, re.MULTILINE).group(1)) >= 12 * 23 * 100
+
+
+def test_bench_catches_the_planted_fault(tmp_path):
+    folder = copy_design(tmp_path)
+    subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/faults/fast_bias_late.patch")],
+                   cwd=folder, check=True, capture_output=True)
+    status, output = run_bench(folder)
+    assert status == 0, output
+    failures = figure(output, "failures")
+    # bias_en, bias_hi and the wrapper's vector, at 7h of each fast conversion
+    assert failures > 0 and failures % 3 == 0
+    mismatches = re.findall(r"^mismatch at .*$", output, re.MULTILINE)
+    assert mismatches and all("fast mode, half-cycle 7 " in line for line in mismatches)
+    assert {line.split(":")[1].split("=")[0].strip() for line in mismatches} == {
+        "bias_en", "bias_hi", "cosim out_vec"}
+
+
+def test_bench_catches_a_strobe_in_the_first_half(tmp_path):
+    folder = copy_design(tmp_path)
+    edit(folder / "rtl/sar_seq.sv", "half[0] != first[0];", "half[0] == first[0];")
+    status, output = run_bench(folder)
+    assert status == 0, output
+    assert figure(output, "failures") > 0
+    assert "strobe = 0, model 1" in output
+
+
+def test_bench_catches_swapped_wrapper_outputs(tmp_path):
+    folder = copy_design(tmp_path)
+    edit(folder / "rtl/sar_seq_cosim.sv", "{phi_r, clr_r,", "{clr_r, phi_r,")
+    status, output = run_bench(folder)
+    assert status == 0, output
+    assert figure(output, "failures") > 0
+    mismatches = re.findall(r"^mismatch at [^:]*: ([^=]+) =", output, re.MULTILINE)
+    assert set(name.strip() for name in mismatches) == {"cosim out_vec"}
+
+
+def test_bench_cut_short_fails(tmp_path):
+    status, output = run_bench(copy_design(tmp_path), parameters=["-Ptb_sar_seq.HALF_CYCLE_LIMIT=100"])
+    assert status != 0
+    assert "too few checks" in output
+
+
+def test_bench_with_a_missing_source_fails(tmp_path):
+    folder = copy_design(tmp_path)
+    (folder / "verif/sar_seq_model.sv").unlink()
+    status, _ = run_bench(folder)
+    assert status != 0
+
+
+def test_reset_test_passes_the_design(tmp_path):
+    status, output = simulate(copy_design(tmp_path), ["rtl/sar_seq.sv", *RESET])
+    assert status == 0, output
+    assert figure(output, "reset_unknowns") == 0
+    assert "255 checks of 29 outputs" in output
+
+
+def test_reset_test_counts_an_output_that_no_reset_reaches(tmp_path):
+    folder = copy_design(tmp_path)
+    edit(folder / "rtl/sar_seq.sv", "assign bias_hi = now.bias_hi;",
+         "logic bias_hi_q;\n  always_ff @(posedge clk) bias_hi_q <= bias_hi_q;\n  assign bias_hi = bias_hi_q;")
+    status, output = simulate(folder, ["rtl/sar_seq.sv", *RESET])
+    assert status == 0, output
+    # one unknown output at each of the 255 checks
+    assert figure(output, "reset_unknowns") == 255
+
+
+def test_reset_test_fails_when_power_up_is_known(tmp_path):
+    folder = copy_design(tmp_path)
+    edit(folder / "rtl/sar_seq.sv", "  assign now       = rise_q ^ fall_q;",
+         "  initial begin rise_q = '0; fall_q = '0; end\n  assign now       = rise_q ^ fall_q;")
+    status, output = simulate(folder, ["rtl/sar_seq.sv", *RESET])
+    assert status != 0
+    assert "did not start the registers unknown" in output
+
+
+@pytest.mark.parametrize("tool", ["iverilog", "vvp", "verilator"])
+def test_tools_are_installed(tool):
+    assert shutil.which(tool), f"{tool} is missing"
