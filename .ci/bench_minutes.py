@@ -1,7 +1,10 @@
 """Minutes that each bench's runs took in a `signoff run` folder, for CI's report.
 
-Every run is one ngspice process on one thread, so its time from the command file being written to the
-last file of the folder being written is its CPU time, within the time that the post script takes.
+A deck's run is one ngspice process on one thread, so its time from the command file being written to
+the last file of the folder being written is its CPU time, within the time that the post script takes.
+A command bench's run (model, agree, logic, flow) is timed from the header that signoff writes just
+before it starts to the last file of its folder; its commands run one process at a time on one
+thread, so that too is its CPU time.
 
     python3 .ci/bench_minutes.py build/signoff/column
 """
@@ -10,13 +13,17 @@ import pathlib
 import sys
 
 
+STARTS = ("run.log.cmd", "header.spice")
+
+
 def run_seconds(folder):
-    """Seconds from a run's command file to the newest file beside it."""
-    command = folder / "run.log.cmd"
-    if not command.is_file():
-        raise ValueError(f"{folder}: no run.log.cmd")
-    newest = max(path.stat().st_mtime for path in folder.iterdir() if path.is_file())
-    return newest - command.stat().st_mtime
+    """Seconds from a run's first file (a deck's command file, or a command bench's header) to the
+    newest file beside it."""
+    start = next((folder / name for name in STARTS if (folder / name).is_file()), None)
+    if start is None:
+        raise ValueError(f"{folder}: neither run.log.cmd nor header.spice")
+    newest = max(path.stat().st_mtime for path in folder.rglob("*") if path.is_file())
+    return newest - start.stat().st_mtime
 
 
 def bench_minutes(report_folder):
@@ -26,7 +33,7 @@ def bench_minutes(report_folder):
         raise ValueError(f"{spec}: no such folder (did the sign-off run?)")
     totals = {}
     for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
-        runs = [command.parent for command in bench.rglob("run.log.cmd")]
+        runs = sorted({start.parent for name in STARTS for start in bench.rglob(name)})
         if runs:
             totals[bench.name] = (len(runs), sum(run_seconds(run) for run in runs) / 60)
     if not totals:

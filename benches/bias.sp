@@ -67,5 +67,9 @@ echo "tail_off_na = $&tail_off_na"
 echo "ibias_off_na = $&ibias_off_na"
 echo "wake_std_ns = $&wake_std_ns"
 echo "wake_fast_ns = $&wake_fast_ns"
+* the tail current for the datasheet's wake-up plot (hodsar.plots reads it)
+set wr_singlescale
+set wr_vecnames
+wrdata bias_wake.dat itail
 .endc
 .end

@@ -22,9 +22,11 @@
 .control
 set num_threads=1
 save v(cmp) v(xana.top) v(xana.inp)
-* bisection: a 50 mV window about the first run's estimate, 5 steps of 1.56 mV at the end (the flip is
-* taken at the last interval's middle, so the figure carries up to 0.78 mV of rounding, which only
-* widens the sigma)
+* bisection: 4 steps in a 25 mV window about 246 mV, 1.56 mV at the end (the flip is taken at the last
+* interval's middle, so the figure carries up to 0.78 mV of rounding, which only widens the sigma).
+* The flip points of 30 samples at tt lay between 240.8 and 250.6 mV at both settings (this bench on
+* the extracted core, when each search began with a run at d = 0.29 V and 5 steps in a 50 mV window
+* about the estimate that run gave); the row offset_found holds every sample 1 mV or more inside.
 * each tran makes a new plot, so results are carried in vectors of the constant plot
 let flips = vector(2)
 let middles = vector(2)
@@ -36,18 +38,11 @@ let ped_early = vector(2)
 let offsets = vector(2)
 foreach mode 0 1
   alterparam fast = $mode
-  alterparam d = 0.29
-  reset
-  tran $&t_step $&t_stop
-  let input_difference = v(xana.inp) - v(xana.top)
-  meas tran difference find input_difference at=$&t_look_after
-  let lower = 0.29 - difference - 0.025
-  let upper = 0.29 - difference + 0.025
-  set lower = "$&lower"
-  set upper = "$&upper"
-  set window_low = "$&lower"
-  set window_high = "$&upper"
-  repeat 5
+  set lower = 0.2335
+  set upper = 0.2585
+  set window_low = $lower
+  set window_high = $upper
+  repeat 4
     let middle = ($lower + $upper) / 2
     set middle = "$&middle"
     alterparam d = $middle

@@ -35,3 +35,22 @@ def test_missing_report_or_runs_fail(tmp_path, capsys):
     with pytest.raises(ValueError, match="no runs"):
         module.bench_minutes(tmp_path)
     assert module.main([str(tmp_path / "none")]) == 1
+
+
+def command_folder(root, bench, corner, began, ended):
+    folder = root / "spec" / bench / corner
+    folder.mkdir(parents=True)
+    (folder / "header.spice").write_text("* tt\n")
+    (folder / "blocks").mkdir()
+    (folder / "blocks" / "bank.log").write_text("done\n")
+    os.utime(folder / "header.spice", (began, began))
+    os.utime(folder / "blocks" / "bank.log", (ended, ended))
+
+
+def test_command_benches_are_timed_from_their_header(tmp_path):
+    command_folder(tmp_path, "model", "tt_sample_1", 1000, 1030)
+    command_folder(tmp_path, "model", "tt_sample_2", 1000, 1090)
+    run_folder(tmp_path, "noise", "tt", 2000, 2030)
+    totals = load().bench_minutes(tmp_path)
+    assert totals["model"] == (2, pytest.approx(2.0))
+    assert totals["noise"] == (1, pytest.approx(0.5))
