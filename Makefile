@@ -9,7 +9,7 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all deps netlist seq layout extract test stair signoff crossings plots clean
+.PHONY: all deps netlist seq layout extract test stair signoff crossings plots curves clean
 
 all: netlist seq layout extract
 
@@ -93,6 +93,11 @@ crossings: deps all
 # datasheet plots of the drawn cells and the core's floorplan, from build/layout/CELL.gds
 plots: deps layout
 	python3 layout/plot.py --gds-dir $(BUILD)/layout --out doc
+
+# datasheet curves (doc/staircase.png, doc/wake.png, doc/model_dnl_inl.png) from the run folders that
+# the column's sign-off leaves: run `make signoff` (or CI) first
+curves: deps
+	python3 -m hodsar.plots --report $(BUILD)/signoff/column --out doc
 
 clean:
 	rm -rf $(BUILD)

@@ -231,21 +231,5 @@ runs are not part of CI.
      - 388772
      - phi_r unknown; the reset test counted 7150 unknown bits
 
-Failures met while writing the benches
---------------------------------------
-Verilator's ``-Wall`` rejected the reference model for blocking assignments in its edge-triggered
-process and for variables given a value at declaration and later assigned (BLKSEQ, PROCASSINIT),
-which is how a behavioural model is written. Those two warnings are turned off in the model's file
-alone, and the RTL and testbench compile under the full ``-Wall``. A loop temporary in the model's
-output decoder was inferred as a latch, and it is now assigned first.
-
-The RTL has no timescale, so Verilator warned about modules with and without one, and Icarus about a
-module with no time unit. Verilator now gets ``--timescale 1ns/1ps`` and Icarus ``-Wno-timescale``.
-The RTL is unchanged.
-
-The first count of starts right after done came out as 977 of 1000 conversions, because done stays
-high while idle and every start after a finished conversion counted. It now counts only a start taken
-on the rising edge right after the edge where done rose (678).
-
-The run length was first a local parameter, so the tests could not shorten it. The number of
-conversions is now a parameter, and every least count scales with it.
+The failures met while writing these benches are in the design notes,
+section "Sequencer benches".
