@@ -96,3 +96,10 @@ plots: deps layout
 
 clean:
 	rm -rf $(BUILD)
+
+# sequencer through the kit's stock OpenROAD flow (flow/run.sh): build/flow and the routed
+# block's figures, about 3 CPU-minutes on 2 cores
+.PHONY: flow
+flow:
+	bash flow/run.sh
+# end sequencer flow
