@@ -121,3 +121,10 @@ logic:
 	iverilog -g2012 -Wall -Wno-timescale -o $(LOGIC)/reset.vvp $(LOGIC_RESET)
 	vvp -n $(LOGIC)/reset.vvp
 # --- end sequencer verification ---------------------------------------------------------
+
+# sequencer through the kit's stock OpenROAD flow (flow/run.sh): build/flow and the routed
+# block's figures, about 3 CPU-minutes on 2 cores
+.PHONY: flow
+flow:
+	bash flow/run.sh
+# end sequencer flow

@@ -3,8 +3,10 @@
 A deck's run is one ngspice process on one thread, so its time from the command file being written to
 the last file of the folder being written is its CPU time, within the time that the post script takes.
 A command bench's run (model, agree, logic, flow) is timed from the header that signoff writes just
-before it starts to the last file of its folder; its commands run one process at a time on one
-thread, so that too is its CPU time.
+before it starts to the last file of its folder. The model's and agree's simulations run one at a time
+on one thread, so that is their CPU time too; Verilator (logic) and OpenROAD (flow) use two threads,
+so theirs is wall time, short of their CPU time by up to half. CI's own total, from the shell's
+accounting, counts every thread.
 
     python3 .ci/bench_minutes.py build/signoff/column
 """
