@@ -144,14 +144,4 @@ density rules of Activ, GatPoly, Metal1 to Metal5 and the top metals, each over 
 These rules apply at chip level, where fill is added. The flow's ``make lvs`` fails as
 installed, so it was not run.
 
-Failures met
-------------
-
-* At 55 % utilization with 100 um between clock buffers, the tree's root buffer drove 16
-  branches, one max fanout violation. The slack was met and routing was clean. At 40 % the same
-  root drove exactly 8. The fix was CTS_BUF_DISTANCE of 60 um, which gives the tree one more
-  level (three buffers from clk to every register, ahead of a falling-edge register's own
-  inverter) and no violation.
-* The first settings (40 % utilization) gave a die of 191.32 um square for the same 11082
-  um\ :sup:`2` of cells, because the power rings' fixed margin of 17.5 um on each side dominates
-  at this size. With 55 % the die shrank to 168.31 um and the CPU time fell by about 10 %.
+The failures met while setting up the flow are in the design notes, section "Sequencer flow".
