@@ -84,9 +84,10 @@ in `signoff/` and prints each bench's CPU-minutes, `signoff/pending` and its own
 runs each block's shortest bench and both staircases at four crossings of the specification's ranges,
 outside CI (`crossings/crossings.toml`; figures in `doc/crossings.rst`).
 
-Required tools: ngspice 45 with its `vlnggen` script, Verilator, xschem, Magic, netgen, KLayout with
-its Python module, the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, Python 3 with numpy, scipy, pytest and
-klayout (`requirements.txt`), and `signoff`, the project's sign-off command, which also extracts the
+Required tools: ngspice 45 with its `vlnggen` script, Verilator, Icarus Verilog, xschem, Magic, netgen,
+KLayout with its Python module, Yosys and OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, the IHP
+SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, Python 3 with numpy, scipy, pytest, klayout and matplotlib
+(`requirements.txt`), and `signoff`, the project's sign-off command, which also extracts the
 drawn cells. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means
 that everything that failed is on the pending list.
 
@@ -97,10 +98,13 @@ that everything that failed is on the pending list.
 | `cells/` | leaf cells as xschem schematics: sampler, preamp, latch, bank, cref, bias |
 | `spice/` | the levels above, by hand: `core.spice`, `column.spice`, and `sequencer.spice` (the d_cosim wrapper) |
 | `rtl/` | the sequencer, `sar_seq.sv`, and its one-vector wrapper for d_cosim |
+| `verif/` | the sequencer's self-checking bench (Verilator) with its reference model of the schedule, and its reset test (Icarus): `make logic` |
+| `flow/` | the sequencer through the kit's stock OpenROAD flow: `flow/run.sh` (`make flow`), its configuration, SDC and report reader |
+| `model/` | the column's error and noise model, and the `model` and `agree` benches that take its parameters from block runs |
 | `layout/` | `core.tcl` (Magic script that draws the core), `extracted.py` (merges fingers), `plot.py` (PNGs) |
 | `benches/` | plain ngspice decks of the column, `core/` decks of each drawn block alone, and `stimulus.py`, which writes the `*_stim.spice` files |
-| `hodsar/` | the measurements that benches run as `post` |
+| `hodsar/` | the measurements that benches run as `post`, and `plots.py`, which draws the datasheet's curves (`make curves`) |
 | `signoff/` | `column.toml`, `core.toml`, the locked `*.limits.toml`, and `pending` |
 | `crossings/` | the configuration of `make crossings` |
-| `doc/` | design review table, design notes, crossings, layout plots |
+| `doc/` | the datasheet, design review table, design notes, crossings, the sequencer's verification and flow, plots |
 | `tests/` | pytest tests of the measurements, the generated stimulus, the merging and the plots; `faults/`, the planted faults |
