@@ -420,6 +420,16 @@ for the standard staircase saved no time and was not kept. The last run took 148
 1249 s; the model and agree benches, with their budget of 190, will need the offset bench's runs cut
 further.
 
+The offset bench's first run, at d = 0.29 V, only centred the bisection's 50 mV window, and its
+estimate moved by less than 1 mV from sample to sample; the flip points of 30 samples lay between
+240.8 and 250.6 mV at both settings. The bisection now starts from a fixed 25 mV window about 246 mV
+and takes four steps to the same 1.56 mV, so a sample takes eight full runs in place of twelve: 34.1
+CPU-minutes for the 30 samples against about 58 before (``signoff sim signoff/column.toml offset
+--corner tt``, extracted core), with sigmas of 2.20 mV (fast) and 2.04 mV (standard) and every flip
+7.8 mV or more inside the window (row ``offset_found``). A clean-clone ``.ci/run`` with the sequencer's
+bench and flow added then took 93.6 CPU-minutes and 846 s, on a faster spell of the machine: its
+standard staircase at tt took 346 s.
+
 Sequencer benches
 -----------------
 Verilator's ``-Wall`` rejected the reference model for blocking assignments in its edge-triggered
