@@ -427,8 +427,8 @@ and takes four steps to the same 1.56 mV, so a sample takes eight full runs in p
 CPU-minutes for the 30 samples against about 58 before (``signoff sim signoff/column.toml offset
 --corner tt``, extracted core), with sigmas of 2.20 mV (fast) and 2.04 mV (standard) and every flip
 7.8 mV or more inside the window (row ``offset_found``). A clean-clone ``.ci/run`` with the sequencer's
-bench and flow added then took 93.6 CPU-minutes and 846 s, on a faster spell of the machine: its
-standard staircase at tt took 346 s.
+bench and flow added then took 93.6 CPU-minutes and 846 s (its standard staircase at tt took 346 s,
+for comparison with the runs above).
 
 Sequencer benches
 -----------------
