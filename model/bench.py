@@ -1,0 +1,249 @@
+"""The model's two command benches.
+
+    python3 -m model linearity   block runs, then DNL and INL over all 10-bit codes
+    python3 -m model agree       block runs and the standard staircase on transistors, then the codes of both
+
+Both run as sign-off command benches: they read $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR and
+$SIGNOFF_TEMP, print their figures as 'name = value', and exit non-zero when a run fails or its output is
+missing or garbled. Every other line they print has no '='.
+"""
+
+import argparse
+import json
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+from hodsar import stair
+from hodsar.waves import MeasureError, read_wrdata, supply
+
+from . import blocks, equations, spice
+from .spice import SimulationError
+
+# the reset level at which DNL and INL are taken, the specification's pixel
+RESET_V = 0.95
+
+# the log line that carries the parameters, for a datasheet script to redraw DNL and INL
+PARAMETERS_LINE = "model_parameters"
+
+STAIRCASE_DECK = "benches/std_stair.sp"
+
+
+def figure(name, value):
+    if value is None or not math.isfinite(value):
+        raise SimulationError(f"figure {name} has no finite value ({value})")
+    print(f"{name} = {value:.6g}")
+
+
+def temperature():
+    text = spice.environment("SIGNOFF_TEMP")
+    try:
+        return float(text)
+    except ValueError:
+        raise SimulationError(f"SIGNOFF_TEMP={text!r} is not a number") from None
+
+
+def parameters():
+    """The block runs at the sign-off's corner and seed, in $SIGNOFF_DIR."""
+    header = spice.environment("SIGNOFF_HEADER")
+    netlist = spice.environment("SIGNOFF_NETLIST")
+    folder = spice.environment("SIGNOFF_DIR")
+    for path in (header, netlist):
+        if not os.path.isfile(path):
+            raise SimulationError(f"{path}: no such file")
+    return blocks.run_blocks(folder, header, netlist, temperature())
+
+
+# --- parameters in the log ----------------------------------------------------------------------
+
+def to_json(parameters):
+    """The parameters as one line of JSON: every number in SI units, arrays as lists."""
+    fields = {}
+    for name, value in vars(parameters).items():
+        if name.startswith("_"):
+            continue
+        if isinstance(value, np.ndarray):
+            value = value.tolist()
+        fields[name] = value
+    return json.dumps(fields, sort_keys=True)
+
+
+def from_json(text):
+    fields = json.loads(text)
+    if not isinstance(fields, dict):
+        raise ValueError("the parameters are not a JSON object")
+    return equations.Parameters(**fields)
+
+
+def parameters_from_log(path):
+    """The parameters that a linearity or agree run printed in its log."""
+    with open(path) as handle:
+        lines = [line for line in handle if line.startswith(PARAMETERS_LINE + " ")]
+    if len(lines) != 1:
+        raise ValueError(f"{path}: {len(lines)} parameter lines, one expected")
+    return from_json(lines[0][len(PARAMETERS_LINE) + 1:])
+
+
+def linearity_from_log(path, reset=RESET_V):
+    """(DNL, INL) arrays from the parameters in a run's log: for a datasheet's plots."""
+    return equations.linearity(parameters_from_log(path), reset)
+
+
+def describe(parameters, reset=RESET_V):
+    """Lines for the log, without '=': the parameters in engineering units, then all of them as JSON."""
+    lsb = equations.lsb(parameters, reset)
+    lines = ["model parameters (block runs at this corner and seed)",
+             "  bit capacitances, fF, bit 9 first: " +
+             " ".join(f"{value * 1e15:.4f}" for value in parameters.c_bits[::-1]),
+             "  bit weights, mV, bit 9 first: " +
+             " ".join(f"{value * 1e3:.5f}" for value in parameters.weights[::-1]),
+             f"  LSB of the best-fit line {lsb * 1e3:.5f} mV",
+             f"  C_T {parameters.c_top * 1e15:.2f} fF, C_I {parameters.c_inp * 1e15:.2f} fF, "
+             f"pedestal group {parameters.c_ped * 1e15:.3f} fF, vref {parameters.vref:g} V",
+             "  signal levels, V: " + " ".join(f"{value:.4f}" for value in parameters.signal_levels),
+             "  charge left on top, fC: " + " ".join(f"{value * 1e15:.3f}" for value in parameters.top_charge),
+             "  charge left on inp, fC: " + " ".join(f"{value * 1e15:.3f}" for value in parameters.inp_charge)]
+    if parameters.sampler_levels is not None:
+        lines.append("  of which the sampler's, at " +
+                     " ".join(f"{value:.3f}" for value in parameters.sampler_levels) + " V, fC: " +
+                     " ".join(f"{value * 1e15:.3f}" for value in parameters.sampler_charge))
+    lines += [f"  comparator input capacitances, fF: top {parameters.top_per_common * 1e15:.2f} and inp "
+              f"{parameters.inp_per_common * 1e15:.2f} with the common mode, top "
+              f"{parameters.top_per_difference * 1e15:.2f} and inp {parameters.inp_per_difference * 1e15:.2f} "
+              f"with inp - top",
+              f"  comparator offset {parameters.offset * 1e3:.4f} mV, noise {parameters.noise * 1e3:.4f} mV rms, "
+              f"kT/C of both samples {parameters.ktc_noise() * 1e3:.4f} mV rms at {parameters.temperature:.2f} K",
+              f"{PARAMETERS_LINE} {to_json(parameters)}"]
+    for line in lines:
+        if "=" in line:
+            raise SimulationError(f"a log line would read as a figure: {line[:60]!r}")
+    return lines
+
+
+# --- linearity ---------------------------------------------------------------------------------
+
+def linearity(parameters_given=None):
+    """Figures of the linearity bench: worst |DNL| and |INL| over all codes, LSB, offset and noise."""
+    parameters_now = parameters_given or parameters()
+    dnl, inl = equations.linearity(parameters_now, RESET_V)
+    lsb = equations.lsb(parameters_now, RESET_V)
+    for line in describe(parameters_now):
+        print(line)
+    worst_dnl, worst_inl = int(np.argmax(np.abs(dnl))), int(np.argmax(np.abs(inl)))
+    print(f"worst DNL {dnl[worst_dnl]:+.4f} LSB at code {worst_dnl + 1}, worst INL {inl[worst_inl]:+.4f} LSB "
+          f"at transition {worst_inl + 1}")
+    figure("dnl_lsb", float(np.max(np.abs(dnl))))
+    figure("inl_lsb", float(np.max(np.abs(inl))))
+    figure("lsb_mv", lsb * 1e3)
+    figure("offset_mv", parameters_now.offset * 1e3)
+    figure("noise_lsb", parameters_now.total_noise() / lsb)
+    return dnl, inl
+
+
+# --- agreement ----------------------------------------------------------------------------------
+
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+
+
+def expand(path, root, depth=0):
+    """The text of a deck with every .include of a project file put in its place, and $ROOT replaced."""
+    if depth > 8:
+        raise SimulationError(f"{path}: includes nest too deep")
+    full = path if os.path.isabs(path) else os.path.join(root, path)
+    if not os.path.isfile(full):
+        raise SimulationError(f"{full}: no such file, included by the staircase deck")
+    lines = []
+    with open(full) as handle:
+        for line in handle:
+            match = INCLUDE.match(line)
+            if match:
+                lines.append(f"* {line.strip()}\n")
+                lines.append(expand(match.group(1).strip("'\""), root, depth + 1))
+            else:
+                lines.append(line.replace("$ROOT", root))
+    text = "".join(lines)
+    if not text.endswith("\n"):
+        text += "\n"
+    return text
+
+
+def staircase_deck(header, netlist, root):
+    """benches/std_stair.sp as it is, after the sign-off's header and cells."""
+    body = expand(STAIRCASE_DECK, root)
+    return (f"* hodsar model agree: the standard staircase ({STAIRCASE_DECK}) on transistors\n"
+            f".include {header}\n.include {netlist}\n{body}")
+
+
+def staircase_samples(path, vdd):
+    """(reset level, signal level, code) of every conversion of a staircase run: the bus where phi_r and
+    phi_s open, and the code read after done."""
+    try:
+        waves = read_wrdata(path)
+        found = stair.conversions(waves, vdd)
+        rows = []
+        half = vdd / 2
+        for start, _, code in found:
+            reset = waves.edges("phi_r", half, rising=False, after=start)
+            signal = waves.edges("phi_s", half, rising=False, after=start)
+            if reset.size == 0 or signal.size == 0:
+                raise MeasureError(f"{path}: phi_r or phi_s never opens after {start * 1e6:.3f} us")
+            rows.append((waves.at("bus", reset[0]), waves.at("bus", signal[0]), code))
+    except MeasureError as error:
+        raise SimulationError(str(error)) from None
+    if len(rows) < 2:
+        raise SimulationError(f"{path}: {len(rows)} conversion(s), a staircase has more")
+    return np.array(rows)
+
+
+def worst_difference(model_codes, transistor_codes):
+    """The worst |model - transistor| code difference, and the index where it is."""
+    model_codes = np.asarray(model_codes, dtype=int)
+    transistor_codes = np.asarray(transistor_codes, dtype=int)
+    if model_codes.shape != transistor_codes.shape or model_codes.size == 0:
+        raise SimulationError(f"{model_codes.size} model codes against {transistor_codes.size} transistor codes")
+    difference = np.abs(model_codes - transistor_codes)
+    index = int(np.argmax(difference))
+    return int(difference[index]), index
+
+
+def agree():
+    """Figures of the agreement bench: the worst code difference of the model on the staircase's samples."""
+    parameters_now = parameters()
+    for line in describe(parameters_now):
+        print(line)
+    folder = spice.environment("SIGNOFF_DIR")
+    deck = staircase_deck(spice.environment("SIGNOFF_HEADER"), spice.environment("SIGNOFF_NETLIST"),
+                          spice.project_root())
+    spice.run(deck, "std_stair", folder, timeout=3600)
+    try:
+        vdd = supply()
+    except MeasureError as error:
+        raise SimulationError(str(error)) from None
+    rows = staircase_samples(os.path.join(folder, "column.dat"), vdd)
+    resets, signals, transistor_codes = rows[:, 0], rows[:, 1], rows[:, 2].astype(int)
+    model_codes = equations.codes(parameters_now, resets, signals)
+    worst, index = worst_difference(model_codes, transistor_codes)
+    print("sampled input, mV: " + " ".join(f"{value * 1e3:.3f}" for value in resets - signals))
+    print("transistor codes: " + " ".join(str(code) for code in transistor_codes))
+    print("model codes: " + " ".join(str(code) for code in model_codes))
+    print(f"worst difference at conversion {index + 1}")
+    figure("max_code_diff_lsb", worst)
+    return model_codes, transistor_codes
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model", description=__doc__.splitlines()[0])
+    parser.add_argument("bench", choices=("linearity", "agree"))
+    args = parser.parse_args(argv)
+    try:
+        if args.bench == "linearity":
+            linearity()
+        else:
+            agree()
+        return 0
+    except (SimulationError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
