@@ -208,12 +208,13 @@ def sampler_charges(values, levels=SAMPLER_LEVELS):
 
 DECISION_SETTLE = 300e-9
 DECISION_HOLD = 150e-9
-# offset: bisection about the preamplifier's balance, one strobe every 20 ns
+# offset: bisection about the preamplifier's balance, one strobe every 60 ns. With 13 ns of reset
+# between 7 ns strobes, the bisection landed up to 1 mV off, in the direction of the last decisions.
 OFFSET_WINDOW = 0.002
 OFFSET_STEPS = 7
-STROBE_PERIOD = 20e-9
-STROBE_HIGH = 7e-9
-STROBE_READ = 6e-9
+STROBE_PERIOD = 60e-9
+STROBE_HIGH = 20e-9
+STROBE_READ = 18e-9
 # charge meters: the current into each input, through 1 kOhm, into 0.1 pF that 1 GOhm discharges (1 Ohm
 # in its place took the transient seven times the iterations)
 SENSE_OHM = 1e3
