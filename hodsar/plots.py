@@ -86,6 +86,32 @@ def plot_wake(report, out, plt):
     plt.close(figure)
 
 
+def plot_model(report, out, plt):
+    from model.bench import linearity_from_log
+
+    log = Path(report) / "spec" / "model" / "tt_sample_1" / "command.log"
+    if not log.is_file():
+        raise MeasureError(f"{log}: no such file (did the model bench run?)")
+    try:
+        dnl, inl = linearity_from_log(log)
+    except ValueError as error:
+        raise MeasureError(f"{log}: {error}") from None
+    figure, axes = plt.subplots(2, 1, figsize=(6, 4.2), dpi=100, sharex=True)
+    axes[0].plot(np.arange(1, dnl.size + 1), dnl, linewidth=0.7)
+    axes[0].set_ylabel("DNL (LSB)")
+    axes[1].plot(np.arange(1, inl.size + 1), inl, linewidth=0.7)
+    axes[1].set_ylabel("INL (LSB)")
+    axes[1].set_xlabel("code")
+    for side, limit in zip(axes, (0.9, 1.5)):
+        side.axhline(limit, color="red", linestyle="--", linewidth=0.8)
+        side.axhline(-limit, color="red", linestyle="--", linewidth=0.8)
+        side.grid(True, alpha=0.3)
+    figure.suptitle("Model at tt, first mismatch sample, parameters from block runs (model)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(Path(out) / "model_dnl_inl.png")
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--report", required=True, help="the folder of signoff run signoff/column.toml")
@@ -99,6 +125,7 @@ def main(argv=None):
     try:
         plot_staircase(args.report, args.out, plt)
         plot_wake(args.report, args.out, plt)
+        plot_model(args.report, args.out, plt)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
