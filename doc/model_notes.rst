@@ -1,0 +1,182 @@
+Error and noise model
+---------------------
+
+The model (``model/``) is the column's conversion written as charge on the two comparator inputs, with
+every parameter taken from short block runs at the corner and mismatch seed that the sign-off gives.
+It reproduces the transistor column's codes to one code at each corner, and it gives DNL and INL over
+all 1024 codes, which no transistor run in CI can afford.
+
+Equations
+~~~~~~~~~
+
+R samples the reset level Vr onto C_R (``inp``) and S the signal level Vs onto the bank's top plate
+(``top``). Once each sampler has opened, its input floats and keeps its charge, so in the decision state
+
+.. math::
+
+   C_T\,(v_{top} - V_s) = v_{ref} \sum_k c_k C_k + Q_T(V_s), \qquad
+   C_I\,(v_{inp} - V_r) = v_{ref}\, C_{ped} + Q_I(V_s)
+
+where c is the trial code, C_T the top plate's linear capacitance (the bank and the column's wire load),
+C_I that of C_R, and Q_T and Q_I the charge that the samplers and the comparator leave on each input
+between sampling and the decision: the sampler's charge as it opens, the bias turn-on kick and the
+preamplifier's input charge, which depends on the state of the pair. Both depend on the signal level,
+and both change with the decision state's common mode and with inp - top through the comparator's input
+capacitances. A bit is kept when inp - top is above the comparator's offset, so with the weights
+w_k = vref C_k / C_T a trial is kept when
+
+.. math::
+
+   \sum_k c_k w_k < u(V_r, V_s) = v_{inp} - V_{os} - V_s - Q_T(V_s) / C_T
+
+and the greedy search from the MSB gives the code. The code transitions in u follow from the weights
+alone (``equations.transitions``); with Vr held at the specification's 0.95 V, each is mapped back to an
+input Vr - Vs, and DNL and INL are taken against the best-fit line through all 1023 transitions, whose
+slope is the LSB. The noise is not in the transitions: it is printed as an estimate, the comparator's
+.noise referred to its input plus kT/C of both samples. ``bench.linearity_from_log`` gives the DNL and
+INL arrays from the parameters that every run prints on its ``model_parameters`` line.
+
+Parameters and their block runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each run includes the sign-off's header and cells, so the samplers, preamplifier and latch come from the
+extraction of their layout and the bank, C_R and the bias cell from their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 54
+
+   * - deck
+     - cells
+     - gives
+   * - ``capacitors``
+     - bank, cref
+     - C_k, C_bank, C_R and C_ped by ac at 100 kHz, one plate at a time moved by vref while the top
+       plate is held; the mismatch of every unit capacitor is in them
+   * - ``sampler``
+     - sampler
+     - the charge that the sampler leaves as it opens, at five bus levels, onto a cap_cmim of the bank's
+       size (printed as the samplers' share of Q_T and Q_I)
+   * - ``comparator``
+     - core, bias
+     - the comparator's input capacitances in the decision state (charge meters on both inputs), its
+       offset by seven bisection steps about the preamplifier's balance, and its noise by .noise
+   * - ``sampling``
+     - core, bias
+     - Q_T and Q_I at six signal levels: the column's own standard sequence (idle, R, S, bias on, plates
+       stepped) between the pixel bench's bus and two cap_cmim of the bank's and C_R's size
+
+The wire load of the top plate in ``spice/column.spice`` (10 fF) is read from that file and added to C_T.
+
+Cost
+~~~~
+
+A model run takes 9 to 12 CPU-seconds on average at the three corners (16 s at most in thirty runs):
+about 0.9 s for the capacitors, 0.6 s for the sampler, 2.5 s for the comparator, 4 to 6 s for the sampling
+deck and 1 s of Python. The row runs it ten times at each of the
+three corners, and the planted fault as often again, so the model adds about 11 CPU-minutes to CI.
+The agree bench runs the same block runs and then ``benches/std_stair.sp`` as it is: about 4.8 CPU-minutes
+at each corner, of which the staircase's analysis is 276 to 280 s.
+
+Figures
+~~~~~~~
+
+From the model, ten mismatch samples at each corner
+(``signoff sim signoff/column.toml model --corner tt,ss_cold,ff_hot --samples 10``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - limit
+   * - worst \|DNL\|, LSB
+     - 0.17 to 0.55
+     - 0.17 to 0.55
+     - 0.17 to 0.55
+     - 0.9 (stretch 0.5)
+   * - worst \|INL\|, LSB
+     - 0.71 to 1.05
+     - 0.72 to 1.08
+     - 0.76 to 1.07
+     - 1.5
+   * - LSB, mV
+     - 0.544
+     - 0.547
+     - 0.541
+     -
+   * - noise estimate, LSB rms
+     - 0.17
+     - 0.14
+     - 0.20
+     -
+
+The bank's unit capacitors draw the same mismatch for a seed at every corner, so the DNL of a sample
+hardly moves from corner to corner; the worst DNL is at code 511 in 21 of the 30 samples. Without
+mismatch the INL is 0.84 LSB at tt, all of it from the charge that sampling and the comparator leave on
+the top plate, whose slope falls from 159 fF/V below 0.8 V of signal level to 121 fF/V between 1.0 and 1.05 V, so
+the first transitions, the darkest pixels, bend away from the line. The worst INL is at transitions 1 to
+4 in every sample.
+
+Model against transistors (``signoff sim signoff/column.toml agree --corner C``, nominal devices, the
+staircase on the column with the extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - transistor codes
+     - model codes
+     - worst difference
+   * - tt
+     - 59 970 190 842 321 712 452 582
+     - 59 971 190 842 321 713 452 583
+     - 1
+   * - ss_cold
+     - 58 961 187 834 317 706 447 577
+     - 58 962 188 834 318 706 448 577
+     - 1
+   * - ff_hot
+     - 60 978 192 849 325 719 456 588
+     - 61 979 193 850 325 720 457 589
+     - 1
+
+The model's LSB (0.5442, 0.5472 and 0.5406 mV) is within 0.06 % of the staircase's best-fit LSB on
+transistors (0.5445, 0.5475 and 0.5408 mV), with no fit of the model to the staircase.
+
+Failures met
+~~~~~~~~~~~~
+
+**Sampling states held by sources.** The first model took Q_T and Q_I from the comparator alone, both
+inputs held by sources, the top plate stepped through the signal levels with the bias off. It read one to
+two codes high on the bright half of the staircase at tt (three of the eight levels two codes above the
+transistors). A run of the column's analog part with all bits set at once showed the model 0.4 mV low
+on top at a 0.45 V signal. Two things were missing: with the bias off the preamplifier's inner nodes
+settle over hundreds of nanoseconds, so the state in which S opens depends on the column's own timing,
+and a floating inp moves with the bus and the top plate while S samples, which a source on inp hides.
+Holding the same devices by sources along the voltages that the floating run had gave the floating
+run's charge to 0.01 fC, so the block run now floats both inputs on capacitors of the bank's and C_R's
+size and goes through the column's own sequence at each level.
+
+**Charge from integrated currents.** ``meas ... integ`` of a source's current read 0.35 % low against a
+known capacitor, because it integrates by trapezoids what gear integration computed. The decks now feed
+the current into a 0.1 pF meter capacitor, which the same integration method charges, and which read the
+known capacitor exactly.
+
+**Meters that broke the transient.** A 0 V source with a current-controlled meter on inp stopped with
+"timestep too small" at the sampling edges; a 1 Ohm sense resistor took seven times the iterations. The
+inputs are now held through 1 kOhm, whose current a voltage-controlled meter integrates.
+
+**Offset bisection with short resets.** With 7 ns strobes and 13 ns of reset, the bisection landed up to
+1 mV away from its value with 500 ns strobes, towards the last decisions. The strobes are now 20 ns high
+every 60 ns, within 0.03 mV of the 1 us period.
+
+**Memory in the transistor column.** The same 285 mV input converts to 583 as the first conversion of a
+run and to 582 after a conversion at 214 mV (one-conversion copies of the staircase deck at tt, extracted
+core). In the same copies, with the inputs saved, both comparator inputs sit 4 to 5 mV below the decision
+state of the model's block run by the last decisions, after the first trials have steered the pair hard
+for a microsecond each, and inp - top there is 0.1 mV (tt) and 0.2 mV (ff_hot) below the model's. The model
+has neither effect, so the agreement figure carries them: at ff_hot seven of the eight model codes are one
+above the transistors', and a second code of difference would fail the row.
