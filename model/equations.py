@@ -60,12 +60,12 @@ class Parameters:
         if not self.c_top > self.c_bits.sum() or not self.c_inp > self.c_ped > 0:
             raise ValueError("a top plate's capacitance must exceed its parts")
         self.signal_levels = np.asarray(self.signal_levels, dtype=float)
-        self._top = table(self.signal_levels, self.top_charge, "top charge")
-        self._inp = table(self.signal_levels, self.inp_charge, "inp charge")
+        self._top = ChargeTable(self.signal_levels, self.top_charge, "top charge")
+        self._inp = ChargeTable(self.signal_levels, self.inp_charge, "inp charge")
         self.top_charge = self._top.y
         self.inp_charge = self._inp.y
         if self.sampler_levels is not None:
-            self._sampler = table(self.sampler_levels, self.sampler_charge, "sampler charge")
+            self._sampler = ChargeTable(self.sampler_levels, self.sampler_charge, "sampler charge")
             self.sampler_levels, self.sampler_charge = self._sampler.x, self._sampler.y
 
     @property
@@ -111,7 +111,7 @@ class Parameters:
         return float(np.hypot(self.noise, self.ktc_noise()))
 
 
-class table:
+class ChargeTable:
     """A charge against a level, by cubic spline, asked only inside its levels."""
 
     def __init__(self, levels, values, what):
