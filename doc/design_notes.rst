@@ -459,3 +459,37 @@ Sequencer flow
 * The first settings (40 % utilization) gave a die of 191.32 um square for the same 11082
   um\ :sup:`2` of cells, because the power rings' fixed margin of 17.5 um on each side dominates
   at this size. With 55 % the die shrank to 168.31 um and the CPU time fell by about 10 %.
+
+Error and noise model
+---------------------
+**Sampling states held by sources.** The first model took Q_T and Q_I from the comparator alone, both
+inputs held by sources, the top plate stepped through the signal levels with the bias off. It read one to
+two codes high on the bright half of the staircase at tt (three of the eight levels two codes above the
+transistors). A run of the column's analog part with all bits set at once showed the model 0.4 mV low
+on top at a 0.45 V signal. Two things were missing: with the bias off the preamplifier's inner nodes
+settle over hundreds of nanoseconds, so the state in which S opens depends on the column's own timing,
+and a floating inp moves with the bus and the top plate while S samples, which a source on inp hides.
+Holding the same devices by sources along the voltages that the floating run had gave the floating
+run's charge to 0.01 fC, so the block run now floats both inputs on capacitors of the bank's and C_R's
+size and goes through the column's own sequence at each level.
+
+**Charge from integrated currents.** ``meas ... integ`` of a source's current read 0.35 % low against a
+known capacitor, because it integrates by trapezoids what gear integration computed. The decks now feed
+the current into a 0.1 pF meter capacitor, which the same integration method charges, and which read the
+known capacitor exactly.
+
+**Meters that broke the transient.** A 0 V source with a current-controlled meter on inp stopped with
+"timestep too small" at the sampling edges; a 1 Ohm sense resistor took seven times the iterations. The
+inputs are now held through 1 kOhm, whose current a voltage-controlled meter integrates.
+
+**Offset bisection with short resets.** With 7 ns strobes and 13 ns of reset, the bisection landed up to
+1 mV away from its value with 500 ns strobes, towards the last decisions. The strobes are now 20 ns high
+every 60 ns, within 0.03 mV of the 1 us period.
+
+**Memory in the transistor column.** The same 285 mV input converts to 583 as the first conversion of a
+run and to 582 after a conversion at 214 mV (one-conversion copies of the staircase deck at tt, extracted
+core). In the same copies, with the inputs saved, both comparator inputs sit 4 to 5 mV below the decision
+state of the model's block run by the last decisions, after the first trials have steered the pair hard
+for a microsecond each, and inp - top there is 0.1 mV (tt) and 0.2 mV (ff_hot) below the model's. The model
+has neither effect, so the agreement figure carries them: at ff_hot seven of the eight model codes are one
+above the transistors', and a second code of difference would fail the row.

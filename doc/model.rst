@@ -1,5 +1,5 @@
 Error and noise model
----------------------
+=====================
 
 The model (``model/``) is the column's conversion written as charge on the two comparator inputs, with
 every parameter taken from short block runs at the corner and mismatch seed that the sign-off gives.
@@ -7,7 +7,7 @@ It reproduces the transistor column's codes to one code at each corner, and it g
 all 1024 codes, which no transistor run in CI can afford.
 
 Equations
-~~~~~~~~~
+---------
 
 R samples the reset level Vr onto C_R (``inp``) and S the signal level Vs onto the bank's top plate
 (``top``). Once each sampler has opened, its input floats and keeps its charge, so in the decision state
@@ -37,7 +37,7 @@ slope is the LSB. The noise is not in the transitions: it is printed as an estim
 INL arrays from the parameters that every run prints on its ``model_parameters`` line.
 
 Parameters and their block runs
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+-------------------------------
 
 Each run includes the sign-off's header and cells, so the samplers, preamplifier and latch come from the
 extraction of their layout and the bank, C_R and the bias cell from their schematics.
@@ -69,7 +69,7 @@ extraction of their layout and the bank, C_R and the bias cell from their schema
 The wire load of the top plate in ``spice/column.spice`` (10 fF) is read from that file and added to C_T.
 
 Cost
-~~~~
+----
 
 A model run takes 9 to 12 CPU-seconds on average at the three corners (16 s at most in thirty runs):
 about 0.9 s for the capacitors, 0.6 s for the sampler, 2.5 s for the comparator, 4 to 6 s for the sampling
@@ -79,7 +79,7 @@ The agree bench runs the same block runs and then ``benches/std_stair.sp`` as it
 at each corner, of which the staircase's analysis is 276 to 280 s.
 
 Figures
-~~~~~~~
+-------
 
 From the model, ten mismatch samples at each corner
 (``signoff sim signoff/column.toml model --corner tt,ss_cold,ff_hot --samples 10``):
@@ -146,37 +146,4 @@ staircase on the column with the extracted core):
 The model's LSB (0.5442, 0.5472 and 0.5406 mV) is within 0.06 % of the staircase's best-fit LSB on
 transistors (0.5445, 0.5475 and 0.5408 mV), with no fit of the model to the staircase.
 
-Failures met
-~~~~~~~~~~~~
-
-**Sampling states held by sources.** The first model took Q_T and Q_I from the comparator alone, both
-inputs held by sources, the top plate stepped through the signal levels with the bias off. It read one to
-two codes high on the bright half of the staircase at tt (three of the eight levels two codes above the
-transistors). A run of the column's analog part with all bits set at once showed the model 0.4 mV low
-on top at a 0.45 V signal. Two things were missing: with the bias off the preamplifier's inner nodes
-settle over hundreds of nanoseconds, so the state in which S opens depends on the column's own timing,
-and a floating inp moves with the bus and the top plate while S samples, which a source on inp hides.
-Holding the same devices by sources along the voltages that the floating run had gave the floating
-run's charge to 0.01 fC, so the block run now floats both inputs on capacitors of the bank's and C_R's
-size and goes through the column's own sequence at each level.
-
-**Charge from integrated currents.** ``meas ... integ`` of a source's current read 0.35 % low against a
-known capacitor, because it integrates by trapezoids what gear integration computed. The decks now feed
-the current into a 0.1 pF meter capacitor, which the same integration method charges, and which read the
-known capacitor exactly.
-
-**Meters that broke the transient.** A 0 V source with a current-controlled meter on inp stopped with
-"timestep too small" at the sampling edges; a 1 Ohm sense resistor took seven times the iterations. The
-inputs are now held through 1 kOhm, whose current a voltage-controlled meter integrates.
-
-**Offset bisection with short resets.** With 7 ns strobes and 13 ns of reset, the bisection landed up to
-1 mV away from its value with 500 ns strobes, towards the last decisions. The strobes are now 20 ns high
-every 60 ns, within 0.03 mV of the 1 us period.
-
-**Memory in the transistor column.** The same 285 mV input converts to 583 as the first conversion of a
-run and to 582 after a conversion at 214 mV (one-conversion copies of the staircase deck at tt, extracted
-core). In the same copies, with the inputs saved, both comparator inputs sit 4 to 5 mV below the decision
-state of the model's block run by the last decisions, after the first trials have steered the pair hard
-for a microsecond each, and inp - top there is 0.1 mV (tt) and 0.2 mV (ff_hot) below the model's. The model
-has neither effect, so the agreement figure carries them: at ff_hot seven of the eight model codes are one
-above the transistors', and a second code of difference would fail the row.
+The failures met while writing the model are in the design notes, section "Error and noise model".
