@@ -31,8 +31,10 @@ Functions
 ---------
 - Correlated double sampling in the charge domain: the reset level is sampled onto C_R (sampler R),
   the signal level onto the bank's top plate (sampler S); their difference is converted.
-- A pedestal: 48 of C_R's 1024 units are lifted from gnd to vref once both samples are held, so that a
-  dark pixel (Vr - Vs = 0) reads about code 59 and the comparator offset cannot push it below code 0.
+- A pedestal: 48 of C_R's 1024 units are lifted from gnd to vref once the reset level is held (with b9
+  in standard mode, while S samples in fast mode), so that a dark pixel (Vr - Vs = 0) reads about code
+  59 and stays above code 0 with the offset at -3 sigma of the specification's 4 mV (rows dark_range
+  and fast_dark_range).
 - Standard mode: 10 bits, 1 MHz clock, bits tried on the falling edges, standard comparator tail (8 uA).
 - Fast mode: 8 bits (b9 to b2), 10 MHz clock, fast tail (60 uA).
 - Bias enable: the comparator's tail is off between conversions (idle current 81 nA at ff_hot) and is
@@ -132,13 +134,185 @@ extracted preamplifier as its load); the fast strobe follows 150 ns after bias_e
 
 Results
 -------
-RESULTS_TABLE
+From ``signoff run signoff/column.toml`` on a clean clone (the run CI makes); each figure's bench is
+named, and one bench at one corner is ``signoff sim signoff/column.toml BENCH --corner CORNER``.
+Column rows are from the whole column or its analog part with the extracted core (*extracted*, see
+above); block rows name their source.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 13 20
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - limit
+     - bench, source
+   * - standard staircase, worst code error from the best-fit line
+     - 0.47 LSB
+     - 0.79 LSB
+     - 0.64 LSB
+     - 1.5 LSB
+     - ``std_stair``, extracted
+   * - standard conversion time, start to done
+     - 11.54 us
+     - 11.54 us
+     - 11.54 us
+     - 12 us
+     - ``std_stair``, extracted
+   * - standard energy per conversion, wake-up included
+     - 129.8 pJ
+     -
+     -
+     - 300 pJ
+     - ``std_stair``, extracted
+   * - fast staircase, worst 8-bit code error
+     - 0.38 LSB
+     - 0.62 LSB
+     - 0.63 LSB
+     - 1 LSB
+     - ``fast_stair``, extracted
+   * - fast conversion time
+     - 1.27 us
+     - 1.27 us
+     - 1.27 us
+     - 1.3 us
+     - ``fast_stair``, extracted
+   * - fast wake-up, bias enable to first strobe
+     - 150 ns
+     - 150 ns
+     - 150 ns
+     - 300 ns
+     - ``fast_stair``, extracted
+   * - fast energy per conversion
+     - 74.3 pJ
+     -
+     -
+     - 250 pJ
+     - ``fast_stair``, extracted
+   * - fast half-scale pair after 20 us idle: wrong decisions; least and greatest gap to the measured MSB transition
+     - 0; 0.87, 1.24 LSB
+     - 0; 0.83, 1.32 LSB
+     - 0; 0.98, 1.07 LSB
+     - 0; 0.5 to 1.5 LSB
+     - ``fast_stair``, extracted
+   * - dark pixel above code 0, and 0.5 V below full code, with a -3 / +3 sigma (12 mV) offset: least margin, standard
+     - 37.0, 31.0 LSB
+     - 36.1, 40.1 LSB
+     - 37.8, 22.8 LSB
+     - 0
+     - ``std_stair``, extracted
+   * - the same, fast (8-bit LSB)
+     - 9.5, 8.5 LSB
+     - 8.5, 10.5 LSB
+     - 9.5, 6.5 LSB
+     - 0
+     - ``fast_stair``, extracted
+   * - offset sigma, fast setting (the specification's figure), 30 samples
+     - 2.20 mV
+     -
+     -
+     - 4 mV (stretch 2)
+     - ``offset``, extracted
+   * - offset sigma, standard setting, 30 samples
+     - 2.04 mV
+     -
+     -
+     - 4 mV
+     - ``offset``, extracted
+   * - input-referred noise, standard: an estimate from .noise of the preamplifier plus kT/C of both samples
+     - 0.16 LSB
+     - 0.14 LSB
+     - 0.19 LSB
+     - 0.4 LSB
+     - ``noise``, extracted preamplifier
+   * - idle current, bias disabled, all supply and bias pins
+     -
+     -
+     - 81.4 nA
+     - 100 nA
+     - ``idle``, extracted
+   * - preamplifier gain, standard / fast (worse of 0.978 V and 1.0 V in)
+     - 14.6 / 14.9
+     - 18.1 / 16.9
+     - 11.4 / 12.2
+     - 8
+     - ``preamp``, extracted preamplifier and latch, schematic bias
+   * - bias: tail current standard / fast
+     - 8.45 / 62.4 uA
+     - 7.99 / 59.1 uA
+     - 8.90 / 65.6 uA
+     - 8 / 60 uA within 15 %
+     - ``bias``, schematic bias cell
+   * - bias: within 5 % of final, standard / fast
+     - 23.3 / 27.7 ns
+     - 26.4 / 31.0 ns
+     - 23.6 / 28.8 ns
+     - 150 / 100 ns
+     - ``bias``, schematic bias cell
+   * - break-before-make of the samplers, least gap
+     - 3.16 ns
+     - 5.76 ns
+     - 2.04 ns
+     - 1 ns
+     - ``bbm``, extracted samplers
+   * - model: worst \|DNL\| over all codes, 10 samples
+     - 0.55 LSB
+     - 0.55 LSB
+     - 0.55 LSB
+     - 0.9 LSB (stretch 0.5)
+     - ``model``, model
+   * - model: worst \|INL\| over all codes, 10 samples
+     - 1.05 LSB
+     - 1.08 LSB
+     - 1.07 LSB
+     - 1.5 LSB
+     - ``model``, model
+   * - model against transistors, standard staircase: worst code difference
+     - 1 LSB
+     - 1 LSB
+     - 1 LSB
+     - 1 LSB
+     - ``agree``, model and extracted
+   * - sequencer: failed checks of the self-checking bench; unknown outputs after reset
+     - 0; 0
+     -
+     -
+     - 0; 0
+     - ``logic`` (Verilator, Icarus)
+   * - sequencer routed: violations; worst setup and hold slack over the slow and fast corners, 5 % derate
+     - 0; 3.328 ns, 0.144 ns
+     -
+     -
+     - 0; 0 ns, 0 ns
+     - ``flow``, flow
+
+The standard staircase reads codes 59, 970, 190, 842, 321, 712, 452 and 582 at tt for 0, 496, 72, 426,
+143, 356, 214 and 285 mV of Vr - Vs (full scale about 0.56 V, an LSB about 0.545 mV). Logic and flow
+figures come from one run each: their tools bear no transistor corner (the flow times the kit's slow
+and fast Liberty corners itself).
 
 .. image:: staircase.png
 
 Model
 -----
-MODEL_SECTION
+The model (``model/``, described in ``doc/model.rst``) writes the conversion as the charge on the two
+comparator inputs: bit weights w_k = vref C_k / C_T and the pedestal from an ac run of the bank and
+C_R with their mismatch, the charge that the samplers and the comparator leave on each input from a
+run of the column's own sampling sequence at six signal levels, and the comparator's offset (by
+bisection), input capacitances and noise (.noise) from a run of the preamplifier and latch. Each run
+takes these from the sign-off's header and cells at the corner and mismatch seed it is given, then
+computes all 1023 code transitions. The ``model`` bench gives the DNL and INL rows over 10 samples at
+each corner (about 10 CPU-seconds a sample); the ``agree`` bench runs the same block runs and the
+standard staircase on transistors in one command, and compares the model's codes for the staircase's
+sampled inputs with the transistors' codes, with no fit between them.
+
+.. image:: model_dnl_inl.png
+
+The INL's largest part is at the dark end, the first transitions: the charge that sampling and the
+comparator leave on the top plate changes its slope with the signal level. The noise figure is not in
+the transitions; the model prints it as an estimate (.noise plus kT/C), as the ``noise`` bench does.
 
 Area
 ----
@@ -184,5 +358,6 @@ Plots
 -----
 ``staircase.png``, ``wake.png`` and ``model_dnl_inl.png`` are generated files: ``make curves`` draws
 them with ``hodsar/plots.py`` from the run folders that ``signoff run signoff/column.toml`` leaves in
-``build/signoff/column``. ``layout_*.png`` are drawn by ``make plots`` (``layout/plot.py``) from the GDS
+``build/signoff/column``; those committed were drawn from the folders of the clean-clone CI run whose
+figures are in the table above. ``layout_*.png`` are drawn by ``make plots`` (``layout/plot.py``) from the GDS
 that ``layout/core.tcl`` writes.

@@ -428,7 +428,10 @@ CPU-minutes for the 30 samples against about 58 before (``signoff sim signoff/co
 --corner tt``, extracted core), with sigmas of 2.20 mV (fast) and 2.04 mV (standard) and every flip
 7.8 mV or more inside the window (row ``offset_found``). A clean-clone ``.ci/run`` with the sequencer's
 bench and flow added then took 93.6 CPU-minutes and 846 s (its standard staircase at tt took 346 s,
-for comparison with the runs above).
+for comparison with the runs above). With the model and agree benches and the model's planted fault as well, a clean-clone
+``.ci/run`` took 122.7 CPU-minutes and 1120 s (standard staircase at tt 318 s): offset 32.1, fast
+staircase 28.4, agree 15.9, standard staircase 15.9, break-before-make 7.5, model 4.6 (and as much again
+under its fault, in the faults check's 155 s), the rest 11.8, against the budget of 190.
 
 Sequencer benches
 -----------------

@@ -28,7 +28,7 @@ on ``signoff/pending``.
        about 0.3 V at both tails.
      - ``preamp`` bench, rows ``preamp_gain_std`` and ``preamp_gain_fast`` at every corner; ``offset``
        bench at both settings, the worse reported.
-     - met: standard gain 11.4 to 18.1, fast 12.2 to 16.9 at the three corners (worse of 0.978 V and 1.0 V in); offset sigma 2.12 mV (standard) and 2.18 mV (fast), 30 samples at tt
+     - met: standard gain 11.4 to 18.1, fast 12.2 to 16.9 at the three corners (worse of 0.978 V and 1.0 V in); offset sigma 2.04 mV (standard) and 2.20 mV (fast), 30 samples at tt
    * - DR2
      - The first fast strobe came 450 ns after bias enable, and both conversion times sat on their limits.
      - high
@@ -49,8 +49,11 @@ on ``signoff/pending``.
        and 511 missing.
      - high
      - Bit k is 2^k unit instances, each on its own line with no m, plus a dummy unit.
-     - The bank's netlist (1024 unit lines); ``model_dnl`` over 10 samples, with the model.
-     - bank built as units; model pending
+     - The bank's netlist (1024 unit lines); ``model_dnl`` over 10 samples at each corner (``model``
+       bench, bit weights from an ac run of the bank with mismatch); planted fault ``bank_bit8_unit``
+       (bit 8 one unit short) caught by ``model_dnl``.
+     - met: model DNL 0.17 to 0.55 LSB at the three corners (stretch 0.5 missed in 3 of 30 samples),
+       INL 0.71 to 1.08 LSB; the fault is caught
    * - DR5
      - The bench pixel and mirrors on the column's supplies would add about 400 pJ and 10 uA to the
        column's figures.
@@ -109,9 +112,9 @@ on ``signoff/pending``.
    * - DR12
      - CI time at risk from long offset ramps and many whole-column runs.
      - low
-     - Offset by bisection (11 short transients a setting); one standard staircase a corner.
+     - Offset by bisection (four runs a setting in a fixed window); one standard staircase a corner.
      - CI prints its own time.
-     - CI took 148.3 CPU-minutes and 1249 s of wall time on a clean clone (RV8)
+     - CI took 122.7 CPU-minutes and 1120 s of wall time on a clean clone with the model, agree, logic and flow benches (RV8)
 
 Review of the first landing
 ---------------------------
@@ -149,7 +152,7 @@ specification's ranges. Each finding below failed in one of those runs or on pap
      - ``bias`` bench with 30 samples (row ``bias_spread_fast``); ``offset`` at both settings as two rows
        (``offset_std_sigma``, ``offset_fast_sigma``) and the specification's row on the worse, with the
        pedestal at its real edge.
-     - met: fast tail spread 0.037 (sigma/mean, 30 samples); offset sigma 2.12 mV standard and 2.18 mV fast over 30 samples at tt, the stretch of 2 mV missed; the bias now comes on after both samples (design notes, "Sampling with the comparator on")
+     - met: fast tail spread 0.037 (sigma/mean, 30 samples); offset sigma 2.04 mV standard and 2.20 mV fast over 30 samples at tt, the stretch of 2 mV missed; the bias now comes on after both samples (design notes, "Sampling with the comparator on")
    * - RV3
      - The R to S break-before-make rested on a 0.34 ns race of the level shifters on one clock edge; an
        overlap shorts the held C_R to the cleared bank through the bus.
@@ -196,16 +199,19 @@ specification's ranges. Each finding below failed in one of those runs or on pap
      - CI's cost: 124 CPU-minutes, near the 120 minutes that a 2-core machine allows, before the drawn core
        and the model.
      - medium
-     - The offset bench bisects in six steps (48 s a sample in place of 132 s); ``.ci/run`` prints
-       minutes for each bench and CPU-minutes in all; the crossings run in ``make crossings``.
+     - The offset bench bisects in four steps in a fixed 25 mV window (eight runs a sample); the model
+       runs in about 10 CPU-seconds a sample; ``.ci/run`` prints minutes for each bench and CPU-minutes
+       in all; the crossings run in ``make crossings``.
      - ``.ci/run``'s printed figures.
-     - ``.ci/run`` on a clean clone: 148.3 CPU-minutes in all and 1249 s of wall time on 8 cores (the column's benches 146.8: offset 63.1, fast_stair 39.5, std_stair 20.3, bbm 10.6, the rest 13.3); the same benches took 109.9 to 156.0 CPU-minutes over four clean-clone runs, so the margin to 150 is thin (design notes)
+     - ``.ci/run`` on a clean clone with the model in: 122.7 CPU-minutes in all and 1120 s of wall time on 8 cores (the column's benches 116.2: offset 32.1, fast_stair 28.4, agree 15.9, std_stair 15.9, bbm 7.5, model 4.6, the rest 11.8), against 190; the machine's speed has moved by some 40 % between runs (design notes), which would still leave it under 190
    * - RV9
      - A circuit fault planted in a cell that will be drawn tests LVS, not the circuit.
      - medium
-     - The circuit fault is in the bias cell, which stays schematic: the fast tail's switches on en.
-     - ``[[fault]] bias_fast_on_en``, caught by ``bias_tail_std``.
-     - met: the fault's copy fails ``bias_tail_std`` (faults check passed)
+     - Both circuit faults are in cells that stay schematic: the fast tail's switches on en in the bias
+       cell, and bit 8 of the bank one unit short, which moves a figure of the model.
+     - ``[[fault]] bias_fast_on_en``, caught by ``bias_tail_std``; ``[[fault]] bank_bit8_unit``, caught
+       by ``model_dnl``.
+     - met: both faults' copies fail their rows (faults check passed)
    * - RV10
      - The preamplifier's gain rows ran at 0.95 V, the column at about 0.99 V.
      - medium

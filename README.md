@@ -30,8 +30,9 @@ below simulates them from the sign-off's extraction of that layout (`signoff ext
 signoff/core.toml`, each transistor's parallel fingers merged into one instance by
 `layout/extracted.py`); the capacitor bank, C_R, the bias cell and the kit cells are simulated from
 their schematics and the kit's SPICE, so the sign-off's own table marks every column row "on the
-schematic". The figures come from `signoff run signoff/column.toml` (the run CI
-makes) at tt (1.2 V, 3.3 V, 27 C), ss_cold (1.08 V, 3.0 V, -20 C) and ff_hot (1.32 V, 3.6 V, 85 C).
+schematic". The model rows come from the model (`model/`), its parameters from block runs at each
+corner and seed; the sequencer's rows from its own tools. The datasheet is `doc/datasheet.rst`. The
+figures come from `signoff run signoff/column.toml` (the run CI makes) at tt (1.2 V, 3.3 V, 27 C), ss_cold (1.08 V, 3.0 V, -20 C) and ff_hot (1.32 V, 3.6 V, 85 C).
 One bench at one corner is `signoff sim signoff/column.toml BENCH --corner CORNER`. The
 specification's limits are in `signoff/column.limits.toml`; `signoff/pending` lists every row that is
 not met yet, with its reason.
@@ -45,12 +46,17 @@ not met yet, with its reason.
 | fast conversion time | 1.27 us | 1.27 us | 1.27 us | 1.3 us | `fast_stair` |
 | fast wake-up, bias enable to first strobe | 150 ns | 150 ns | 150 ns | 300 ns | `fast_stair` |
 | fast energy per conversion | 74.3 pJ | | | 250 pJ | `fast_stair` |
-| offset sigma, 30 samples, fast setting (the specification's figure) | 2.18 mV | | | 4 mV (stretch 2) | `offset` |
-| offset sigma, 30 samples, standard setting | 2.12 mV | | | 4 mV | `offset` |
+| offset sigma, 30 samples, fast setting (the specification's figure) | 2.20 mV | | | 4 mV (stretch 2) | `offset` |
+| offset sigma, 30 samples, standard setting | 2.04 mV | | | 4 mV | `offset` |
 | input-referred noise, standard (an estimate from .noise plus kT/C) | 0.16 LSB | 0.14 LSB | 0.19 LSB | 0.4 LSB | `noise` |
 | idle current | | | 81.4 nA | 100 nA | `idle` |
 | preamplifier gain, standard / fast (worse of 0.978 V and 1.0 V in) | 14.6 / 14.9 | 18.1 / 16.9 | 11.4 / 12.2 | 8 (budget) | `preamp` |
 | break-before-make, least gap | 3.16 ns | 5.76 ns | 2.04 ns | 1 ns | `bbm` |
+| model: worst \|DNL\| over all codes, 10 samples (model) | 0.55 LSB | 0.55 LSB | 0.55 LSB | 0.9 LSB (stretch 0.5) | `model` |
+| model: worst \|INL\| over all codes, 10 samples (model) | 1.05 LSB | 1.08 LSB | 1.07 LSB | 1.5 LSB | `model` |
+| model against transistors, standard staircase codes: worst difference | 1 LSB | 1 LSB | 1 LSB | 1 LSB | `agree` |
+| sequencer bench: failed checks; reset test: unknown outputs (one run, Verilator and Icarus) | 0; 0 | | | 0; 0 | `logic` |
+| sequencer routed: violations; worst setup, hold slack over slow and fast corners (one run, OpenROAD) | 0; 3.328, 0.144 ns | | | 0; 0, 0 ns | `flow` |
 
 The offset's mean is -1.2 mV at the standard setting and +9.3 mV at the fast one (the bias turn-on's
 kick); the bench bisects to 1.56 mV, whose rounding is in the sigma. The standard staircase at tt reads codes 59, 970, 190, 842, 321, 712, 452 and 582 for 0, 496, 72,
