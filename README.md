@@ -88,7 +88,10 @@ Two commands do everything on a fresh machine with the tools below, from the pro
 is what CI runs: it installs the Python packages, builds, tests, runs `signoff run` on each configuration
 in `signoff/` and prints each bench's CPU-minutes, `signoff/pending` and its own time. `make crossings`
 runs each block's shortest bench and both staircases at four crossings of the specification's ranges,
-outside CI (`crossings/crossings.toml`; figures in `doc/crossings.rst`).
+outside CI (`crossings/crossings.toml`; figures in `doc/crossings.rst`). `make logic` runs the
+sequencer's self-checking bench and reset test, `make flow` takes the sequencer through the OpenROAD
+flow, and `make curves` redraws the datasheet's plots from the folders of the last `signoff run
+signoff/column.toml`.
 
 Required tools: ngspice 45 with its `vlnggen` script, Verilator, Icarus Verilog, xschem, Magic, netgen,
 KLayout with its Python module, Yosys and OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, the IHP
