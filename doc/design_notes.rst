@@ -431,7 +431,8 @@ bench and flow added then took 93.6 CPU-minutes and 846 s (its standard staircas
 for comparison with the runs above). With the model and agree benches and the model's planted fault as well, a clean-clone
 ``.ci/run`` took 122.7 CPU-minutes and 1120 s (standard staircase at tt 318 s): offset 32.1, fast
 staircase 28.4, agree 15.9, standard staircase 15.9, break-before-make 7.5, model 4.6 (and as much again
-under its fault, in the faults check's 155 s), the rest 11.8, against the budget of 190.
+under its fault, in the faults check's 155 s), the rest 11.8, against the budget of 190. The next clean-clone run, on the commit that followed with the documents only changed, gave the
+same figures in 116.8 CPU-minutes and 1067 s.
 
 Sequencer benches
 -----------------

@@ -114,7 +114,7 @@ on ``signoff/pending``.
      - low
      - Offset by bisection (four runs a setting in a fixed window); one standard staircase a corner.
      - CI prints its own time.
-     - CI took 122.7 CPU-minutes and 1120 s of wall time on a clean clone with the model, agree, logic and flow benches (RV8)
+     - CI took 116.8 CPU-minutes and 1067 s of wall time on a clean clone with the model, agree, logic and flow benches (RV8)
 
 Review of the first landing
 ---------------------------
@@ -203,7 +203,7 @@ specification's ranges. Each finding below failed in one of those runs or on pap
        runs in about 10 CPU-seconds a sample; ``.ci/run`` prints minutes for each bench and CPU-minutes
        in all; the crossings run in ``make crossings``.
      - ``.ci/run``'s printed figures.
-     - ``.ci/run`` on a clean clone with the model in: 122.7 CPU-minutes in all and 1120 s of wall time on 8 cores (the column's benches 116.2: offset 32.1, fast_stair 28.4, agree 15.9, std_stair 15.9, bbm 7.5, model 4.6, the rest 11.8), against 190; the machine's speed has moved by some 40 % between runs (design notes), which would still leave it under 190
+     - ``.ci/run`` on a clean clone with the model in: 116.8 CPU-minutes in all and 1067 s of wall time on 8 cores (the column's benches 110.4: offset 28.7, fast_stair 25.4, agree 15.7, std_stair 15.4, bbm 8.2, model 4.6, the rest 12.4; 122.7 CPU-minutes in a run before it), against 190; the machine's speed has moved by some 40 % between runs (design notes), which would still leave it under 190
    * - RV9
      - A circuit fault planted in a cell that will be drawn tests LVS, not the circuit.
      - medium
