@@ -75,8 +75,8 @@ A model run takes 9 to 12 CPU-seconds on average at the three corners (16 s at m
 about 0.9 s for the capacitors, 0.6 s for the sampler, 2.5 s for the comparator, 4 to 6 s for the sampling
 deck and 1 s of Python. The row runs it ten times at each of the
 three corners, and the planted fault as often again, so the model adds about 11 CPU-minutes to CI.
-The agree bench runs the same block runs and then ``benches/std_stair.sp`` as it is: about 4.8 CPU-minutes
-at each corner, of which the staircase's analysis is 276 to 280 s.
+The agree bench runs the same block runs and then ``benches/std_stair.sp`` as it is: 4.8 to 5.7 CPU-minutes
+at each corner in two runs each, of which the staircase's analysis is 276 to 333 s.
 
 Figures
 -------
