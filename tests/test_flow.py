@@ -13,10 +13,18 @@ def load():
     return load_script("flow_figures", "flow/figures.py")
 
 
+# The router's antenna log is kept as drt_antennas.txt, beside the other hand-written excerpts, and put
+# where the flow writes it (reports/.../drt_antennas.log) in each test's copy: a .log is a run's output,
+# which the project does not commit.
+ANTENNAS = "drt_antennas.txt"
+
+
 @pytest.fixture
 def work(tmp_path):
     shutil.copytree(CASE, tmp_path / "flow")
-    return tmp_path / "flow"
+    flow = tmp_path / "flow"
+    shutil.copy(flow / ANTENNAS, flow / "reports" / STAGE / "drt_antennas.log")
+    return flow
 
 
 def report(work, name):
@@ -30,8 +38,8 @@ def set_metrics(work, name, **values):
     path.write_text(json.dumps(metrics))
 
 
-def test_known_answer():
-    figures = load().figures(CASE)
+def test_known_answer(work):
+    figures = load().figures(work)
     assert figures == {
         "violations": 2 + 3 + 1 + 5 + 4,
         "drc_violations": 2,
@@ -51,8 +59,8 @@ def test_known_answer():
     }
 
 
-def test_printed_figures(capsys):
-    assert load().main([str(CASE)]) == 0
+def test_printed_figures(work, capsys):
+    assert load().main([str(work)]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert "violations = 15" in lines
     assert "setup_slack_ns = 3.318" in lines
