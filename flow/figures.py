@@ -49,32 +49,30 @@ def count_metric(metrics, key, path):
     return int(value)
 
 
-def count_route_drc(text, path):
-    """Violations in detailed_route's -output_drc report: a 'violation type:' line each,
-    followed by its indented srcs and bbox lines. An empty report has none."""
+def count_entries(text, path, header, indent):
+    """Entries of a report that writes a HEADER line for each, followed by lines that start with
+    INDENT. An empty report has none; any other line is an error."""
     count = 0
     for number, line in enumerate(text.splitlines(), 1):
-        if line.startswith("violation type:"):
+        if line.startswith(header):
             count += 1
-        elif line.startswith(("\t", " ")) and count and line.strip():
+        elif line.startswith(indent) and count and line.strip():
             continue
         elif line.strip():
             raise ReportError(f"{path}:{number}: unexpected line {line.strip()!r}")
     return count
+
+
+def count_route_drc(text, path):
+    """Violations in detailed_route's -output_drc report: a 'violation type:' line each,
+    followed by its indented srcs and bbox lines."""
+    return count_entries(text, path, "violation type:", ("\t", " "))
 
 
 def count_antenna_nets(text, path):
     """Violating nets in check_antennas' report: a 'Net:' line each, then indented pins
-    and layers. An empty report has none."""
-    count = 0
-    for number, line in enumerate(text.splitlines(), 1):
-        if line.startswith("Net: "):
-            count += 1
-        elif line.startswith(" ") and count and line.strip():
-            continue
-        elif line.strip():
-            raise ReportError(f"{path}:{number}: unexpected line {line.strip()!r}")
-    return count
+    and layers."""
+    return count_entries(text, path, "Net: ", " ")
 
 
 SLACK_LINE = re.compile(r"^\s*(-?\d+\.\d+)\s+slack \((MET|VIOLATED)\)\s*$")
