@@ -45,17 +45,23 @@ def conversions(waves, vdd, bits=BITS):
     return found
 
 
-def sampled_inputs(waves, vdd, starts):
-    """Vr - Vs of each conversion: the bus where phi_r opens, less the bus where phi_s opens."""
+def sampled_levels(waves, vdd, starts):
+    """(Vr, Vs) of each conversion: the bus where phi_r opens, and the bus where phi_s opens."""
     half = vdd / 2
-    inputs = []
+    levels = []
     for start in starts:
         reset = waves.edges("phi_r", half, rising=False, after=start)
         signal = waves.edges("phi_s", half, rising=False, after=start)
         if reset.size == 0 or signal.size == 0:
             raise MeasureError(f"{waves.source}: phi_r or phi_s never opens after {start * 1e6:.3f} us")
-        inputs.append(waves.at("bus", reset[0]) - waves.at("bus", signal[0]))
-    return np.array(inputs)
+        levels.append((waves.at("bus", reset[0]), waves.at("bus", signal[0])))
+    return np.array(levels).reshape(-1, 2)
+
+
+def sampled_inputs(waves, vdd, starts):
+    """Vr - Vs of each conversion: the bus where phi_r opens, less the bus where phi_s opens."""
+    levels = sampled_levels(waves, vdd, starts)
+    return levels[:, 0] - levels[:, 1]
 
 
 def reset_levels(waves, vdd, starts):

@@ -183,19 +183,12 @@ def staircase_samples(path, vdd):
     try:
         waves = read_wrdata(path)
         found = stair.conversions(waves, vdd)
-        rows = []
-        half = vdd / 2
-        for start, _, code in found:
-            reset = waves.edges("phi_r", half, rising=False, after=start)
-            signal = waves.edges("phi_s", half, rising=False, after=start)
-            if reset.size == 0 or signal.size == 0:
-                raise MeasureError(f"{path}: phi_r or phi_s never opens after {start * 1e6:.3f} us")
-            rows.append((waves.at("bus", reset[0]), waves.at("bus", signal[0]), code))
+        levels = stair.sampled_levels(waves, vdd, [start for start, _, _ in found])
     except MeasureError as error:
         raise SimulationError(str(error)) from None
-    if len(rows) < 2:
-        raise SimulationError(f"{path}: {len(rows)} conversion(s), a staircase has more")
-    return np.array(rows)
+    if len(found) < 2:
+        raise SimulationError(f"{path}: {len(found)} conversion(s), a staircase has more")
+    return np.column_stack([levels, [code for _, _, code in found]])
 
 
 def worst_difference(model_codes, transistor_codes):
