@@ -41,19 +41,21 @@ $(BUILD)/seq/sar_seq.so: $(SEQ_RTL)
 seq: $(BUILD)/seq/sar_seq.so
 # end sequencer library
 
-# drawn core: layout/core.tcl writes build/layout/CELL.gds; Magic is run from
-# the output folder, so that the saved cells carry no folder in their names
+# drawn cells: layout/CELL.tcl (each sources layout/draw.tcl) writes build/layout/CELL.gds. Each
+# script runs in a folder of its own, because Magic names generated devices from a fixed seed and
+# writes them beside the script's work; the cell's GDS then moves up to build/layout
 LAYOUT_CELLS := sampler preamp latch
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 layout:
 	rm -rf $(BUILD)/layout
-	mkdir -p $(BUILD)/layout
-	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/core.tcl) </dev/null >magic.log 2>&1 \
-	  || { tail -20 $(abspath $(BUILD))/layout/magic.log; exit 1; }
-	! grep -q 'Error parsing' $(BUILD)/layout/magic.log || { grep -A3 'Error parsing' $(BUILD)/layout/magic.log; exit 1; }
 	for c in $(LAYOUT_CELLS); do \
-	  test -s $(BUILD)/layout/$$c.gds || { echo "layout: no $(BUILD)/layout/$$c.gds"; exit 1; }; \
+	  mkdir -p $(BUILD)/layout/work/$$c && cd $(BUILD)/layout/work/$$c || exit 1; \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout)/$$c.tcl </dev/null >magic.log 2>&1 \
+	    || { tail -20 magic.log; exit 1; }; \
+	  ! grep -q 'Error parsing' magic.log || { grep -A3 'Error parsing' magic.log; exit 1; }; \
+	  test -s $$c.gds || { echo "layout: no $$c.gds from layout/$$c.tcl"; exit 1; }; \
+	  mv $$c.gds ../.. && cd $(abspath .) || exit 1; \
 	done
 
 # the column simulates the drawn cells from the sign-off's own extraction (signoff extract, on the

@@ -360,4 +360,4 @@ Plots
 them with ``hodsar/plots.py`` from the run folders that ``signoff run signoff/column.toml`` leaves in
 ``build/signoff/column``; those committed were drawn from the folders of the clean-clone CI run whose
 figures are in the table above. ``layout_*.png`` are drawn by ``make plots`` (``layout/plot.py``) from the GDS
-that ``layout/core.tcl`` writes.
+that the layout scripts (``layout/CELL.tcl``) write.

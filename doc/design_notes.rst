@@ -254,7 +254,7 @@ preamplifier's area; rhigh would make it about five times shorter.
 
 Drawing the core
 ----------------
-The core is drawn by ``layout/core.tcl`` with the kit's Magic generators. These points cost a DRC or LVS
+The core cells are drawn by ``layout/sampler.tcl``, ``preamp.tcl`` and ``latch.tcl`` (procedures shared in ``layout/draw.tcl``) with the kit's Magic generators. These points cost a DRC or LVS
 run each (``signoff run signoff/core.toml --only drc,lvs,pex``):
 
 - ``flatten -nolabels`` also drops the top cell's own port labels, so the ports are recorded while

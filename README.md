@@ -25,7 +25,7 @@ converts, and its bias comes on only once both samples are held.
 
 ## Results
 
-The samplers, the preamplifier and the latch are drawn (`layout/core.tcl`) and every column figure
+The samplers, the preamplifier and the latch are drawn (`layout/sampler.tcl`, `preamp.tcl`, `latch.tcl`) and every column figure
 below simulates them from the sign-off's extraction of that layout (`signoff extract
 signoff/core.toml`, each transistor's parallel fingers merged into one instance by
 `layout/extracted.py`); the capacitor bank, C_R, the bias cell and the kit cells are simulated from
@@ -110,7 +110,7 @@ that everything that failed is on the pending list.
 | `verif/` | the sequencer's self-checking bench (Verilator) with its reference model of the schedule, and its reset test (Icarus): `make logic` |
 | `flow/` | the sequencer through the kit's stock OpenROAD flow: `flow/run.sh` (`make flow`), its configuration, SDC and report reader |
 | `model/` | the column's error and noise model, and the `model` and `agree` benches that take its parameters from block runs |
-| `layout/` | `core.tcl` (Magic script that draws the core), `extracted.py` (merges fingers), `plot.py` (PNGs) |
+| `layout/` | one Magic script a drawn cell (`sampler.tcl`, `preamp.tcl`, `latch.tcl`) and the drawing procedures they share (`draw.tcl`), `extracted.py` (merges fingers), `plot.py` (PNGs) |
 | `benches/` | plain ngspice decks of the column, `core/` decks of each drawn block alone, and `stimulus.py`, which writes the `*_stim.spice` files |
 | `hodsar/` | the measurements that benches run as `post`, and `plots.py`, which draws the datasheet's curves (`make curves`) |
 | `signoff/` | `column.toml`, `core.toml`, the locked `*.limits.toml`, and `pending` |
