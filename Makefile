@@ -106,12 +106,15 @@ clean:
 
 # --- sequencer verification -------------------------------------------------------------
 # The self-checking bench (Verilator) and the reset test (Icarus), built from source in build/logic
-# on every run. Each prints its figure (failures, reset_unknowns); a compile or run that fails stops make.
+# on every run. Each prints its figures (failures; reset_unknowns, reset_pulses) and stops make when one
+# is not zero, or when a compile or run fails. LOGIC_FLAGS=+figures leaves the figures to the caller (the
+# sign-off's rows), so that only a run that could not finish stops make.
 LOGIC := $(BUILD)/logic
 LOGIC_BENCH := rtl/sar_seq.sv rtl/sar_seq_cosim.sv verif/sar_seq_model.sv verif/tb_sar_seq.sv
 LOGIC_RESET := rtl/sar_seq.sv verif/tb_sar_seq_reset.sv
 
 .PHONY: logic
+LOGIC_FLAGS :=
 
 logic:
 	rm -rf $(LOGIC)
@@ -119,9 +122,9 @@ logic:
 	verilator --binary --timing --timescale 1ns/1ps -Wall -j 2 --top-module tb_sar_seq \
 	  -Mdir $(LOGIC)/bench -o tb_sar_seq $(LOGIC_BENCH) >$(LOGIC)/verilator.log 2>&1 \
 	  || { tail -30 $(LOGIC)/verilator.log; exit 1; }
-	$(LOGIC)/bench/tb_sar_seq
+	$(LOGIC)/bench/tb_sar_seq $(LOGIC_FLAGS)
 	iverilog -g2012 -Wall -Wno-timescale -o $(LOGIC)/reset.vvp $(LOGIC_RESET)
-	vvp -n $(LOGIC)/reset.vvp
+	vvp -n $(LOGIC)/reset.vvp $(LOGIC_FLAGS)
 # --- end sequencer verification ---------------------------------------------------------
 
 # sequencer through the kit's stock OpenROAD flow (flow/run.sh): build/flow and the routed

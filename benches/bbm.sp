@@ -16,10 +16,12 @@
 .control
 set num_threads=1
 save v(xana.clr_r_k) v(xana.clr_s_k) v(xana.xcore.xsr.gate) v(xana.xcore.xss.gate) v(xana.xcref.plate)
++ v(xana.bias_en_k)
 * thresholds: a clear is off below 0.4 V on its gate; a switch from gnd conducts above 0.65 V on its
 * gate; a switch holding the bus level (0.95 V at most) is off below 1.6 V; the pedestal plate has
 * moved at 30 mV (5 % of vref), looked for once R's phase has ended at the pins (while C_R charges,
-* the plate's driver lets it bump by some 34 mV)
+* the plate's driver lets it bump by some 34 mV); the tail cannot start before bias_en reaches half vdd
+* at the bias cell
 set missing = 0
 set order_wrong = 0
 foreach mode 1 0
@@ -34,6 +36,7 @@ foreach mode 1 0
   let s_on = -1
   let s_off = -1
   let ped_up = -1
+  let tail_on = -1
   meas tran clear_r_off when v(xana.clr_r_k)=0.4 fall=1
   meas tran clear_s_off when v(xana.clr_s_k)=0.4 fall=1
   meas tran r_on when v(xana.xcore.xsr.gate)=0.65 rise=1
@@ -41,7 +44,8 @@ foreach mode 1 0
   meas tran s_on when v(xana.xcore.xss.gate)=0.65 rise=1
   meas tran s_off when v(xana.xcore.xss.gate)=1.6 fall=1
   meas tran ped_up when v(xana.xcref.plate)=0.03 rise=1 td=$&t_r_end
-  let events = vector(7)
+  meas tran tail_on when v(xana.bias_en_k)=$&half_vdd rise=1
+  let events = vector(8)
   let events[0] = clear_r_off
   let events[1] = clear_s_off
   let events[2] = r_on
@@ -49,13 +53,15 @@ foreach mode 1 0
   let events[4] = s_on
   let events[5] = s_off
   let events[6] = ped_up
+  let events[7] = tail_on
   if vecmin(events) le 0
     set missing = 1
   end
   * edge order, each edge at least 1 ns after the one before it: standard
   * clear R, R on, R off, S on, S off, pedestal; fast clear R, R on, R off, S on, pedestal, S off;
-  * clear S before S on in both
+  * clear S before S on, and S off before the tail starts, in both
   let late = 0
+  let late = late + ((tail_on - s_off) lt 1n)
   let late = late + ((r_on - clear_r_off) lt 1n)
   let late = late + ((r_off - r_on) lt 1n)
   let late = late + ((s_on - r_off) lt 1n)
@@ -77,6 +83,8 @@ foreach mode 1 0
   set gap_phase_$mode = "$&gap_phase"
   set ped_lead_$mode = "$&ped_lead"
   set window_diff_$mode = "$&window_diff"
+  let tail_lead = (tail_on - s_off) * 1e9
+  set tail_lead_$mode = "$&tail_lead"
 end
 
 let gaps = vector(4)
@@ -98,6 +106,8 @@ echo "bbm_phase_fast_ns = $gap_phase_1"
 echo "ped_after_r_std_ns = $ped_lead_0"
 echo "ped_after_r_fast_ns = $ped_lead_1"
 echo "fast_window_s_minus_r_ns = $window_diff_1"
+echo "tail_after_s_std_ns = $tail_lead_0"
+echo "tail_after_s_fast_ns = $tail_lead_1"
 echo "bbm_ns = $&bbm_ns"
 echo "edge_order_wrong = $&order_wrong"
 .endc

@@ -22,8 +22,9 @@
 .control
 set num_threads=1
 save v(cmp) v(xana.top) v(xana.inp)
-* bisection: 4 steps in a 25 mV window about 246 mV, 1.56 mV at the end (the flip is taken at the last
-* interval's middle, so the figure carries up to 0.78 mV of rounding, which only widens the sigma).
+* bisection: 6 steps in a 25 mV window about 246 mV, 0.39 mV at the end (the flip is taken at the last
+* interval's middle, so the figure carries up to 0.2 mV of rounding, about 0.11 mV rms, which only
+* widens the sigma).
 * The flip points of 30 samples at tt lay between 240.8 and 250.6 mV at both settings (this bench on
 * the extracted core, when each search began with a run at d = 0.29 V and 5 steps in a 50 mV window
 * about the estimate that run gave); the row offset_found holds every sample 1 mV or more inside.
@@ -42,7 +43,7 @@ foreach mode 0 1
   set upper = 0.2585
   set window_low = $lower
   set window_high = $upper
-  repeat 4
+  repeat 6
     let middle = ($lower + $upper) / 2
     set middle = "$&middle"
     alterparam d = $middle

@@ -8,7 +8,7 @@
 .param t_r_end={t0 + (fast ? 3 : 1)*h}
 .param t_s_end={t0 + (fast ? 6 : 2)*h}
 .param t_clr_s={t0 + (fast ? 2 : 0)*h}
-.param t_bias={t0 + (fast ? 7 : 2)*h}
+.param t_bias={t0 + (fast ? 7 : 3)*h}
 .param t_b9={t0 + (fast ? 9 : 3)*h}
 * pedestal: fast at 4h, while S samples, standard with b9 at 3h, after both switches have opened
 .param t_ped={t0 + (fast ? 4 : 3)*h}

@@ -38,7 +38,7 @@ set outputs [all_outputs]
 set output_budget 5.0
 set_output_delay -clock clk -max [expr {$half_period - $output_budget}] $outputs
 set_output_delay -clock clk -clock_fall -add_delay -max [expr {$half_period - $output_budget}] $outputs
-set_output_delay -clock clk -min 0.0 $outputs
+set_output_delay -clock clk -add_delay -min 0.0 $outputs
 set_output_delay -clock clk -clock_fall -add_delay -min 0.0 $outputs
 
 # loads: one kit cell input (about 3 fF) and the wire to it beside the block; done and

@@ -6,3 +6,6 @@ foreach corner $::env(CORNERS) {
   }
 }
 check_setup -verbose > $::env(REPORTS_DIR)/6_check_setup.rpt
+
+# delays of the routed block at the slow corner, for the gate-level reset test (flow/reset_pulses.sh)
+write_sdf -scene slow -digits 4 $::env(RESULTS_DIR)/6_final_slow.sdf

@@ -4,6 +4,7 @@ import json
 import pathlib
 import re
 import sys
+import xml.etree.ElementTree as ElementTree
 
 CORNERS = ("slow", "fast")
 STAGE = pathlib.Path("ihp-sg13g2") / "sar_seq" / "base"
@@ -136,6 +137,66 @@ def die_size(text, path):
     return (x1 - x0) / scale, (y1 - y0) / scale
 
 
+OUTPUT_DELAY = re.compile(r"^set_output_delay (\S+) -clock \[get_clocks \{clk\}\] (.*)\[get_ports \{(\S+)\}\]\s*$")
+DELAY_KINDS = {(edge, limit) for edge in ("rise", "fall") for limit in ("-min", "-max")}
+
+
+def output_ports(text, path):
+    """Bits of the netlist's output ports, from its declarations ('output [9:0] b;' or 'output done;')."""
+    bits = []
+    for width, names in re.findall(r"^\s*output\s+(\[\d+:\d+\]\s*)?([^;]+);", text, re.M):
+        for name in (name.strip() for name in names.split(",")):
+            found = re.fullmatch(r"\[(\d+):(\d+)\]\s*", width) if width else None
+            if found:
+                high, low = sorted(int(value) for value in found.groups())[::-1]
+                bits += [f"{name}[{bit}]" for bit in range(low, high + 1)]
+            else:
+                bits.append(name)
+    if not bits:
+        raise ReportError(f"{path}: no output port")
+    return bits
+
+
+def missing_output_delays(text, path, ports):
+    """Output delays the written SDC lacks: each output port needs a max and a min delay against each
+    clock edge, four in all, as constraint.sdc sets them with -add_delay."""
+    found = {port: set() for port in ports}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.startswith("set_output_delay"):
+            continue
+        match = OUTPUT_DELAY.match(line)
+        if not match:
+            raise ReportError(f"{path}:{number}: unread output delay {line.strip()!r}")
+        options = match.group(2).split()
+        limits = [option for option in options if option in ("-min", "-max")]
+        if len(limits) != 1 or match.group(3) not in found:
+            raise ReportError(f"{path}:{number}: output delay of no single limit or port {line.strip()!r}")
+        found[match.group(3)].add(("fall" if "-clock_fall" in options else "rise", limits[0]))
+    return sum(len(DELAY_KINDS - kinds) for kinds in found.values())
+
+
+# rules that the main deck and the extra deck each run, so that a report holding them shows both ran
+DRC_RULES = ("M1.a", "M1.b", "Act.a", "NW.a", "LU.a")
+
+
+def kit_drc_violations(text, path):
+    """Markers in the kit's KLayout DRC report (a report database: categories, then items)."""
+    try:
+        database = ElementTree.fromstring(text)
+    except ElementTree.ParseError as error:
+        raise ReportError(f"{path}: not a report database ({error})") from error
+    if database.tag != "report-database":
+        raise ReportError(f"{path}: not a report database")
+    rules = {name.text for name in database.iter("name")}
+    missing = [rule for rule in DRC_RULES if rule not in rules]
+    if missing:
+        raise ReportError(f"{path}: the deck ran no rule {', '.join(missing)}")
+    items = database.find("items")
+    if items is None:
+        raise ReportError(f"{path}: no items section")
+    return len(items.findall("item"))
+
+
 def same_slack(ours, flows, what, path):
     if abs(ours - flows) > SLACK_TOLERANCE_NS:
         raise ReportError(f"{path}: the flow's worst {what} slack {flows} ns, "
@@ -186,6 +247,16 @@ def figures(work):
     same_slack(setup, metric(final, "finish__timing__setup__ws", final_json), "setup", final_json)
     same_slack(hold, metric(final, "finish__timing__hold__ws", final_json), "hold", final_json)
 
+    # constraints as written for the routed block
+    netlist_path = results / "6_final.v"
+    sdc_path = results / "6_final.sdc"
+    missing_delays = missing_output_delays(read_text(sdc_path), sdc_path,
+                                           output_ports(read_text(netlist_path), netlist_path))
+
+    # the kit's DRC of the routed GDS (flow/run.sh runs it into drc/)
+    kit_drc_path = work / "drc" / "6_final_sar_seq_full.lyrdb"
+    kit_drc = kit_drc_violations(read_text(kit_drc_path), kit_drc_path)
+
     # area
     def_path = results / "6_final.def"
     width, height = die_size(read_text(def_path), def_path)
@@ -194,10 +265,12 @@ def figures(work):
         raise ReportError(f"{def_path}: {width} x {height} um, but the die area is {die_area} um2")
 
     values = {
-        "violations": drc + antenna + drv["slew"] + drv["cap"] + drv["fanout"],
+        "violations": drc + antenna + drv["slew"] + drv["cap"] + drv["fanout"] + kit_drc,
         "drc_violations": drc,
         "antenna_violations": antenna,
         "drv_violations": drv["slew"] + drv["cap"] + drv["fanout"],
+        "kit_drc_violations": kit_drc,
+        "output_delays_missing": missing_delays,
         "setup_slack_ns": setup,
         "hold_slack_ns": hold,
     }

@@ -7,7 +7,7 @@
 // The samplers' phases meet on one edge; the column's kit cells keep each switch off until the one
 // before it has opened. The schedule is counted in half-cycles, so the state is held in both-edge
 // registers (a rising-edge and a falling-edge flop whose XOR is the value), and every output is one of
-// these registers.
+// these registers, gated by the reset.
 
 module sar_seq (
   input  logic       clk,
@@ -89,7 +89,7 @@ module sar_seq (
         next.phi_r = 1'b0;
         next.phi_s = half == 5'd1;
         next.ped   = half >= 5'd3;  // with b9, a half-cycle after phi_s has ended
-        next.bias_en = half >= 5'd2;  // as S opens: 1 us before the first strobe
+        next.bias_en = half >= 5'd3;  // with b9, a half-cycle after S has opened: 500 ns before the first strobe
       end
 
       // bit trials
@@ -148,17 +148,19 @@ module sar_seq (
       fall_q <= next_fall ^ rise_q;
   end
 
-  // outputs
-  assign phi_r   = now.phi_r;
-  assign clr_r   = !now.clr_r_n;
-  assign phi_s   = now.phi_s;
-  assign clr_s   = !now.clr_s_n;
-  assign ped     = now.ped;
-  assign strobe  = now.strobe;
-  assign b       = now.trial;
-  assign bias_en = now.bias_en;
-  assign bias_hi = now.bias_hi;
-  assign done    = now.done;
-  assign code    = now.code;
+  // Outputs, held at their idle values while reset is asserted. The reset clears both flops of a
+  // pair at once, and a pair at (1,1) would pulse its XOR while the two clears race; the gate after
+  // the XOR holds the output through that race.
+  assign phi_r   = reset_n & now.phi_r;
+  assign clr_r   = !(reset_n & now.clr_r_n);
+  assign phi_s   = reset_n & now.phi_s;
+  assign clr_s   = !(reset_n & now.clr_s_n);
+  assign ped     = reset_n & now.ped;
+  assign strobe  = reset_n & now.strobe;
+  assign b       = {10{reset_n}} & now.trial;
+  assign bias_en = reset_n & now.bias_en;
+  assign bias_hi = reset_n & now.bias_hi;
+  assign done    = reset_n & now.done;
+  assign code    = {10{reset_n}} & now.code;
 
 endmodule

@@ -41,10 +41,12 @@ def set_metrics(work, name, **values):
 def test_known_answer(work):
     figures = load().figures(work)
     assert figures == {
-        "violations": 2 + 3 + 1 + 5 + 4,
+        "violations": 2 + 3 + 1 + 5 + 4 + 2,
         "drc_violations": 2,
         "antenna_violations": 3,
         "drv_violations": 1 + 5 + 4,
+        "kit_drc_violations": 2,
+        "output_delays_missing": 1,
         "setup_slack_ns": pytest.approx(3.318),
         "hold_slack_ns": pytest.approx(0.143),
         "setup_slack_slow_ns": pytest.approx(3.318),
@@ -62,7 +64,7 @@ def test_known_answer(work):
 def test_printed_figures(work, capsys):
     assert load().main([str(work)]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert "violations = 15" in lines
+    assert "violations = 17" in lines
     assert "setup_slack_ns = 3.318" in lines
     assert "hold_slack_ns = 0.143" in lines
     assert "area_um2 = 11082.4" in lines
@@ -75,7 +77,7 @@ def test_clean_routing_counts_zero(work):
                 detailedroute__antenna__violating__nets=0)
     figures = load().figures(work)
     assert (figures["drc_violations"], figures["antenna_violations"]) == (0, 0)
-    assert figures["violations"] == 1 + 5 + 4
+    assert figures["violations"] == 1 + 5 + 4 + 2
 
 
 def swap_corners(work, check):
@@ -127,6 +129,9 @@ MISSING = [
     "logs/" + STAGE + "/5_2_route.json",
     "logs/" + STAGE + "/6_report.json",
     "results/" + STAGE + "/6_final.def",
+    "results/" + STAGE + "/6_final.sdc",
+    "results/" + STAGE + "/6_final.v",
+    "drc/6_final_sar_seq_full.lyrdb",
 ]
 
 
@@ -161,6 +166,18 @@ GARBLED = {
         ("6_slow_setup.rpt", "Corner: slow", "Corner: fast"),
     "final report without a max cap count":
         ("6_finish.rpt", "max cap violation count 5", "max cap violation count"),
+    "output delay of no port":
+        ("../../../../results/" + STAGE + "/6_final.sdc", "-min -add_delay [get_ports {b[1]}]", "-min -add_delay"),
+    "output delay of an unknown port":
+        ("../../../../results/" + STAGE + "/6_final.sdc", "[get_ports {b[1]}]\nset_output_delay 45", "[get_ports {b[7]}]\nset_output_delay 45"),
+    "output delay of both limits":
+        ("../../../../results/" + STAGE + "/6_final.sdc", "-clock_fall -max -add_delay [get_ports {done}]", "-clock_fall -max -min [get_ports {done}]"),
+    "DRC report cut short":
+        ("../../../../drc/6_final_sar_seq_full.lyrdb", "</report-database>", ""),
+    "DRC report of a deck that ran no extra rule":
+        ("../../../../drc/6_final_sar_seq_full.lyrdb", "<name>LU.a</name>", "<name>LU.b</name>"),
+    "DRC report without items":
+        ("../../../../drc/6_final_sar_seq_full.lyrdb", "<items>", "<markers>"),
 }
 
 
@@ -208,3 +225,119 @@ def test_incomplete_constraints_fail(work):
     module = load()
     with pytest.raises(module.ReportError, match="unconstrained"):
         module.figures(work)
+
+
+def results(work, name):
+    return work / "results" / STAGE / name
+
+
+def test_four_output_delays_a_port_count_none_missing(work):
+    path = results(work, "6_final.sdc")
+    replace(path, "set_output_delay 0.0000 -clock [get_clocks {clk}] -clock_fall -min -add_delay [get_ports {done}]",
+            "set_output_delay 45.0000 -clock [get_clocks {clk}] -max -add_delay [get_ports {done}]\n"
+            "set_output_delay 0.0000 -clock [get_clocks {clk}] -clock_fall -min -add_delay [get_ports {done}]")
+    assert load().figures(work)["output_delays_missing"] == 0
+
+
+def test_a_port_without_delays_counts_four(work):
+    path = results(work, "6_final.v")
+    replace(path, " output [1:0] b;", " output [1:0] b;\n output strobe;")
+    assert load().figures(work)["output_delays_missing"] == 1 + 4
+
+
+def test_delays_dropped_by_a_later_line_count_missing(work):
+    # the same edge and limit twice is one delay: the falling-edge max of b[0] is lost
+    path = results(work, "6_final.sdc")
+    replace(path, "45.0000 -clock [get_clocks {clk}] -clock_fall -max -add_delay [get_ports {b[0]}]",
+            "45.0000 -clock [get_clocks {clk}] -max -add_delay [get_ports {b[0]}]")
+    assert load().figures(work)["output_delays_missing"] == 1 + 1
+
+
+def test_clean_drc_report_counts_zero(work):
+    path = work / "drc" / "6_final_sar_seq_full.lyrdb"
+    text = path.read_text()
+    path.write_text(text[:text.index("<items>")] + "<items>\n </items>\n</report-database>\n")
+    assert load().figures(work)["kit_drc_violations"] == 0
+
+
+SDF = """(DELAYFILE
+ (SDFVERSION "3.0")
+ (DESIGN "sar_seq")
+ (DIVIDER /)
+ (VOLTAGE 1.080::1.080)
+ (PROCESS "1.000::1.000")
+ (TEMPERATURE 125.000::125.000)
+ (TIMESCALE 1ns)
+ (CELL
+  (CELLTYPE "sar_seq")
+  (INSTANCE)
+  (DELAY
+   (ABSOLUTE
+    (INTERCONNECT clk clkbuf_0_clk/A (0.0407::0.0407) (0.0365::0.0365))
+   )
+  )
+ )
+ (CELL
+  (CELLTYPE "sg13g2_a21o_1")
+  (INSTANCE _0692_)
+  (DELAY
+   (ABSOLUTE
+    (IOPATH A2 X (0.3173::0.3421) (0.3392::0.3655))
+    (COND B1 == 1'b0
+     (IOPATH A2 X (0.3173::0.3421) (0.3392::0.3655)))
+    (IOPATH B1 X (0.2619::0.2776) (0.3222::0.3493))
+   )
+  )
+ )
+)
+"""
+
+CELL_DELAYS = """(DELAYFILE
+ (SDFVERSION "3.0")
+ (DESIGN "sar_seq")
+ (DIVIDER /)
+ (TIMESCALE 1ns)
+ (CELL
+  (CELLTYPE "sg13g2_a21o_1")
+  (INSTANCE _0692_)
+  (DELAY
+   (ABSOLUTE
+    (IOPATH A2 X (0.3173:0.3421:0.3421) (0.3392:0.3655:0.3655))
+    (IOPATH B1 X (0.2619:0.2776:0.2776) (0.3222:0.3493:0.3493))
+   )
+  )
+ )
+)
+"""
+
+
+def gate_reset():
+    return load_script("flow_gate_reset", "flow/gate_reset.py")
+
+
+def test_cell_delays_known_answer():
+    assert gate_reset().cell_delays(SDF) == CELL_DELAYS
+
+
+@pytest.mark.parametrize("text", ["", "(INTERCONNECT a b (1::1))\n",
+                                  SDF.replace("     (IOPATH A2 X (0.3173::0.3421) (0.3392::0.3655)))\n", ""),
+                                  SDF.replace("IOPATH", "PATHPULSE")])
+def test_garbled_delays_fail(text):
+    module = gate_reset()
+    with pytest.raises(module.GateResetError):
+        module.cell_delays(text)
+
+
+def test_reset_figures_read_once_each():
+    module = gate_reset()
+    assert module.read_figures("reset_unknowns = 0\nreset_pulses = 6\n") == {
+        "reset_unknowns": 0, "reset_pulses": 6}
+    for output in ("reset_unknowns = 0\n", "reset_unknowns = 0\nreset_pulses = 1\nreset_pulses = 1\n",
+                   "reset_unknowns = 0\nreset_pulses = x\n"):
+        with pytest.raises(module.GateResetError):
+            module.read_figures(output)
+
+
+def test_gate_reset_without_a_netlist_fails(tmp_path, capsys):
+    assert gate_reset().main([str(tmp_path), "--folder", str(tmp_path / "run")]) == 1
+    assert "missing" in capsys.readouterr().err

@@ -27,7 +27,7 @@ def edit(path, old, new):
     path.write_text(text.replace(old, new))
 
 
-def simulate(folder, sources, parameters=()):
+def simulate(folder, sources, parameters=(), arguments=()):
     """Compiles and runs in Icarus: (exit status, output)."""
     image = folder / "sim.vvp"
     compiled = subprocess.run(
@@ -35,7 +35,7 @@ def simulate(folder, sources, parameters=()):
         cwd=folder, capture_output=True, text=True, timeout=120)
     if compiled.returncode != 0:
         return compiled.returncode, compiled.stdout + compiled.stderr
-    run = subprocess.run(["vvp", "-n", str(image)], cwd=folder, capture_output=True, text=True, timeout=120)
+    run = subprocess.run(["vvp", "-n", str(image), *arguments], cwd=folder, capture_output=True, text=True, timeout=120)
     return run.returncode, run.stdout + run.stderr
 
 
@@ -63,7 +63,7 @@ def test_bench_catches_the_planted_fault(tmp_path):
     subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/faults/fast_bias_late.patch")],
                    cwd=folder, check=True, capture_output=True)
     status, output = run_bench(folder)
-    assert status == 0, output
+    assert status != 0 and "checks failed" in output, output
     failures = figure(output, "failures")
     # bias_en, bias_hi and the wrapper's vector, at 7h of each fast conversion
     assert failures > 0 and failures % 3 == 0
@@ -73,11 +73,21 @@ def test_bench_catches_the_planted_fault(tmp_path):
         "bias_en", "bias_hi", "cosim out_vec"}
 
 
+def test_bench_with_figures_leaves_the_judgement_to_the_caller(tmp_path):
+    folder = copy_design(tmp_path)
+    subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/faults/fast_bias_late.patch")],
+                   cwd=folder, check=True, capture_output=True)
+    status, output = simulate(folder, ["rtl/sar_seq.sv", "rtl/sar_seq_cosim.sv", *BENCH],
+                              ["-Ptb_sar_seq.CONVERSIONS=100"], ["+figures"])
+    assert status == 0, output
+    assert figure(output, "failures") > 0
+
+
 def test_bench_catches_a_strobe_in_the_first_half(tmp_path):
     folder = copy_design(tmp_path)
     edit(folder / "rtl/sar_seq.sv", "half[0] != first[0];", "half[0] == first[0];")
     status, output = run_bench(folder)
-    assert status == 0, output
+    assert status != 0 and "checks failed" in output, output
     assert figure(output, "failures") > 0
     assert "strobe = 0, model 1" in output
 
@@ -86,7 +96,7 @@ def test_bench_catches_swapped_wrapper_outputs(tmp_path):
     folder = copy_design(tmp_path)
     edit(folder / "rtl/sar_seq_cosim.sv", "{phi_r, clr_r,", "{clr_r, phi_r,")
     status, output = run_bench(folder)
-    assert status == 0, output
+    assert status != 0 and "checks failed" in output, output
     assert figure(output, "failures") > 0
     mismatches = re.findall(r"^mismatch at [^:]*: ([^=]+) =", output, re.MULTILINE)
     assert set(name.strip() for name in mismatches) == {"cosim out_vec"}
@@ -109,15 +119,52 @@ def test_reset_test_passes_the_design(tmp_path):
     status, output = simulate(copy_design(tmp_path), ["rtl/sar_seq.sv", *RESET])
     assert status == 0, output
     assert figure(output, "reset_unknowns") == 0
+    assert figure(output, "reset_pulses") == 0
     assert "255 checks of 29 outputs" in output
+    assert "50 resets inside a conversion" in output
+
+
+# In RTL both flops of a pair clear in the same instant; a copy whose falling-edge flops clear 1 ns
+# late has the race that a netlist can have. The copy gets a time unit of its own for the delay.
+def late_clear(folder):
+    path = folder / "rtl/sar_seq.sv"
+    path.write_text("`timescale 1ns / 1ps\n" + path.read_text())
+    edit(path, *LATE_CLEAR)
+
+
+LATE_CLEAR = ("  always_ff @(negedge clk or negedge reset_n) begin\n    if (!reset_n)",
+              "  logic reset_late;\n  assign #1ns reset_late = reset_n;\n"
+              "  always_ff @(negedge clk or negedge reset_late) begin\n    if (!reset_late)")
+
+
+def test_reset_test_catches_a_pulse_of_an_ungated_output(tmp_path):
+    folder = copy_design(tmp_path)
+    late_clear(folder)
+    edit(folder / "rtl/sar_seq.sv", "assign phi_r   = reset_n & now.phi_r;", "assign phi_r   = now.phi_r;")
+    status, output = simulate(folder, ["rtl/sar_seq.sv", *RESET])
+    assert status != 0
+    pulses = figure(output, "reset_pulses")
+    assert pulses > 0
+    # phi_r is the first of the 29 outputs, bit 28; it rises, then falls 1 ns later
+    moves = re.findall(r"^output (\d+) moved to ([01]) under reset", output, re.MULTILINE)
+    assert moves[:2] == [("28", "1"), ("28", "0")]
+    assert {number for number, _ in moves} == {"28"}
+
+
+def test_the_output_gate_holds_through_a_late_clear(tmp_path):
+    folder = copy_design(tmp_path)
+    late_clear(folder)
+    status, output = simulate(folder, ["rtl/sar_seq.sv", *RESET])
+    assert status == 0, output
+    assert figure(output, "reset_pulses") == 0
 
 
 def test_reset_test_counts_an_output_that_no_reset_reaches(tmp_path):
     folder = copy_design(tmp_path)
-    edit(folder / "rtl/sar_seq.sv", "assign bias_hi = now.bias_hi;",
+    edit(folder / "rtl/sar_seq.sv", "assign bias_hi = reset_n & now.bias_hi;",
          "logic bias_hi_q;\n  always_ff @(posedge clk) bias_hi_q <= bias_hi_q;\n  assign bias_hi = bias_hi_q;")
     status, output = simulate(folder, ["rtl/sar_seq.sv", *RESET])
-    assert status == 0, output
+    assert status != 0
     # one unknown output at each of the 255 checks
     assert figure(output, "reset_unknowns") == 255
 

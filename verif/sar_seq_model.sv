@@ -152,7 +152,7 @@ module sar_seq_model (
         phi_s   = half == 1;
         clr_s   = 1'b0;
         ped     = half >= 3;
-        bias_en = half >= 2;
+        bias_en = half >= 3;
       end
 
       // bit k tried for two half-cycles, then holds its decision; strobe in each trial's second half

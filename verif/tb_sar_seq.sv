@@ -177,6 +177,9 @@ module tb_sar_seq #(
         || model.starts_ignored < LEAST_STARTS_IGNORED || model.starts_back_to_back < LEAST_BACK_TO_BACK
         || model.mode_changes < LEAST_MODE_CHANGES || model.starts_in_release < LEAST_STARTS_IN_RELEASE)
       $fatal(1, "a case was met fewer times than the bench asks");
+    // with +figures the caller judges the figure (the sign-off's row); by hand the bench stops here
+    if (failures != 0 && !$test$plusargs("figures"))
+      $fatal(1, "%0d checks failed", failures);
     $finish;
   end
 

@@ -1,4 +1,6 @@
-// Reset test of sar_seq in a four-state simulator: no output unknown once rst_n has been asserted
+// Reset test of sar_seq in a four-state simulator: no output unknown once rst_n has been asserted,
+// and no output pulse while rst_n is held low at any half-cycle of a conversion in either mode. It
+// runs on the RTL (make logic) and on the routed gate-level netlist with its delays (flow/run.sh).
 
 `timescale 1ns / 1ps
 
@@ -7,6 +9,10 @@ module tb_sar_seq_reset;
   localparam int HALF = 40;
   localparam int OUTPUTS = 29;
   localparam int PLANNED_CHECKS = 255;
+  // conversion lengths in half-cycles, start to done, and one more so that done is met too
+  localparam int STANDARD_HALVES = 24;
+  localparam int FAST_HALVES = 26;
+  localparam int PLANNED_RESETS = STANDARD_HALVES + FAST_HALVES;
 
   logic clk = 1'b0;
   logic rst_n = 1'b1;
@@ -32,6 +38,32 @@ module tb_sar_seq_reset;
   int reported = 0;
   logic [15:0] lfsr = 16'hace1;
 
+  // idle values: clears high, everything else low
+  localparam logic [OUTPUTS-1:0] IDLE = {1'b0, 1'b1, 1'b0, 1'b1, 1'b0, 1'b0, 10'b0, 1'b0, 1'b0, 1'b0, 10'b0};
+
+  // while held in reset, each output may move once, to its idle value; any other move is a pulse
+  bit in_reset = 1'b0;
+  logic [OUTPUTS-1:0] held, moved;
+  int pulses = 0;
+  int resets = 0;
+
+  always @(outputs) begin
+    if (in_reset) begin
+      for (int i = 0; i < OUTPUTS; i++)
+        if (outputs[i] !== held[i]) begin
+          if (moved[i] || outputs[i] !== IDLE[i]) begin
+            pulses = pulses + 1;
+            if (reported < 10) begin
+              reported = reported + 1;
+              $display("output %0d moved to %b under reset at %0t", i, outputs[i], $realtime);
+            end
+          end
+          moved[i] = 1'b1;
+        end
+      held = outputs;
+    end
+  end
+
   function automatic int count_unknown(logic [OUTPUTS-1:0] value);
     int count;
     count = 0;
@@ -48,7 +80,7 @@ module tb_sar_seq_reset;
     unknowns = unknowns + count;
     if (count > 0 && reported < 10) begin
       reported = reported + 1;
-      $display("unknown outputs at %0t ns: %b", $time, outputs);
+      $display("unknown outputs at %0t: %b", $realtime, outputs);
     end
   endtask
 
@@ -65,7 +97,46 @@ module tb_sar_seq_reset;
     end
   endtask
 
+  // clock edges with no check, each in the middle of its half-cycle slot
+  task automatic edges(int count);
+    repeat (count) begin
+      #(HALF / 2);
+      clk = !clk;
+      #(HALF / 2);
+    end
+  endtask
+
+  // a conversion started, then reset asserted a quarter half-cycle after its edge number AFTER
+  // (counted from the rising edge that takes the start), held for four half-cycles, and released
+  task automatic reset_at(logic fast, int after);
+    mode = fast;
+    start = 1'b1;
+    while (clk) edges(1);
+    edges(1);
+    start = 1'b0;
+    edges(after);
+    #(HALF / 2 + HALF / 4);
+    held = outputs;
+    moved = '0;
+    in_reset = 1'b1;
+    rst_n = 1'b0;
+    #(HALF / 4);
+    clk = !clk;
+    #(HALF / 2);
+    edges(3);
+    if (outputs !== IDLE) begin
+      pulses = pulses + 1;
+      $display("outputs %b, not idle, under reset at %0t", outputs, $realtime);
+    end
+    in_reset = 1'b0;
+    rst_n = 1'b1;
+    resets = resets + 1;
+    edges(6);
+  endtask
+
   initial begin
+    $timeformat(-9, 3, " ns", 0);
+
     // power-up, registers unknown
     repeat (4) begin
       #(HALF);
@@ -113,13 +184,27 @@ module tb_sar_seq_reset;
     start = 1'b0;
     half_cycles(60);
 
+    // reset at every half-cycle of a conversion, both modes
+    for (int after = 0; after < STANDARD_HALVES; after++)
+      reset_at(1'b0, after);
+    for (int after = 0; after < FAST_HALVES; after++)
+      reset_at(1'b1, after);
+
     $display("reset test: %0d checks of %0d outputs, %0d unknown output bits at power-up", checks, OUTPUTS,
              powerup_unknowns);
-    $display("reset_unknowns = %0d", unknowns);
+    $display("reset test: %0d resets inside a conversion", resets);
     if (checks != PLANNED_CHECKS)
       $fatal(1, "the run made %0d checks, planned %0d", checks, PLANNED_CHECKS);
+    if (resets != PLANNED_RESETS)
+      $fatal(1, "the run reset %0d conversions, planned %0d", resets, PLANNED_RESETS);
     if (powerup_unknowns == 0)
       $fatal(1, "the outputs were known before reset: the simulator did not start the registers unknown");
+
+    $display("reset_unknowns = %0d", unknowns);
+    $display("reset_pulses = %0d", pulses);
+    // with +figures the caller judges the figures (the sign-off's rows); by hand the test stops here
+    if ((unknowns != 0 || pulses != 0) && !$test$plusargs("figures"))
+      $fatal(1, "%0d output bits unknown after reset, %0d output pulses under reset", unknowns, pulses);
     $finish;
   end
 
