@@ -111,13 +111,13 @@ at every half-cycle against a reference model of this schedule (row logic_bench)
      - 3 h, with b9
      - 4 h, while S samples
    * - bias enabled
-     - 2 h
+     - 3 h, with b9
      - 7 h, fast tail
    * - first bit (b9) set
      - 3 h
      - 9 h
    * - wake-up: bias enable to first strobe
-     - 1 us (2 h)
+     - 500 ns (1 h)
      - 150 ns (3 h)
    * - strobes
      - 4, 6, ... 22 h (10 bits)

@@ -497,3 +497,39 @@ state of the model's block run by the last decisions, after the first trials hav
 for a microsecond each, and inp - top there is 0.1 mV (tt) and 0.2 mV (ff_hot) below the model's. The model
 has neither effect, so the agreement figure carries them: at ff_hot seven of the eight model codes are one
 above the transistors', and a second code of difference would fail the row.
+
+Layout split into one script a block
+------------------------------------
+The drawn cells first came from one Magic script. Split into one script a cell, run one after the
+other in ``build/layout``, the sampler's and the latch's generated devices took the same cell names
+(``sg13_lv_pmos_HPG4Y6`` in both), because every script seeds Magic's name generator alike and each
+writes its devices' ``.mag`` files beside it. ``make layout`` now runs each script in a folder of its
+own (``build/layout/work/CELL``) and moves the cell's GDS up; the three GDS files are the same,
+shape for shape, as before the split.
+
+Reset race of the both-edge registers
+-------------------------------------
+The reset test could not see the race that the review found (a both-edge pair at (1, 1) pulses its
+XOR while its two clears land): in RTL both clears land in the same instant, and on the routed
+netlist with the slow corner's cell delays the old RTL gave no pulse either, because the XOR's delay
+swallows a skew of a few picoseconds. The outputs are now gated by the synchronised reset after their
+XOR, and the tests make the race in an RTL copy whose falling-edge flops clear 1 ns late: with
+phi_r's gate removed the test counts phi_r's pulses, with the gates in place none
+(``tests/test_logic.py``).
+
+Delays of the routed netlist in Icarus
+--------------------------------------
+Icarus refused OpenSTA's SDF as written: it cannot place INTERCONNECT entries between the flow's
+escaped instance names, reads no COND entry, and has no typical value in a min::max triple, and after
+the first errors it annotated nothing. ``flow/gate_reset.py`` keeps each cell's unconditional IOPATH
+delays with the corner's value as the typical one; the outputs then move 1.2 to 1.3 ns after their
+clock edge, where with no SDF they moved in the same instant.
+
+A failing command bench gives no value
+--------------------------------------
+With the bench and the reset test stopping with an error on a failure, the planted fault
+``fast_bias_late`` was no longer caught: the sign-off took the command's error as a run that gave no
+value (``signoff run`` on a configuration with the logic bench and the fault alone: "1 of 1 runs gave
+no value"), and a fault must move a row from pass to fail. The sign-off now runs ``make -s logic
+LOGIC_FLAGS=+figures``, with which the benches print their figures and leave them to the rows, while
+``make logic`` by hand stops with an error; a run that could not finish stops either way.

@@ -81,35 +81,33 @@ at the inputs pessimistic.
 Figures
 -------
 
-Three runs of the final settings (``make flow``, the empty-HOME run and ``signoff sim``) gave
-exactly the same figures.
+The figures below come from one run of ``bash flow/run.sh`` (the command of the flow bench and of
+``make flow``) on the present RTL, whose outputs are gated by the reset, with all four output delays
+of each port in force.
 
 =======================================  ===================
 Figure                                   Value
 =======================================  ===================
-Setup slack, slow corner                 3.328 ns
-Setup slack, fast corner                 4.207 ns
-Hold slack, slow corner                  0.181 ns
-Hold slack, fast corner                  0.144 ns
+Setup slack, slow corner                 2.112 ns
+Setup slack, fast corner                 3.723 ns
+Hold slack, slow corner                  0.169 ns
+Hold slack, fast corner                  0.141 ns
 Detailed-route DRC violations            0
 Antenna violations (nets)                0
 Max slew, capacitance, fanout            0
-Cell area (no fill)                      10785 um\ :sup:`2`
-Cells (no fill)                          731
-Registers                                94
-Core area                                17088 um\ :sup:`2` (63 % used)
-Die                                      168.31 x 168.31 um (28328 um\ :sup:`2`)
-CPU time                                 about 180 to 200 s (2.3 to 2.6 min wall on 2 threads)
+Kit DRC of the routed GDS (no density)   0
+Output delays missing                    0
+Reset test on the routed netlist         0 pulses, 0 unknown bits
+Cell area (no fill)                      11465 um\ :sup:`2`
+Cells (no fill)                          796
+Die                                      173.70 x 173.70 um (30170 um\ :sup:`2`)
+CPU time                                 about 3 min for the flow, 50 s for the kit's DRC
 =======================================  ===================
 
-The worst setup path runs from a falling-edge register (``fall_q[24]``) through its XOR to
-``b[5]``. It arrives 1.47 ns after its clock edge at the slow corner, clock tree included,
-against the 5 ns output budget less 0.2 ns of uncertainty. The worst hold path is a
-falling-edge register feeding itself at the fast corner, and the flow's hold repair keeps its
-slack above the 0.1 ns margin. The area comprises 94 registers (4605 um\ :sup:`2`), 441
-combinational cells, 30 clock buffers, 48 clock inverters (one for each falling-edge register,
-because the kit has no falling-edge flip-flop) and 82 port and repair buffers. Detailed routing
-converged from 231 violations after the first pass to none after the fourth.
+The worst setup path is now a recovery check: the synchronised reset (``reset_sync[1]``) reaching
+the clear of a falling-edge register, which also drives the 29 output gates. Before the falling-edge
+output delay was in force, the worst path ran from a falling-edge register through its XOR to ``b[5]``,
+checked against 54.8 ns in place of 5 ns for the outputs launched on the rising edge.
 
 How the figures are read
 ------------------------
@@ -117,9 +115,17 @@ How the figures are read
 The figures the rows judge are these:
 
 * ``violations`` is the sum of the detailed router's DRC violations (``5_route_drc.rpt``), the
-  antenna checker's violating nets after routing (``drt_antennas.log``) and the maximum slew,
-  capacitance and fanout violations of the routed block (``6_finish.rpt``). Each part is also
-  printed alone. Unrouted nets or a global route that cannot finish stop the flow itself.
+  antenna checker's violating nets after routing (``drt_antennas.log``), the maximum slew,
+  capacitance and fanout violations of the routed block (``6_finish.rpt``) and the markers of the
+  kit's KLayout DRC of the routed GDS, main and extra rules without the density rules
+  (``drc/6_final_sar_seq_full.lyrdb``, which must hold rules of both decks). Each part is also
+  printed alone.
+* ``output_delays_missing`` counts, over every bit of the netlist's output ports, the delays
+  missing from the constraints the flow writes for the routed block (``6_final.sdc``): a max and a
+  min against each clock edge. Without ``-add_delay`` a later ``set_output_delay`` replaces an
+  earlier one of the same port, which had dropped the falling-edge max delay.
+* ``gate_reset_pulses`` and ``gate_reset_unknowns`` come from the reset test on the routed netlist
+  (``flow/gate_reset.py``, see the sequencer verification notes). Unrouted nets or a global route that cannot finish stop the flow itself.
 * ``setup_slack_ns`` and ``hold_slack_ns`` are the worst of the slow and fast corners, each from
   report_checks at that corner alone after extraction (``6_CORNER_setup.rpt`` and
   ``6_CORNER_hold.rpt``, written by ``flow/corners.tcl``). Recovery and removal count as setup
@@ -138,10 +144,10 @@ stops the script. ``tests/test_flow.py`` covers the reader with hand-written rep
 Checks not run here
 -------------------
 
-KLayout's DRC of the final GDS (the flow's ``make drc``, with the kit's minimal deck) is not part
-of ``finish`` and not counted. Run once on this layout, it reported 15 items, all of them
-density rules of Activ, GatPoly, Metal1 to Metal5 and the top metals, each over the whole die.
-These rules apply at chip level, where fill is added. The flow's ``make lvs`` fails as
-installed, so it was not run.
+Three checks are not run and stand in ``signoff/pending``: the routed block's LVS (the flow's
+``make lvs`` fails as installed), the kit's density rules (they judge the fill of a whole chip; run
+once on an earlier layout of this block they reported 15 items, all density rules over the whole
+die), and timing at the largest RC for the slow corner and the least for the fast one (the platform
+gives one set of layer RC values, so both corners are timed on the one nominal extraction).
 
 The failures met while setting up the flow are in the design notes, section "Sequencer flow".

@@ -4,7 +4,8 @@ Sequencer verification
 The sequencer ``sar_seq`` is checked by a self-checking testbench in Verilator and by a reset test in
 Icarus. ``make logic`` builds both from source in ``build/logic`` and runs them. The sign-off runs the
 same target once as the command bench ``logic``, with no corners, because neither simulator has a
-process, supply or temperature. Its two figures are held to the specification's rows:
+process, supply or temperature. Its figures are held to the specification's rows and to one row of
+the project:
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +22,16 @@ process, supply or temperature. Its two figures are held to the specification's 
      - ``logic.reset_unknowns``: output bits unknown at a check after reset was asserted
      - 0
      - 0
+   * - ``logic_reset_pulses`` (project)
+     - ``logic.reset_pulses``: output moves while reset is held, other than one move to the idle value
+     - 0
+     - 0
 
+By hand, ``make logic`` stops with an error when a figure is not zero, after printing it. The sign-off
+runs ``make -s logic LOGIC_FLAGS=+figures``, which leaves the figures to its rows: the sign-off takes a
+command that exits with an error as a run that gave no value, and a planted fault must move a row
+from pass to fail, not stop the bench. Either way a run that could not finish (too few checks or
+conversions, a case met too rarely, a compile error) stops with an error.
 Reference model
 ---------------
 ``verif/sar_seq_model.sv`` is a behavioural model written from the schedule in these notes, not from
@@ -51,7 +61,7 @@ in half-cycles from the start edge:
      - 3 to 23
      - 4 to 25
    * - bias_en high
-     - 2 to 23
+     - 3 to 23
      - 7 to 25
    * - bias_hi high
      - never
@@ -135,6 +145,21 @@ and then standard mode, then single starts in both modes and a reset in the midd
 conversion. All 29 output bits are checked in the middle of each of the 255 half-cycles from the
 assertion on, and the test stops with an error if it made any other number of checks.
 
+A second part asserts rst_n a quarter of a half-cycle after each edge of a conversion, at every one of
+the 24 half-cycles of a standard conversion and the 26 of a fast one (50 resets), holds it for four
+half-cycles and releases it. While rst_n is low each output may move once, to its idle value (clears
+high, everything else low); any other move counts in ``reset_pulses``, and the outputs must be idle
+at the end of the hold. Both flops of each both-edge pair are cleared at once, and a pair at (1, 1)
+holds a 0 whose XOR pulses to 1 while the two clears race; every output is therefore gated by the
+synchronised reset after its XOR. In RTL the two clears land in the same instant, so the tests make
+the race in a copy whose falling-edge flops clear 1 ns late: with phi_r's gate removed the test counts
+its pulses, with the gates in place it counts none.
+
+The flow bench runs the same test on the routed gate-level netlist (``flow/gate_reset.py``), with the
+kit's cell models and the cell delays that OpenSTA writes for the slow corner (Icarus reads neither
+the SDF's interconnect delays nor its conditional paths, so those are left out). Rows
+``flow_gate_reset_pulses`` and ``flow_gate_reset_unknowns``; both 0 in the last run.
+
 Commands and run time
 ---------------------
 ::
@@ -144,8 +169,9 @@ Commands and run time
     python3 -m pytest -q tests/test_logic.py          # both benches in Icarus on broken copies
 
 ``make logic`` took 12 CPU-seconds (14 under ``signoff sim``), almost all of it Verilator compiling the bench (the simulation
-itself takes 0.08 s). The tests take 2 s. In them the testbench runs in Icarus with 100 conversions, and
-catches the planted fault, a strobe in the first half of each trial and swapped wrapper outputs. It
+itself takes 0.08 s). The tests take 3 s. In them the testbench runs in Icarus with 100 conversions, and
+catches the planted fault, a strobe in the first half of each trial and swapped wrapper outputs,
+each by stopping with an error (and with ``+figures`` by its figure alone). It
 stops with an error when cut short or when a source is missing. The reset test counts exactly one
 unknown output at each of its 255 checks in a copy with a register that no reset reaches, and stops
 with an error in a copy whose registers start known.
