@@ -43,8 +43,9 @@ seq: $(BUILD)/seq/sar_seq.so
 
 # drawn cells: layout/CELL.tcl (each sources layout/draw.tcl) writes build/layout/CELL.gds. Each
 # script runs in a folder of its own, because Magic names generated devices from a fixed seed and
-# writes them beside the script's work; the cell's GDS then moves up to build/layout
-LAYOUT_CELLS := sampler preamp latch
+# writes them beside the script's work; the cell's GDS then moves up to build/layout. The core
+# comes last: it reads the three blocks' GDS
+LAYOUT_CELLS := sampler preamp latch core
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 layout:
@@ -59,13 +60,16 @@ layout:
 	done
 
 # the column simulates the drawn cells from the sign-off's own extraction (signoff extract, on the
-# core's configuration), with each transistor's parallel fingers merged by layout/extracted.py
+# core's configuration), with each transistor's parallel fingers merged by layout/extracted.py.
+# The core's configuration names the merged core as its netlist, so the extraction runs with that
+# name empty (-D core_netlist=); the core's schematic is the hand-written spice/core.spice
 extract: layout netlist
 	rm -rf build/extracted $(BUILD)/merged
-	signoff extract signoff/core.toml $(LAYOUT_CELLS)
+	signoff extract signoff/core.toml -D core_netlist= $(LAYOUT_CELLS)
 	mkdir -p $(BUILD)/merged
 	for c in $(LAYOUT_CELLS); do \
-	  python3 layout/extracted.py build/extracted/$$c.spice $(BUILD)/xschem/$$c.spice $(BUILD)/merged/$$c.spice || exit 1; \
+	  s=$(BUILD)/xschem/$$c.spice; test $$c != core || s=spice/core.spice; \
+	  python3 layout/extracted.py build/extracted/$$c.spice $$s $(BUILD)/merged/$$c.spice || exit 1; \
 	done
 # end drawn core
 
