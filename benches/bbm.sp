@@ -15,7 +15,8 @@
 
 .control
 set num_threads=1
-save v(xana.clr_r_k) v(xana.clr_s_k) v(xana.xcore.xsr.gate) v(xana.xcore.xss.gate) v(xana.xcref.plate)
+* the core is simulated from its flat extraction, where sampler R's switch gate is xsr_gate
+save v(xana.clr_r_k) v(xana.clr_s_k) v(xana.xcore.xsr_gate) v(xana.xcore.xss_gate) v(xana.xcref.plate)
 * thresholds: a clear is off below 0.4 V on its gate; a switch from gnd conducts above 0.65 V on its
 * gate; a switch holding the bus level (0.95 V at most) is off below 1.6 V; the pedestal plate has
 * moved at 30 mV (5 % of vref), looked for once R's phase has ended at the pins (while C_R charges,
@@ -36,10 +37,10 @@ foreach mode 1 0
   let ped_up = -1
   meas tran clear_r_off when v(xana.clr_r_k)=0.4 fall=1
   meas tran clear_s_off when v(xana.clr_s_k)=0.4 fall=1
-  meas tran r_on when v(xana.xcore.xsr.gate)=0.65 rise=1
-  meas tran r_off when v(xana.xcore.xsr.gate)=1.6 fall=1
-  meas tran s_on when v(xana.xcore.xss.gate)=0.65 rise=1
-  meas tran s_off when v(xana.xcore.xss.gate)=1.6 fall=1
+  meas tran r_on when v(xana.xcore.xsr_gate)=0.65 rise=1
+  meas tran r_off when v(xana.xcore.xsr_gate)=1.6 fall=1
+  meas tran s_on when v(xana.xcore.xss_gate)=0.65 rise=1
+  meas tran s_off when v(xana.xcore.xss_gate)=1.6 fall=1
   meas tran ped_up when v(xana.xcref.plate)=0.03 rise=1 td=$&t_r_end
   let events = vector(7)
   let events[0] = clear_r_off

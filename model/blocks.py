@@ -262,7 +262,7 @@ def comparator_deck(header, netlist, schedule=None):
         f"echo \"{spice.RESULT} q_{side}_{state} $&q_{side}_{state}\""
         for side in ("top", "inp") for state in ("decision", "difference", "common"))
     return f"""* hodsar model: the comparator in the decision state: input capacitances, offset and noise
-{includes(header, netlist, "benches/bench_supplies.spice", "spice/core.spice")}
+{includes(header, netlist, "benches/bench_supplies.spice")}
 * samplers open, clears off, standard tail, enabled
 vphi_r phi_r 0 0
 vclr_r clr_r 0 0
@@ -457,7 +457,7 @@ def sampling_deck(header, netlist, schedule=None):
                       for item in ((f"reset{index}", "bus", reset_at), (f"signal{index}", "bus", signal_at),
                                    (f"top{index}", "top", decision_at), (f"inp{index}", "inp", decision_at))])
     return f"""* hodsar model: the column's sampling and decision state at each signal level
-{includes(header, netlist, "benches/bench_supplies.spice", "spice/core.spice")}
+{includes(header, netlist, "benches/bench_supplies.spice")}
 * bus: the pixel bench's 5 kOhm and 1 pF, at the reset level, then the signal once R has opened
 vbus bus_s 0 {pwl(schedule.bus)}
 rbus bus_s bus 5k

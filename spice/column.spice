@@ -1,6 +1,6 @@
 * hodsar column: core, capacitor bank, reference capacitor, bias and the kit cells between logic and analog
 
-.include spice/core.spice
+* the core, the bank, C_R and the bias are cells that the sign-off supplies (the core from its extraction)
 .include spice/sequencer.spice
 
 * the analog column, driven by logic levels (sequencer outputs or a bench)
