@@ -322,13 +322,16 @@ Area
    * - part
      - area
      - source
-   * - sampler, two cells (R and S)
-     - 2 x 132.05 = 264.1 um\ :sup:`2`
+   * - core: samplers R and S, preamplifier and latch, placed and wired
+     - 21769 um\ :sup:`2`
      - drawn; ``signoff run signoff/core.toml`` (the sign-off's own measure of each cell)
-   * - preamplifier
+   * - in it: sampler, two cells (R and S)
+     - 2 x 132.05 = 264.1 um\ :sup:`2`
+     - drawn; the same run
+   * - in it: preamplifier
      - 13087 um\ :sup:`2`
      - drawn; the same run
-   * - latch
+   * - in it: latch
      - 334.78 um\ :sup:`2`
      - drawn; the same run
    * - capacitor bank, 1024 units
@@ -341,16 +344,20 @@ Area
      - 10785 um\ :sup:`2` of cells (731 cells, 94 registers) in a 168.31 um square die
      - flow: ``make flow`` (``flow/run.sh``, the kit's stock OpenROAD flow), cell area without fill
    * - column, analog and sequencer
-     - about 37800 um\ :sup:`2`
-     - the sum of the rows above
+     - about 45900 um\ :sup:`2`
+     - the core, the bank, C_R and the sequencer
 
 The unit pitch of the bank and C_R is 2.55 um: a 1.14 um square MIM (the kit's least width, rule
 MIM.a), 0.60 um of Metal5 around it (rule MIM.c) and 0.21 um to the next unit's Metal5 (the Metal2 to
 Metal5 spacing), so 6.50 um\ :sup:`2` a unit. Not counted, because they are not drawn and no estimate
 was made: the bias cell, the bank's and C_R's plate drivers (eleven kit inverters and eleven inverters
 on vref), the kit cells between the sequencer and the analog part, the interlock's two 11 um square
-MIM capacitors (242 um\ :sup:`2` of MIM) and the wiring between blocks. In a bank of columns the
-sequencer is shared, so a column's own share is the analog part alone, about 27000 um\ :sup:`2`.
+MIM capacitors (242 um\ :sup:`2` of MIM) and the wiring between the core and the other blocks. The
+core's bounding box holds the preamplifier's tall resistor block and the samplers and latch beside and
+above it, so most of the 8083 um\ :sup:`2` beyond its blocks is empty. In a bank of columns the
+sequencer is shared, so a column's own share is the analog part alone, about 35100 um\ :sup:`2`.
+
+The assembled core as drawn (``make plots``, from ``build/layout/core.gds``):
 
 .. image:: layout_core.png
 

@@ -305,6 +305,45 @@ merged preamplifier gives the same gains as the unmerged one to five digits at t
 1/sqrt(m W L), so a merged device draws the spread of its fingers together. A standard staircase at tt
 then takes 11 CPU-minutes.
 
+The assembled core's decision remembered the conversion before
+----------------------------------------------------------------
+The first deck of the core alone (``benches/core/core_decision.sp``) kept its bench tail on throughout,
+found the trip point by bisection over one-conversion runs and then converted d_trip + 0.27 mV, d_trip
+- 0.27 mV and d_trip + 0.27 mV in one run: the third decision came out 0 (``signoff sim
+signoff/core.toml core_decision --corner tt``, merged extraction). The trip point lay at d = -10.6 mV
+of pixel difference, with inp - top 0.06 mV at the strobe, and the same d gave inp - top 0.53 mV
+lower in the third conversion than in the first (a copy of the run folder's deck, inputs saved). With the
+pair biased while S sampled, the top plate's rise pulled the tail and the floating C_R after it, and how
+far depended on where the preamplifier's inner nodes stood when the clears opened: the tail node was at
+51 mV and an at 125 mV from the operating point in the first conversion, 139 and 513 mV after one, since
+they float with the pair off and do not return within the clear. Holding the bench mirror off until S has
+opened, as the column's bias is, brought the trip point to d = -8.8 mV and the first-to-later difference
+to 0.38 mV, still more than the half LSB. Every run of the deck now converts d = 0 first and judges only
+the conversions after it, so the bisection and the decisions see the same history: q is right at all
+three decisions, the 0.27 mV steps reach the comparator as +243 and -265 uV, and the deck takes 1.3
+CPU-minutes. The column's first conversion of a run has the same start from the operating point.
+
+Control lines of the core's deck
+--------------------------------
+In the same deck, ``let wrong = (q_1 < half) + ...`` left no figure: ngspice reads ``<`` and ``>`` on a
+control line as redirection, outside ``if``. It now compares with ``lt`` and ``gt``. The trip point,
+computed with ``let`` before the last ``tran``, was gone after it, since each ``tran`` makes a new plot;
+it is carried in a ``set`` string, as the offset bench carries its results in the constant plot.
+
+Probes into the flat core
+-------------------------
+Once the column simulated the core's flat extraction, the break-before-make bench's probes
+``v(xana.xcore.xsr.gate)`` found no vector (ngspice on a copy of the run folder's deck): the sign-off
+renames a drawn cell's inner nets (x1/n to x1_n) only in probes that start at the cell's instance, and
+here the core sits inside ``column_analog``. The bench now probes ``xana.xcore.xsr_gate`` and
+``xss_gate``, the extraction's names, and gives 3.17 ns at tt (``signoff sim signoff/column.toml bbm
+--corner tt``). A deck that reaches the core through ``spice/column.spice`` needs no other change: the
+sign-off takes a listed cell's ``.subckt`` out of a deck and what it includes, and simulates the cell's
+own netlist. The model's command benches build their decks themselves, so they no longer include
+``spice/core.spice``, and ``spice/column.spice`` no longer includes it either: ngspice keeps the first of
+two definitions of a subcircuit without a word, so the agreement bench's staircase, which reads
+``column.spice`` in after the sign-off's cells, would otherwise have rested on the order of the files.
+
 The offset figure mixed the two settings
 ----------------------------------------
 The offset bench gave, for each sample, whichever setting's offset was larger in magnitude. On the

@@ -1,18 +1,11 @@
-"""Layout plots of the drawn core for the datasheet: each cell alone, and the core's floorplan."""
+"""Layout plots of the drawn core for the datasheet: each block alone, and the assembled core."""
 
 import argparse
 import sys
 from pathlib import Path
 
 CELLS = ("sampler", "preamp", "latch")
-
-# core floorplan as in the column: (name shown, cell, mirrored)
-FLOORPLAN = (
-    ("sampler R", "sampler", False),
-    ("sampler S", "sampler", True),
-    ("preamp", "preamp", False),
-    ("latch", "latch", False),
-)
+CORE = "core"
 
 # IHP SG13G2 drawing layers, bottom first: (name, GDS layer, datatype, the kit's colour,
 # KLayout stipple). Hatched fills let the lower layers show through.
@@ -29,6 +22,8 @@ LAYERS = (
     ("Metal3", 30, 0, "#d80000", 13),
     ("Via3", 49, 0, "#9ba940", 0),
     ("Metal4", 50, 0, "#93e837", 5),
+    ("Via4", 66, 0, "#deac5e", 0),
+    ("Metal5", 67, 0, "#dcd146", 5),
     ("MIM", 36, 0, "#268c6b", 9),
     ("Vmim", 129, 0, "#ffe6bf", 0),
     ("TopMetal1", 126, 0, "#ffe6bf", 13),
@@ -41,6 +36,7 @@ BACKGROUND = "#000000"
 
 CELL_WIDTH_PX = 400
 CORE_WIDTH_PX = 640
+CORE_HEIGHT_PX = 640
 HEIGHT_PX = (120, 480)
 
 GDS_HEADER = b"\x00\x06\x00\x02"
@@ -77,24 +73,6 @@ def image_height(width_um, height_um, width_px):
     return int(min(max(round(width_px * height_um / width_um), HEIGHT_PX[0]), HEIGHT_PX[1]))
 
 
-def row_offsets(boxes, mirrored, gap):
-    """Shifts that set boxes (left, bottom, right, top) side by side from x = 0, bottoms at y = 0.
-
-    A mirrored box is flipped about the y axis before it is shifted.
-    """
-    if len(boxes) != len(mirrored):
-        raise PlotError("one mirror flag a box")
-    shifts = []
-    cursor = 0.0
-    for (left, bottom, right, top), flip in zip(boxes, mirrored):
-        if right <= left or top <= bottom:
-            raise PlotError("empty block")
-        start = -right if flip else left
-        shifts.append((cursor - start, -bottom))
-        cursor += (right - left) + gap
-    return shifts
-
-
 def read_top(path, name):
     """The layout of a GDS and its cell NAME, which must be a top cell."""
     import klayout.db as db
@@ -113,13 +91,24 @@ def read_top(path, name):
     return layout, cell
 
 
-def render(layout, cell, png, width_px):
+def core_size(width_um, height_um):
+    """(width, height) in pixels of the core's plot: CORE_HEIGHT_PX tall, narrower to keep the aspect
+    ratio, or CORE_WIDTH_PX wide where the core is wider than tall."""
+    if width_um <= 0 or height_um <= 0:
+        raise PlotError("empty layout")
+    if width_um >= height_um:
+        return CORE_WIDTH_PX, max(HEIGHT_PX[0], round(CORE_WIDTH_PX * height_um / width_um))
+    return max(HEIGHT_PX[0], round(CORE_HEIGHT_PX * width_um / height_um)), CORE_HEIGHT_PX
+
+
+def render(layout, cell, png, width_px, height_px=None):
     """Writes a PNG of CELL with the drawing layers and the name layer."""
     import klayout.db as db
     import klayout.lay as lay
 
     box = cell.dbbox()
-    height_px = image_height(box.width(), box.height(), width_px)
+    if height_px is None:
+        height_px = image_height(box.width(), box.height(), width_px)
 
     view = lay.LayoutView()
     view.set_config("background-color", BACKGROUND)
@@ -147,48 +136,43 @@ def plot_cell(gds, name, png):
     render(layout, cell, png, CELL_WIDTH_PX)
 
 
-def plot_core(gds_dir, png):
-    """The two samplers, the preamplifier and the latch side by side, named below."""
+def block_names(instances):
+    """Name shown on each placed block: (cell name, left edge) pairs give the cell's name, and the two
+    samplers R (the left one, which samples the reset level) and S."""
+    samplers = sorted(left for name, left in instances if name == "sampler")
+    if len(samplers) not in (0, 2):
+        raise PlotError(f"{len(samplers)} samplers in the core, not two")
+    names = []
+    for name, left in instances:
+        if name == "sampler":
+            name = "sampler R" if left == samplers[0] else "sampler S"
+        names.append(name)
+    return names
+
+
+def plot_core(gds, png):
+    """The assembled core as drawn (build/layout/core.gds), each block named over it."""
     import klayout.db as db
 
-    core = db.Layout()
-    top = core.create_cell("core")
-    blocks = {}
-    for cell_name in CELLS:
-        layout, cell = read_top(Path(gds_dir) / f"{cell_name}.gds", cell_name)
-        # copy_tree renames clashing subcells and scales to the core's database unit
-        block = core.create_cell(cell_name)
-        block.copy_tree(cell)
-        blocks[cell_name] = block
-
-    boxes = [blocks[cell_name].bbox() for _, cell_name, _ in FLOORPLAN]
-    height = max(box.height() for box in boxes)
-    gap = max(int(0.08 * height), 1000)
-    shifts = row_offsets([(b.left, b.bottom, b.right, b.top) for b in boxes],
-                         [flip for _, _, flip in FLOORPLAN], gap)
-
-    names = core.layer(*NAME_LAYER)
+    layout, top = read_top(gds, CORE)
+    instances = list(top.each_inst())
+    placed = [(inst.cell.name, inst.bbox().left) for inst in instances]
+    if sorted(name for name, _ in placed) != sorted(["sampler", "sampler", "preamp", "latch"]):
+        raise PlotError(f"{gds}: the core places {', '.join(sorted(n for n, _ in placed)) or 'nothing'}, "
+                        "not two samplers, the preamp and the latch")
+    names = layout.layer(*NAME_LAYER)
     generator = db.TextGenerator.default_generator()
-    width = sum(box.width() for box in boxes) + gap * (len(boxes) - 1)
-
-    # one name height for all: a twentieth of the row, less where a block is too narrow for its name
-    text_height = 0.05 * width * core.dbu
-    texts = [generator.text(label, core.dbu, text_height) for label, _, _ in FLOORPLAN]
-    scale = min([1.0] + [0.9 * (box.width() + gap) / text.bbox().width()
-                         for box, text in zip(boxes, texts)])
-    if scale < 1.0:
-        texts = [generator.text(label, core.dbu, text_height * scale) for label, _, _ in FLOORPLAN]
-
-    for (_, cell_name, flip), box, (dx, dy), text in zip(FLOORPLAN, boxes, shifts, texts):
-        rotation = db.Trans.M90 if flip else db.Trans.R0
-        top.insert(db.CellInstArray(blocks[cell_name].cell_index(),
-                                    db.Trans(rotation, int(dx), int(dy))))
-        left = (-box.right if flip else box.left) + dx
-        centre = left + box.width() / 2
-        text.move(int(centre - text.bbox().center().x), int(-gap / 2 - text.bbox().top))
+    box = top.dbbox()
+    for inst, label in zip(instances, block_names(placed)):
+        # a name a sixteenth of the core's width tall, smaller where the block is narrower than it
+        text = generator.text(label, layout.dbu, box.width() / 16)
+        block = inst.bbox()
+        scale = min(1.0, 0.9 * block.width() / text.bbox().width())
+        if scale < 1.0:
+            text = generator.text(label, layout.dbu, box.width() / 16 * scale)
+        text.move(block.center().x - text.bbox().center().x, block.center().y - text.bbox().center().y)
         top.shapes(names).insert(text)
-
-    render(core, top, png, CORE_WIDTH_PX)
+    render(layout, top, png, *core_size(box.width(), box.height()))
 
 
 def main(argv=None):
@@ -200,15 +184,15 @@ def main(argv=None):
     gds_dir = Path(args.gds_dir)
     out = Path(args.out)
     try:
-        gds = {name: check_gds(gds_dir / f"{name}.gds") for name in CELLS}
+        gds = {name: check_gds(gds_dir / f"{name}.gds") for name in CELLS + (CORE,)}
         out.mkdir(parents=True, exist_ok=True)
         for name in CELLS:
             plot_cell(gds[name], name, out / f"layout_{name}.png")
-        plot_core(gds_dir, out / "layout_core.png")
+        plot_core(gds[CORE], out / f"layout_{CORE}.png")
     except PlotError as error:
         print(f"plot: {error}", file=sys.stderr)
         return 1
-    for name in CELLS + ("core",):
+    for name in CELLS + (CORE,):
         png = out / f"layout_{name}.png"
         print(f"{png}: {png.stat().st_size // 1024} kB")
     return 0

@@ -33,6 +33,26 @@ def draw_cells(folder, skip=(), top_names=None):
             cell.shapes(layout.layer(8, 0)).insert(db.Box(0, 800 + row * 4000, width * 1000, 1200 + row * 4000))
         cell.shapes(layout.layer(31, 0)).insert(db.Box(width * 600, 0, width * 1000, height * 1000))
         layout.write(str(Path(folder) / f"{name}.gds"))
+    if "core" not in skip:
+        draw_core(folder, (top_names or {}).get("core", "core"))
+
+
+def draw_core(folder, name="core", placed=("sampler", "sampler", "preamp", "latch")):
+    """A throwaway core: the blocks placed as in layout/core.tcl, the second sampler mirrored,
+    samplers beside the preamp's lower end and the latch above it."""
+    import klayout.db as db
+
+    layout = db.Layout()
+    core = layout.create_cell(name)
+    places = {"preamp": [db.Trans(0, 0)], "latch": [db.Trans(db.Trans.M90, 20000, 40000)],
+              "sampler": [db.Trans(-15000, 0), db.Trans(db.Trans.M90, 55000, 0)]}
+    blocks = {}
+    for block in placed:
+        if block not in blocks:
+            blocks[block] = layout.create_cell(block)
+            blocks[block].shapes(layout.layer(8, 0)).insert(db.Box(0, 0, 10000, 20000 if block == "preamp" else 4000))
+        core.insert(db.CellInstArray(blocks[block].cell_index(), places[block].pop(0)))
+    layout.write(str(Path(folder) / "core.gds"))
 
 
 def test_layers_are_the_kits():
@@ -82,18 +102,21 @@ def test_image_height():
         plot.image_height(0, 10, 400)
 
 
-def test_row_offsets():
-    # a wide box then a narrow one, and the other way round
-    wide = (-5, 2, 15, 12)
-    narrow = (1, -3, 6, 7)
-    assert plot.row_offsets([wide, narrow], [False, False], 4) == [(5, -2), (23, 3)]
-    assert plot.row_offsets([narrow, wide], [False, False], 4) == [(-1, 3), (14, -2)]
-    # mirrored about the y axis: the narrow box spans -6 to -1, so it moves by 30
-    assert plot.row_offsets([wide, narrow], [False, True], 4) == [(5, -2), (30, 3)]
+def test_core_size():
+    # tall: the full height, narrower in proportion; wide: the full width
+    assert plot.core_size(100, 200) == (plot.CORE_HEIGHT_PX // 2, plot.CORE_HEIGHT_PX)
+    assert plot.core_size(200, 100) == (plot.CORE_WIDTH_PX, plot.CORE_WIDTH_PX // 2)
+    assert plot.core_size(1, 1000)[0] == plot.HEIGHT_PX[0]
     with pytest.raises(plot.PlotError):
-        plot.row_offsets([wide], [False, True], 4)
+        plot.core_size(0, 10)
+
+
+def test_block_names():
+    # the left sampler is R, in either order
+    assert plot.block_names([("sampler", -15), ("preamp", 0), ("sampler", 45)]) == ["sampler R", "preamp", "sampler S"]
+    assert plot.block_names([("sampler", 45), ("latch", 5), ("sampler", -15)]) == ["sampler S", "latch", "sampler R"]
     with pytest.raises(plot.PlotError):
-        plot.row_offsets([(0, 0, 0, 5)], [False], 4)
+        plot.block_names([("sampler", 0), ("preamp", 0)])
 
 
 def test_missing_gds_fails(tmp_path, capsys):
@@ -101,6 +124,19 @@ def test_missing_gds_fails(tmp_path, capsys):
     assert plot.main(["--gds-dir", str(tmp_path), "--out", str(tmp_path / "doc")]) == 1
     assert "preamp.gds: no such GDS" in capsys.readouterr().err
     assert not (tmp_path / "doc").exists()
+
+
+def test_missing_core_fails(tmp_path, capsys):
+    draw_cells(tmp_path, skip=("core",))
+    assert plot.main(["--gds-dir", str(tmp_path), "--out", str(tmp_path / "doc")]) == 1
+    assert "core.gds: no such GDS" in capsys.readouterr().err
+
+
+def test_core_without_a_block_fails(tmp_path, capsys):
+    draw_cells(tmp_path, skip=("core",))
+    draw_core(tmp_path, placed=("sampler", "preamp", "latch"))
+    assert plot.main(["--gds-dir", str(tmp_path), "--out", str(tmp_path / "doc")]) == 1
+    assert "not two samplers" in capsys.readouterr().err
 
 
 def test_wrong_top_cell_fails(tmp_path, capsys):
@@ -119,8 +155,9 @@ def test_plots(tmp_path):
         assert plot.HEIGHT_PX[0] <= height <= plot.HEIGHT_PX[1]
     # latch 10 x 20 um with its margin: twice as tall as wide
     assert png_size(out / "layout_latch.png")[1] == plot.HEIGHT_PX[1]
+    # the throwaway core is 70 um wide and 44 um tall
     width, height = png_size(out / "layout_core.png")
     assert width == plot.CORE_WIDTH_PX
-    assert height < 0.6 * width
+    assert height == round(plot.CORE_WIDTH_PX * 44 / 70)
     for png in out.glob("*.png"):
         assert 1000 < png.stat().st_size < 100_000

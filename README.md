@@ -25,8 +25,9 @@ converts, and its bias comes on only once both samples are held.
 
 ## Results
 
-The samplers, the preamplifier and the latch are drawn (`layout/sampler.tcl`, `preamp.tcl`, `latch.tcl`) and every column figure
-below simulates them from the sign-off's extraction of that layout (`signoff extract
+The samplers, the preamplifier and the latch are drawn (`layout/sampler.tcl`, `preamp.tcl`, `latch.tcl`) and placed
+and wired as one cell, the core (`layout/core.tcl`), and every column figure below simulates the core
+from the sign-off's extraction of that layout, the wiring between the blocks included (`signoff extract
 signoff/core.toml`, each transistor's parallel fingers merged into one instance by
 `layout/extracted.py`); the capacitor bank, C_R, the bias cell and the kit cells are simulated from
 their schematics and the kit's SPICE, so the sign-off's own table marks every column row "on the
@@ -74,8 +75,15 @@ its extracted netlist. Areas from its figures (sign-off's own measure of each ce
 | sampler (one cell, used for R and S) | 132.05 um² | held error after a fast window |
 | preamp | 13087 um² | standard gain at 0.987 V in |
 | latch | 334.78 um² | decision time at 1 mV |
+| core: samplers R and S (mirrored), preamp and latch, wired | 21769 um² | decisions half an LSB either side of its own trip point, through both samplers (tt) |
 
-`make plots` draws `doc/layout_*.png` from the GDS with KLayout's Python module.
+In the core the preamplifier sits on its axis, sampler R left of its input end and sampler S the
+mirror image on the right; inp and top run to the preamplifier's inputs on mirror-image paths under
+gnd shields, and the latch sits mirrored above the preamplifier, its inputs reached from the output
+trunks on Metal5 as a matched pair, with strobe, q and qb at the top edge.
+
+`make plots` draws `doc/layout_*.png` from the GDS with KLayout's Python module (`doc/layout_core.png`:
+the assembled core as drawn).
 
 ## Use
 
@@ -110,7 +118,7 @@ that everything that failed is on the pending list.
 | `verif/` | the sequencer's self-checking bench (Verilator) with its reference model of the schedule, and its reset test (Icarus): `make logic` |
 | `flow/` | the sequencer through the kit's stock OpenROAD flow: `flow/run.sh` (`make flow`), its configuration, SDC and report reader |
 | `model/` | the column's error and noise model, and the `model` and `agree` benches that take its parameters from block runs |
-| `layout/` | one Magic script a drawn cell (`sampler.tcl`, `preamp.tcl`, `latch.tcl`) and the drawing procedures they share (`draw.tcl`), `extracted.py` (merges fingers), `plot.py` (PNGs) |
+| `layout/` | one Magic script a drawn cell (`sampler.tcl`, `preamp.tcl`, `latch.tcl`, and `core.tcl`, which places and wires them) and the drawing procedures they share (`draw.tcl`), `extracted.py` (merges fingers), `plot.py` (PNGs) |
 | `benches/` | plain ngspice decks of the column, `core/` decks of each drawn block alone, and `stimulus.py`, which writes the `*_stim.spice` files |
 | `hodsar/` | the measurements that benches run as `post`, and `plots.py`, which draws the datasheet's curves (`make curves`) |
 | `signoff/` | `column.toml`, `core.toml`, the locked `*.limits.toml`, and `pending` |
