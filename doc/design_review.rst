@@ -219,3 +219,88 @@ specification's ranges. Each finding below failed in one of those runs or on pap
        the worse.
      - Rows ``preamp_gain_std``, ``preamp_gain_fast`` and ``noise`` at every corner.
      - met: gains at the column's common mode (0.978 V with the 48-unit pedestal) and at 1.0 V, the worse at every corner; noise 0.14 to 0.19 LSB
+
+Review of the signed-off column
+-------------------------------
+
+The signed-off column (drawn core, model, sequencer, flow) was reviewed by reading its netlists, layout
+script, model and tests, sequencer, benches, flow script, SDC, CI script and configurations, and by
+running ``.ci/run`` on a clean clone, two standard conversions with the comparator's nodes saved, both
+staircases on pixel levels that no bench uses at tt and four crossings (with four mismatch samples at
+two of them), the sequencer's bench with four slips planted in a copy, ``make flow``, and the model's
+tests against fourteen mutants of the model. RV26 to RV28 came from one more reading of the plan of
+the next steps against this table; RV29 and RV30 belong to the bank of columns and are not listed
+here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 22 8
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - state
+   * - RV12
+     - Standard mode enabled the bias on the edge where S opens: bias_en reaches the bias through one
+       buffer, phi_s the switch through an and2, a level shifter and the hv switch, so the tail started
+       while S still conducted.
+     - medium
+     - The standard bias is enabled at 3h, with b9, 500 ns before the first strobe (``rtl/sar_seq.sv``
+       and the reference model).
+     - Row ``edge_order`` (``bbm`` bench) now also needs S off 1 ns or more before bias_en reaches the
+       bias cell, both modes, every corner; ``logic_bench``.
+     - STATE_RV12
+   * - RV13
+     - ``set_output_delay -min 0`` without ``-add_delay`` dropped the falling-edge max delay, so
+       outputs launched on the rising edge were checked against 54.8 ns instead of 5 ns.
+     - high
+     - ``-add_delay`` on every output delay after the first (``flow/constraint.sdc``).
+     - Row ``flow_output_delays``: the delays missing from the SDC that the flow writes for the routed
+       block, four a port (``flow/figures.py``, ``tests/test_flow.py``); ``flow_setup_slack``.
+     - STATE_RV13
+   * - RV14
+     - The sequencer's bench and reset test exited 0 when they failed, and the tests required exit 0
+       in the faulty cases.
+     - medium
+     - Each prints its figures, then stops with an error when one is not zero; the sign-off runs them
+       with ``+figures``, which leaves the figures to its rows (a command that stops with an error
+       gives the sign-off no value, so a planted fault would not be caught). CI installs ``patch``.
+     - ``tests/test_logic.py``: the faulty copies stop with an error, and with ``+figures`` print
+       their figure; the faults check names ``spec:logic_bench``.
+     - STATE_RV14
+   * - RV15
+     - Reset cleared both flops of a pair at once, and a pair at (1, 1) pulses its XOR while the two
+       clears race; no gate stood behind the outputs.
+     - medium
+     - Every output is gated by the synchronised reset after its XOR.
+     - Reset test with a reset at every half-cycle of a conversion, both modes (50 resets), counting
+       any output move under reset other than one to the idle value: on the RTL (``logic_reset_pulses``)
+       and on the routed netlist with the slow corner's cell delays (``flow_gate_reset_pulses``,
+       ``flow_gate_reset_unknowns``); tests with a 1 ns late clear in an RTL copy.
+     - STATE_RV15
+   * - RV16
+     - "Routed with no violation" counted the router's reports only; the kit's DRC and LVS were not
+       run, and both corners were timed on one nominal RC extraction.
+     - medium
+     - The kit's KLayout DRC (main and extra rules, no density) runs on the routed GDS in the flow
+       bench and counts in ``flow.violations``. LVS, density and RC corners are not run, and say so.
+     - ``flow_violations``; ``signoff/pending`` rows ``flow_lvs``, ``flow_density``,
+       ``flow_rc_corners``; the flow's comment in ``signoff/column.toml``.
+     - STATE_RV16
+   * - RV22
+     - The offset bisection's last step, 1.56 mV, added about 0.45 mV rms of rounding to a sigma near
+       the stretch's 2 mV.
+     - low
+     - Six steps in the 25 mV window: 0.39 mV at the end.
+     - Rows ``offset_sigma``, ``offset_std_sigma``, ``offset_fast_sigma``, ``offset_found``, and the
+       stretch ``offset_sigma_stretch``; CI's printed minutes.
+     - STATE_RV22
+   * - RV23
+     - Staircase rows saw no mismatch: four samples raised the standard staircase's worst error from
+       0.53 to 0.86 LSB at tt.
+     - medium
+     - A fixed-seed mismatch run of the whole column's standard staircase at tt.
+     - Row ``std_stair_mismatch``: every one of three samples within 1.5 LSB.
+     - STATE_RV23
