@@ -44,7 +44,7 @@ seq: $(BUILD)/seq/sar_seq.so
 # drawn cells: layout/CELL.tcl (each sources layout/draw.tcl) writes build/layout/CELL.gds. Each
 # script runs in a folder of its own, because Magic names generated devices from a fixed seed and
 # writes them beside the script's work; the cell's GDS then moves up to build/layout
-LAYOUT_CELLS := sampler preamp latch
+LAYOUT_CELLS := sampler preamp latch bias
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 layout:

@@ -80,6 +80,15 @@ proc dev {name type x y orient args} {
     }
 }
 
+# x of every source and drain strip of a generated device of nf fingers, D0 first
+proc strips {name nf} {
+    set x0 [tx $name D0]
+    set p [expr {[tx $name S1] - $x0}]
+    set xs {}
+    for {set k 0} {$k <= $nf} {incr k} { lappend xs [expr {$x0 + $k * $p}] }
+    return $xs
+}
+
 proc tx {name t} { global T; return [lindex $T($name,$t) 0] }
 proc ty {name t} { global T; return [lindex $T($name,$t) 1] }
 
