@@ -25,6 +25,8 @@ array set Y {
 # mirror tracks: lower row's from the row up, upper row's from the row down
 set MT1 {tail s9 s8 s1 ibias}
 set MT2 {tail s9 s8 s1 ibias}
+# switch gates: lower and upper device of each pair, and the net of their gates
+set SWG {m24 m14 hien m23 m13 en}
 # logic tracks from the bottom
 set LT {gate kick en hien enb cut c25 ibias tail hi hib nor}
 
@@ -72,7 +74,7 @@ proc rise {x y0 y1} {
 proc switches {} {
     global Y SW
     set x 2.0
-    foreach {lo up nf gnet snet} {m24 m14 52 hien s9 m23 m13 8 en s8 m22 m12 4 en s1} {
+    foreach {lo up nf} {m24 m14 52 m23 m13 8 m22 m12 4} {
         set xc [expr {$x + $nf * 0.255}]
         dev $lo sg13_lv_nmos $xc $Y(c1) 0 w 0.3 l 0.13 nf $nf conn_gates 1 topc 0 botc 1 \
             viasrc 0 viadrn 0 viagate 0
@@ -214,7 +216,7 @@ proc logic {} {
 }
 
 proc draw_bias {} {
-    global Y SW MTX GX LTX LX MROW1
+    global Y SW MTX GX LTX LX MROW1 SWG
     array unset MTX
     array unset LTX
     array unset SW
@@ -228,17 +230,17 @@ proc draw_bias {} {
     set x23 $SW(m23)
     set x22 $SW(m22)
     set VX(s9)   [expr {[lindex $x24 30] + 0.255}]
-    set VX(hien) [expr {[lindex $x24 51] + 0.255}]
+    set VX(m24)  [expr {[lindex $x24 51] + 0.255}]
     set VX(s8)   [expr {[lindex $x23 0] + 0.255}]
-    set VX(en)   [expr {[lindex $x23 6] + 0.255}]
+    set VX(m23)  [expr {[lindex $x23 6] + 0.255}]
     set VX(s1)   [expr {[lindex $x22 2] + 0.255}]
     set VX(tail)  [expr {[lindex $x22 end] + 0.8}]
     set VX(ibias) [expr {$VX(tail) + 0.6}]
     set VX(gate) $GX(1,3)
 
-    # switch gates: hien on M24/M14, en on M23+M22/M13+M12, up to the logic
-    foreach {net lo up} {hien m24 m14 en m23 m13} {
-        set x $VX($net)
+    # switch gates: M24/M14 and M23+M22/M13+M12, up to their nets' tracks in the logic
+    foreach {lo up net} $SWG {
+        set x $VX($lo)
         via_stack 1 3 $x [expr {[ty $lo G] - 0.07}]
         via_stack 1 3 $x [expr {[ty $up G] + 0.07}]
         vert $x [expr {[ty $lo G] - 0.07}] $Y(rail2)
