@@ -19,12 +19,41 @@ C {iopin.sym} -600 240 0 0 {name=p12 lab=vref}
 C {iopin.sym} -600 280 0 0 {name=p13 lab=vdd}
 C {iopin.sym} -600 320 0 0 {name=p14 lab=gnd}
 T {binary bank, bit k = 2^k unit caps, one instance each, PLUS (top plate) on top} -400 -400 0 0 0.3 0.3 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} -200 0 0 0 {name=x9 VDD=vdd VSS=gnd prefix=sg13g2_ }
-N -240 0 -260 0 {lab=b9}
-C {lab_pin.sym} -260 0 0 0 {name=l15 sig_type=std_logic lab=b9}
-N -160 0 -140 0 {lab=drive9}
-C {lab_pin.sym} -140 0 2 0 {name=l16 sig_type=std_logic lab=drive9}
-T {kit cell at the logic interface} -240 30 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -80 0 0 {name=MIP9
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N -180 -110 -180 -130 {lab=vdd}
+C {lab_pin.sym} -180 -130 1 0 {name=li9a sig_type=std_logic lab=vdd}
+N -180 -50 -180 -30 {lab=drive9}
+C {lab_pin.sym} -180 -30 3 0 {name=li9b sig_type=std_logic lab=drive9}
+N -220 -80 -240 -80 {lab=b9}
+C {lab_pin.sym} -240 -80 0 0 {name=li9c sig_type=std_logic lab=b9}
+N -180 -80 -160 -80 {lab=vdd}
+C {lab_pin.sym} -160 -80 2 0 {name=li9d sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} -200 80 0 0 {name=MIN9
+l=0.45u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N -180 50 -180 30 {lab=drive9}
+C {lab_pin.sym} -180 30 1 0 {name=li9e sig_type=std_logic lab=drive9}
+N -180 110 -180 130 {lab=gnd}
+C {lab_pin.sym} -180 130 3 0 {name=li9f sig_type=std_logic lab=gnd}
+N -220 80 -240 80 {lab=b9}
+C {lab_pin.sym} -240 80 0 0 {name=li9g sig_type=std_logic lab=b9}
+N -180 80 -160 80 {lab=gnd}
+C {lab_pin.sym} -160 80 2 0 {name=li9h sig_type=std_logic lab=gnd}
+T {own inverter, not the kit's: idle leakage} -260 160 0 0 0.25 0.25 {}
+T {thick-oxide NMOS: 0.05 nA at ff_hot} -260 180 0 0 0.25 0.25 {}
+T {plate within 1/4 LSB 15 ns after b9 at ss_cold (kit cell 11 ns)} -260 200 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 20 -70 0 0 {name=MP9
 l=0.13u
 w=18u
@@ -70,12 +99,41 @@ C {lab_pin.sym} 260 -250 1 0 {name=l25 sig_type=std_logic lab=top}
 N 260 -170 260 -150 {lab=plate9}
 C {lab_pin.sym} 260 -150 3 0 {name=l26 sig_type=std_logic lab=plate9}
 T {512 units} 280 -160 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 420 0 0 0 {name=x8 VDD=vdd VSS=gnd prefix=sg13g2_ }
-N 380 0 360 0 {lab=b8}
-C {lab_pin.sym} 360 0 0 0 {name=l27 sig_type=std_logic lab=b8}
-N 460 0 480 0 {lab=drive8}
-C {lab_pin.sym} 480 0 2 0 {name=l28 sig_type=std_logic lab=drive8}
-T {kit cell at the logic interface} 380 30 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 -80 0 0 {name=MIP8
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 440 -110 440 -130 {lab=vdd}
+C {lab_pin.sym} 440 -130 1 0 {name=li8a sig_type=std_logic lab=vdd}
+N 440 -50 440 -30 {lab=drive8}
+C {lab_pin.sym} 440 -30 3 0 {name=li8b sig_type=std_logic lab=drive8}
+N 400 -80 380 -80 {lab=b8}
+C {lab_pin.sym} 380 -80 0 0 {name=li8c sig_type=std_logic lab=b8}
+N 440 -80 460 -80 {lab=vdd}
+C {lab_pin.sym} 460 -80 2 0 {name=li8d sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 80 0 0 {name=MIN8
+l=0.45u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 440 50 440 30 {lab=drive8}
+C {lab_pin.sym} 440 30 1 0 {name=li8e sig_type=std_logic lab=drive8}
+N 440 110 440 130 {lab=gnd}
+C {lab_pin.sym} 440 130 3 0 {name=li8f sig_type=std_logic lab=gnd}
+N 400 80 380 80 {lab=b8}
+C {lab_pin.sym} 380 80 0 0 {name=li8g sig_type=std_logic lab=b8}
+N 440 80 460 80 {lab=gnd}
+C {lab_pin.sym} 460 80 2 0 {name=li8h sig_type=std_logic lab=gnd}
+T {own inverter, not the kit's: idle leakage} 360 160 0 0 0.25 0.25 {}
+T {thick-oxide NMOS: 0.05 nA at ff_hot} 360 180 0 0 0.25 0.25 {}
+T {the same size as bit 9's: least leakage, ample speed} 360 200 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 -70 0 0 {name=MP8
 l=0.13u
 w=9u
@@ -121,12 +179,41 @@ C {lab_pin.sym} 880 -250 1 0 {name=l37 sig_type=std_logic lab=top}
 N 880 -170 880 -150 {lab=plate8}
 C {lab_pin.sym} 880 -150 3 0 {name=l38 sig_type=std_logic lab=plate8}
 T {256 units} 900 -160 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1040 0 0 0 {name=x7 VDD=vdd VSS=gnd prefix=sg13g2_ }
-N 1000 0 980 0 {lab=b7}
-C {lab_pin.sym} 980 0 0 0 {name=l39 sig_type=std_logic lab=b7}
-N 1080 0 1100 0 {lab=drive7}
-C {lab_pin.sym} 1100 0 2 0 {name=l40 sig_type=std_logic lab=drive7}
-T {kit cell at the logic interface} 1000 30 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -80 0 0 {name=MIP7
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1060 -110 1060 -130 {lab=vdd}
+C {lab_pin.sym} 1060 -130 1 0 {name=li7a sig_type=std_logic lab=vdd}
+N 1060 -50 1060 -30 {lab=drive7}
+C {lab_pin.sym} 1060 -30 3 0 {name=li7b sig_type=std_logic lab=drive7}
+N 1020 -80 1000 -80 {lab=b7}
+C {lab_pin.sym} 1000 -80 0 0 {name=li7c sig_type=std_logic lab=b7}
+N 1060 -80 1080 -80 {lab=vdd}
+C {lab_pin.sym} 1080 -80 2 0 {name=li7d sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 80 0 0 {name=MIN7
+l=0.45u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 1060 50 1060 30 {lab=drive7}
+C {lab_pin.sym} 1060 30 1 0 {name=li7e sig_type=std_logic lab=drive7}
+N 1060 110 1060 130 {lab=gnd}
+C {lab_pin.sym} 1060 130 3 0 {name=li7f sig_type=std_logic lab=gnd}
+N 1020 80 1000 80 {lab=b7}
+C {lab_pin.sym} 1000 80 0 0 {name=li7g sig_type=std_logic lab=b7}
+N 1060 80 1080 80 {lab=gnd}
+C {lab_pin.sym} 1080 80 2 0 {name=li7h sig_type=std_logic lab=gnd}
+T {own inverter, not the kit's: idle leakage} 980 160 0 0 0.25 0.25 {}
+T {thick-oxide NMOS: 0.05 nA at ff_hot} 980 180 0 0 0.25 0.25 {}
+T {the same size as bit 9's: least leakage, ample speed} 980 200 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 -70 0 0 {name=MP7
 l=0.13u
 w=4.5u
@@ -172,12 +259,41 @@ C {lab_pin.sym} 1500 -250 1 0 {name=l49 sig_type=std_logic lab=top}
 N 1500 -170 1500 -150 {lab=plate7}
 C {lab_pin.sym} 1500 -150 3 0 {name=l50 sig_type=std_logic lab=plate7}
 T {128 units} 1520 -160 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1660 0 0 0 {name=x6 VDD=vdd VSS=gnd prefix=sg13g2_ }
-N 1620 0 1600 0 {lab=b6}
-C {lab_pin.sym} 1600 0 0 0 {name=l51 sig_type=std_logic lab=b6}
-N 1700 0 1720 0 {lab=drive6}
-C {lab_pin.sym} 1720 0 2 0 {name=l52 sig_type=std_logic lab=drive6}
-T {kit cell at the logic interface} 1620 30 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1660 -80 0 0 {name=MIP6
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1680 -110 1680 -130 {lab=vdd}
+C {lab_pin.sym} 1680 -130 1 0 {name=li6a sig_type=std_logic lab=vdd}
+N 1680 -50 1680 -30 {lab=drive6}
+C {lab_pin.sym} 1680 -30 3 0 {name=li6b sig_type=std_logic lab=drive6}
+N 1640 -80 1620 -80 {lab=b6}
+C {lab_pin.sym} 1620 -80 0 0 {name=li6c sig_type=std_logic lab=b6}
+N 1680 -80 1700 -80 {lab=vdd}
+C {lab_pin.sym} 1700 -80 2 0 {name=li6d sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1660 80 0 0 {name=MIN6
+l=0.45u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 1680 50 1680 30 {lab=drive6}
+C {lab_pin.sym} 1680 30 1 0 {name=li6e sig_type=std_logic lab=drive6}
+N 1680 110 1680 130 {lab=gnd}
+C {lab_pin.sym} 1680 130 3 0 {name=li6f sig_type=std_logic lab=gnd}
+N 1640 80 1620 80 {lab=b6}
+C {lab_pin.sym} 1620 80 0 0 {name=li6g sig_type=std_logic lab=b6}
+N 1680 80 1700 80 {lab=gnd}
+C {lab_pin.sym} 1700 80 2 0 {name=li6h sig_type=std_logic lab=gnd}
+T {own inverter, not the kit's: idle leakage} 1600 160 0 0 0.25 0.25 {}
+T {thick-oxide NMOS: 0.05 nA at ff_hot} 1600 180 0 0 0.25 0.25 {}
+T {the same size as bit 9's: least leakage, ample speed} 1600 200 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1880 -70 0 0 {name=MP6
 l=0.13u
 w=2.25u
@@ -223,12 +339,41 @@ C {lab_pin.sym} 2120 -250 1 0 {name=l61 sig_type=std_logic lab=top}
 N 2120 -170 2120 -150 {lab=plate6}
 C {lab_pin.sym} 2120 -150 3 0 {name=l62 sig_type=std_logic lab=plate6}
 T {64 units} 2140 -160 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 2280 0 0 0 {name=x5 VDD=vdd VSS=gnd prefix=sg13g2_ }
-N 2240 0 2220 0 {lab=b5}
-C {lab_pin.sym} 2220 0 0 0 {name=l63 sig_type=std_logic lab=b5}
-N 2320 0 2340 0 {lab=drive5}
-C {lab_pin.sym} 2340 0 2 0 {name=l64 sig_type=std_logic lab=drive5}
-T {kit cell at the logic interface} 2240 30 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2280 -80 0 0 {name=MIP5
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 2300 -110 2300 -130 {lab=vdd}
+C {lab_pin.sym} 2300 -130 1 0 {name=li5a sig_type=std_logic lab=vdd}
+N 2300 -50 2300 -30 {lab=drive5}
+C {lab_pin.sym} 2300 -30 3 0 {name=li5b sig_type=std_logic lab=drive5}
+N 2260 -80 2240 -80 {lab=b5}
+C {lab_pin.sym} 2240 -80 0 0 {name=li5c sig_type=std_logic lab=b5}
+N 2300 -80 2320 -80 {lab=vdd}
+C {lab_pin.sym} 2320 -80 2 0 {name=li5d sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2280 80 0 0 {name=MIN5
+l=0.45u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 2300 50 2300 30 {lab=drive5}
+C {lab_pin.sym} 2300 30 1 0 {name=li5e sig_type=std_logic lab=drive5}
+N 2300 110 2300 130 {lab=gnd}
+C {lab_pin.sym} 2300 130 3 0 {name=li5f sig_type=std_logic lab=gnd}
+N 2260 80 2240 80 {lab=b5}
+C {lab_pin.sym} 2240 80 0 0 {name=li5g sig_type=std_logic lab=b5}
+N 2300 80 2320 80 {lab=gnd}
+C {lab_pin.sym} 2320 80 2 0 {name=li5h sig_type=std_logic lab=gnd}
+T {own inverter, not the kit's: idle leakage} 2220 160 0 0 0.25 0.25 {}
+T {thick-oxide NMOS: 0.05 nA at ff_hot} 2220 180 0 0 0.25 0.25 {}
+T {the same size as bit 9's: least leakage, ample speed} 2220 200 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -70 0 0 {name=MP5
 l=0.13u
 w=1.12u
@@ -274,12 +419,41 @@ C {lab_pin.sym} 2740 -250 1 0 {name=l73 sig_type=std_logic lab=top}
 N 2740 -170 2740 -150 {lab=plate5}
 C {lab_pin.sym} 2740 -150 3 0 {name=l74 sig_type=std_logic lab=plate5}
 T {32 units} 2760 -160 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 2900 0 0 0 {name=x4 VDD=vdd VSS=gnd prefix=sg13g2_ }
-N 2860 0 2840 0 {lab=b4}
-C {lab_pin.sym} 2840 0 0 0 {name=l75 sig_type=std_logic lab=b4}
-N 2940 0 2960 0 {lab=drive4}
-C {lab_pin.sym} 2960 0 2 0 {name=l76 sig_type=std_logic lab=drive4}
-T {kit cell at the logic interface} 2860 30 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -80 0 0 {name=MIP4
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 2920 -110 2920 -130 {lab=vdd}
+C {lab_pin.sym} 2920 -130 1 0 {name=li4a sig_type=std_logic lab=vdd}
+N 2920 -50 2920 -30 {lab=drive4}
+C {lab_pin.sym} 2920 -30 3 0 {name=li4b sig_type=std_logic lab=drive4}
+N 2880 -80 2860 -80 {lab=b4}
+C {lab_pin.sym} 2860 -80 0 0 {name=li4c sig_type=std_logic lab=b4}
+N 2920 -80 2940 -80 {lab=vdd}
+C {lab_pin.sym} 2940 -80 2 0 {name=li4d sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 80 0 0 {name=MIN4
+l=0.45u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 2920 50 2920 30 {lab=drive4}
+C {lab_pin.sym} 2920 30 1 0 {name=li4e sig_type=std_logic lab=drive4}
+N 2920 110 2920 130 {lab=gnd}
+C {lab_pin.sym} 2920 130 3 0 {name=li4f sig_type=std_logic lab=gnd}
+N 2880 80 2860 80 {lab=b4}
+C {lab_pin.sym} 2860 80 0 0 {name=li4g sig_type=std_logic lab=b4}
+N 2920 80 2940 80 {lab=gnd}
+C {lab_pin.sym} 2940 80 2 0 {name=li4h sig_type=std_logic lab=gnd}
+T {own inverter, not the kit's: idle leakage} 2840 160 0 0 0.25 0.25 {}
+T {thick-oxide NMOS: 0.05 nA at ff_hot} 2840 180 0 0 0.25 0.25 {}
+T {the same size as bit 9's: least leakage, ample speed} 2840 200 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3120 -70 0 0 {name=MP4
 l=0.13u
 w=0.56u
@@ -325,12 +499,41 @@ C {lab_pin.sym} 3360 -250 1 0 {name=l85 sig_type=std_logic lab=top}
 N 3360 -170 3360 -150 {lab=plate4}
 C {lab_pin.sym} 3360 -150 3 0 {name=l86 sig_type=std_logic lab=plate4}
 T {16 units} 3380 -160 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 3520 0 0 0 {name=x3 VDD=vdd VSS=gnd prefix=sg13g2_ }
-N 3480 0 3460 0 {lab=b3}
-C {lab_pin.sym} 3460 0 0 0 {name=l87 sig_type=std_logic lab=b3}
-N 3560 0 3580 0 {lab=drive3}
-C {lab_pin.sym} 3580 0 2 0 {name=l88 sig_type=std_logic lab=drive3}
-T {kit cell at the logic interface} 3480 30 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3520 -80 0 0 {name=MIP3
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 3540 -110 3540 -130 {lab=vdd}
+C {lab_pin.sym} 3540 -130 1 0 {name=li3a sig_type=std_logic lab=vdd}
+N 3540 -50 3540 -30 {lab=drive3}
+C {lab_pin.sym} 3540 -30 3 0 {name=li3b sig_type=std_logic lab=drive3}
+N 3500 -80 3480 -80 {lab=b3}
+C {lab_pin.sym} 3480 -80 0 0 {name=li3c sig_type=std_logic lab=b3}
+N 3540 -80 3560 -80 {lab=vdd}
+C {lab_pin.sym} 3560 -80 2 0 {name=li3d sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3520 80 0 0 {name=MIN3
+l=0.45u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 3540 50 3540 30 {lab=drive3}
+C {lab_pin.sym} 3540 30 1 0 {name=li3e sig_type=std_logic lab=drive3}
+N 3540 110 3540 130 {lab=gnd}
+C {lab_pin.sym} 3540 130 3 0 {name=li3f sig_type=std_logic lab=gnd}
+N 3500 80 3480 80 {lab=b3}
+C {lab_pin.sym} 3480 80 0 0 {name=li3g sig_type=std_logic lab=b3}
+N 3540 80 3560 80 {lab=gnd}
+C {lab_pin.sym} 3560 80 2 0 {name=li3h sig_type=std_logic lab=gnd}
+T {own inverter, not the kit's: idle leakage} 3460 160 0 0 0.25 0.25 {}
+T {thick-oxide NMOS: 0.05 nA at ff_hot} 3460 180 0 0 0.25 0.25 {}
+T {the same size as bit 9's: least leakage, ample speed} 3460 200 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3740 -70 0 0 {name=MP3
 l=0.13u
 w=0.28u
@@ -376,12 +579,41 @@ C {lab_pin.sym} 3980 -250 1 0 {name=l97 sig_type=std_logic lab=top}
 N 3980 -170 3980 -150 {lab=plate3}
 C {lab_pin.sym} 3980 -150 3 0 {name=l98 sig_type=std_logic lab=plate3}
 T {8 units} 4000 -160 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 4140 0 0 0 {name=x2 VDD=vdd VSS=gnd prefix=sg13g2_ }
-N 4100 0 4080 0 {lab=b2}
-C {lab_pin.sym} 4080 0 0 0 {name=l99 sig_type=std_logic lab=b2}
-N 4180 0 4200 0 {lab=drive2}
-C {lab_pin.sym} 4200 0 2 0 {name=l100 sig_type=std_logic lab=drive2}
-T {kit cell at the logic interface} 4100 30 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4140 -80 0 0 {name=MIP2
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 4160 -110 4160 -130 {lab=vdd}
+C {lab_pin.sym} 4160 -130 1 0 {name=li2a sig_type=std_logic lab=vdd}
+N 4160 -50 4160 -30 {lab=drive2}
+C {lab_pin.sym} 4160 -30 3 0 {name=li2b sig_type=std_logic lab=drive2}
+N 4120 -80 4100 -80 {lab=b2}
+C {lab_pin.sym} 4100 -80 0 0 {name=li2c sig_type=std_logic lab=b2}
+N 4160 -80 4180 -80 {lab=vdd}
+C {lab_pin.sym} 4180 -80 2 0 {name=li2d sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4140 80 0 0 {name=MIN2
+l=0.45u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 4160 50 4160 30 {lab=drive2}
+C {lab_pin.sym} 4160 30 1 0 {name=li2e sig_type=std_logic lab=drive2}
+N 4160 110 4160 130 {lab=gnd}
+C {lab_pin.sym} 4160 130 3 0 {name=li2f sig_type=std_logic lab=gnd}
+N 4120 80 4100 80 {lab=b2}
+C {lab_pin.sym} 4100 80 0 0 {name=li2g sig_type=std_logic lab=b2}
+N 4160 80 4180 80 {lab=gnd}
+C {lab_pin.sym} 4180 80 2 0 {name=li2h sig_type=std_logic lab=gnd}
+T {own inverter, not the kit's: idle leakage} 4080 160 0 0 0.25 0.25 {}
+T {thick-oxide NMOS: 0.05 nA at ff_hot} 4080 180 0 0 0.25 0.25 {}
+T {the same size as bit 9's: least leakage, ample speed} 4080 200 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4360 -70 0 0 {name=MP2
 l=0.13u
 w=0.15u
@@ -427,12 +659,41 @@ C {lab_pin.sym} 4600 -250 1 0 {name=l109 sig_type=std_logic lab=top}
 N 4600 -170 4600 -150 {lab=plate2}
 C {lab_pin.sym} 4600 -150 3 0 {name=l110 sig_type=std_logic lab=plate2}
 T {4 units} 4620 -160 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 4760 0 0 0 {name=x1 VDD=vdd VSS=gnd prefix=sg13g2_ }
-N 4720 0 4700 0 {lab=b1}
-C {lab_pin.sym} 4700 0 0 0 {name=l111 sig_type=std_logic lab=b1}
-N 4800 0 4820 0 {lab=drive1}
-C {lab_pin.sym} 4820 0 2 0 {name=l112 sig_type=std_logic lab=drive1}
-T {kit cell at the logic interface} 4720 30 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4760 -80 0 0 {name=MIP1
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 4780 -110 4780 -130 {lab=vdd}
+C {lab_pin.sym} 4780 -130 1 0 {name=li1a sig_type=std_logic lab=vdd}
+N 4780 -50 4780 -30 {lab=drive1}
+C {lab_pin.sym} 4780 -30 3 0 {name=li1b sig_type=std_logic lab=drive1}
+N 4740 -80 4720 -80 {lab=b1}
+C {lab_pin.sym} 4720 -80 0 0 {name=li1c sig_type=std_logic lab=b1}
+N 4780 -80 4800 -80 {lab=vdd}
+C {lab_pin.sym} 4800 -80 2 0 {name=li1d sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4760 80 0 0 {name=MIN1
+l=0.45u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 4780 50 4780 30 {lab=drive1}
+C {lab_pin.sym} 4780 30 1 0 {name=li1e sig_type=std_logic lab=drive1}
+N 4780 110 4780 130 {lab=gnd}
+C {lab_pin.sym} 4780 130 3 0 {name=li1f sig_type=std_logic lab=gnd}
+N 4740 80 4720 80 {lab=b1}
+C {lab_pin.sym} 4720 80 0 0 {name=li1g sig_type=std_logic lab=b1}
+N 4780 80 4800 80 {lab=gnd}
+C {lab_pin.sym} 4800 80 2 0 {name=li1h sig_type=std_logic lab=gnd}
+T {own inverter, not the kit's: idle leakage} 4700 160 0 0 0.25 0.25 {}
+T {thick-oxide NMOS: 0.05 nA at ff_hot} 4700 180 0 0 0.25 0.25 {}
+T {the same size as bit 9's: least leakage, ample speed} 4700 200 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4980 -70 0 0 {name=MP1
 l=0.13u
 w=0.15u
@@ -478,12 +739,41 @@ C {lab_pin.sym} 5220 -250 1 0 {name=l121 sig_type=std_logic lab=top}
 N 5220 -170 5220 -150 {lab=plate1}
 C {lab_pin.sym} 5220 -150 3 0 {name=l122 sig_type=std_logic lab=plate1}
 T {2 units} 5240 -160 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 5380 0 0 0 {name=x0 VDD=vdd VSS=gnd prefix=sg13g2_ }
-N 5340 0 5320 0 {lab=b0}
-C {lab_pin.sym} 5320 0 0 0 {name=l123 sig_type=std_logic lab=b0}
-N 5420 0 5440 0 {lab=drive0}
-C {lab_pin.sym} 5440 0 2 0 {name=l124 sig_type=std_logic lab=drive0}
-T {kit cell at the logic interface} 5340 30 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5380 -80 0 0 {name=MIP0
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 5400 -110 5400 -130 {lab=vdd}
+C {lab_pin.sym} 5400 -130 1 0 {name=li0a sig_type=std_logic lab=vdd}
+N 5400 -50 5400 -30 {lab=drive0}
+C {lab_pin.sym} 5400 -30 3 0 {name=li0b sig_type=std_logic lab=drive0}
+N 5360 -80 5340 -80 {lab=b0}
+C {lab_pin.sym} 5340 -80 0 0 {name=li0c sig_type=std_logic lab=b0}
+N 5400 -80 5420 -80 {lab=vdd}
+C {lab_pin.sym} 5420 -80 2 0 {name=li0d sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5380 80 0 0 {name=MIN0
+l=0.45u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 5400 50 5400 30 {lab=drive0}
+C {lab_pin.sym} 5400 30 1 0 {name=li0e sig_type=std_logic lab=drive0}
+N 5400 110 5400 130 {lab=gnd}
+C {lab_pin.sym} 5400 130 3 0 {name=li0f sig_type=std_logic lab=gnd}
+N 5360 80 5340 80 {lab=b0}
+C {lab_pin.sym} 5340 80 0 0 {name=li0g sig_type=std_logic lab=b0}
+N 5400 80 5420 80 {lab=gnd}
+C {lab_pin.sym} 5420 80 2 0 {name=li0h sig_type=std_logic lab=gnd}
+T {own inverter, not the kit's: idle leakage} 5320 160 0 0 0.25 0.25 {}
+T {thick-oxide NMOS: 0.05 nA at ff_hot} 5320 180 0 0 0.25 0.25 {}
+T {the same size as bit 9's: least leakage, ample speed} 5320 200 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5600 -70 0 0 {name=MP0
 l=0.13u
 w=0.15u

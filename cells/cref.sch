@@ -10,12 +10,41 @@ C {iopin.sym} -600 -120 0 0 {name=p3 lab=vref}
 C {iopin.sym} -600 -80 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -600 -40 0 0 {name=p5 lab=gnd}
 T {reference cap, 1024 units as in the bank, 48 of them on the pedestal driver} -400 -400 0 0 0.3 0.3 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} -200 0 0 0 {name=x1 VDD=vdd VSS=gnd prefix=sg13g2_ }
-N -240 0 -260 0 {lab=ped}
-C {lab_pin.sym} -260 0 0 0 {name=l6 sig_type=std_logic lab=ped}
-N -160 0 -140 0 {lab=drive}
-C {lab_pin.sym} -140 0 2 0 {name=l7 sig_type=std_logic lab=drive}
-T {kit cell at the logic interface} -240 30 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -80 0 0 {name=MIPped
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N -180 -110 -180 -130 {lab=vdd}
+C {lab_pin.sym} -180 -130 1 0 {name=lipeda sig_type=std_logic lab=vdd}
+N -180 -50 -180 -30 {lab=drive}
+C {lab_pin.sym} -180 -30 3 0 {name=lipedb sig_type=std_logic lab=drive}
+N -220 -80 -240 -80 {lab=ped}
+C {lab_pin.sym} -240 -80 0 0 {name=lipedc sig_type=std_logic lab=ped}
+N -180 -80 -160 -80 {lab=vdd}
+C {lab_pin.sym} -160 -80 2 0 {name=lipedd sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} -200 80 0 0 {name=MINped
+l=0.45u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N -180 50 -180 30 {lab=drive}
+C {lab_pin.sym} -180 30 1 0 {name=lipede sig_type=std_logic lab=drive}
+N -180 110 -180 130 {lab=gnd}
+C {lab_pin.sym} -180 130 3 0 {name=lipedf sig_type=std_logic lab=gnd}
+N -220 80 -240 80 {lab=ped}
+C {lab_pin.sym} -240 80 0 0 {name=lipedg sig_type=std_logic lab=ped}
+N -180 80 -160 80 {lab=gnd}
+C {lab_pin.sym} -160 80 2 0 {name=lipedh sig_type=std_logic lab=gnd}
+T {own inverter, not the kit's: idle leakage} -260 160 0 0 0.25 0.25 {}
+T {thick-oxide NMOS: 0.05 nA at ff_hot} -260 180 0 0 0.25 0.25 {}
+T {pedestal plate, 48 units: within 1/4 LSB in 20 ns at ss_cold} -260 200 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 20 -70 0 0 {name=MP1
 l=0.13u
 w=2.25u
