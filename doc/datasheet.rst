@@ -331,6 +331,9 @@ Area
    * - latch
      - 334.78 um\ :sup:`2`
      - drawn; the same run
+   * - bias cell
+     - 1805.4 um\ :sup:`2`
+     - drawn; the same run
    * - capacitor bank, 1024 units
      - about 6660 um\ :sup:`2`
      - estimate: unit count x pitch\ :sup:`2`
@@ -341,16 +344,16 @@ Area
      - 10785 um\ :sup:`2` of cells (731 cells, 94 registers) in a 168.31 um square die
      - flow: ``make flow`` (``flow/run.sh``, the kit's stock OpenROAD flow), cell area without fill
    * - column, analog and sequencer
-     - about 37800 um\ :sup:`2`
+     - about 39600 um\ :sup:`2`
      - the sum of the rows above
 
 The unit pitch of the bank and C_R is 2.55 um: a 1.14 um square MIM (the kit's least width, rule
 MIM.a), 0.60 um of Metal5 around it (rule MIM.c) and 0.21 um to the next unit's Metal5 (the Metal2 to
 Metal5 spacing), so 6.50 um\ :sup:`2` a unit. Not counted, because they are not drawn and no estimate
-was made: the bias cell, the bank's and C_R's plate drivers (eleven kit inverters and eleven inverters
-on vref), the kit cells between the sequencer and the analog part, the interlock's two 11 um square
+was made: the bank's and C_R's plate drivers (eleven own inverters on vdd and eleven inverters on
+vref), the kit cells between the sequencer and the analog part, the interlock's two 11 um square
 MIM capacitors (242 um\ :sup:`2` of MIM) and the wiring between blocks. In a bank of columns the
-sequencer is shared, so a column's own share is the analog part alone, about 27000 um\ :sup:`2`.
+sequencer is shared, so a column's own share is the analog part alone, about 28800 um\ :sup:`2`.
 
 .. image:: layout_core.png
 

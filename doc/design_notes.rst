@@ -31,11 +31,22 @@ first used one wide finger and settled slowly. Every finger is now 6 um or less,
 
 Kit inverters dominate the bank's idle current
 ----------------------------------------------
-At ff_hot the bank draws 18.7 nA from vdd with every bit at 0, almost all of it the eleven
+At ff_hot the bank drew 18.7 nA from vdd with every bit at 0, almost all of it the eleven
 sg13g2_inv_1 interface cells of the bank and cref (about 1.7 nA each through the off NMOS). The
 sampler avoids the kit cell for its own inverter: a thick-oxide NMOS with an lv PMOS leaks 0.05 nA.
-The bank keeps the kit cells as the interface from logic for now, and the ``idle`` row shows what the
-whole column draws.
+With the drawn bias the column's idle current was 81.9 nA at ff_hot against the specification's 100
+(``signoff sim signoff/column.toml idle --corner ff_hot``, extracted core and bias), a margin of 18 %.
+Each plate driver's first stage is now the sampler's inverter (sg13_hv_nmos 0.5u/0.45u, sg13_lv_pmos
+0.5u/0.13u), driven by the sequencer's bit line directly. In a scratch deck of one bit at ss_cold
+(plate driver, 1024 units with the top plate floating, vref through 100 Ohm and 1 pF) bit 9's plate
+came within 1/4 LSB (0.14 mV) of vref 14.6 ns after b9 rose, against 10.8 ns behind the kit cell, and
+bit 5 in 20.7 against 20.4 ns, so every bit settles well inside the fast half-cycle of 50 ns; a 1u or
+2u NMOS gained only 2 to 3 ns on bit 9 and was not kept. The idle current is now 66.6 nA at ff_hot
+(the same command), and the project row ``idle_margin`` holds it to 75 nA. A copy of the idle deck with
+a zero-volt source in each block's vdd gave, averaged over the idle window: the kit cells between logic
+and analog 47.1 nA (six buf_1 at 5.1 to 6.4 nA each, two and2_1 at 5.3, two nor4_1 at 0.5 and 1.5),
+the core 8.1, the bias 5.6, the bank 4.9 (its second stages) and C_R 0.3 nA, with 0.19 nA from vddh,
+0.13 from vref and 0.48 from ibias. The kit buffers are what is left to replace for more margin.
 
 The sequencer library in d_cosim
 --------------------------------
@@ -497,3 +508,32 @@ state of the model's block run by the last decisions, after the first trials hav
 for a microsecond each, and inp - top there is 0.1 mV (tt) and 0.2 mV (ff_hot) below the model's. The model
 has neither effect, so the agreement figure carries them: at ff_hot seven of the eight model codes are one
 above the transistors', and a second code of difference would fail the row.
+
+Bias layout
+-----------
+**The kit's gate bar on narrow fingers.** The bias cell's mirror units are 0.2u/1u fingers. With the
+generator's ``conn_gates 1`` their Metal1 gate bar runs 0.16 um from the source and drain contacts'
+Metal1, and KLayout's deck counted 96 violations of M1.b (0.18 um), one at each strip
+(``signoff run signoff/core.toml --only drc,lvs``); the 0.3u fingers of the switches leave 0.21 um and
+passed. Each mirror finger now keeps its own gate contact, and a Metal1 tab takes it 0.45 um out to a
+gate line beside the row; at 0.35 um the contacts' own Metal1, wider than the tab, left a 0.17 um notch
+against the line.
+
+**Stacked switches drawn finger by finger.** The source switches of each mirror device are two
+stacked devices (M12 over M22, M13 over M23, M14 over M24). They were first drawn with each
+finger's middle strip joined straight to the finger above, which LVS read as 64 separate series
+pairs, each with its own middle node, in place of two parallel devices in series: 77 NMOS against
+19 in the schematic. A Metal2 track now joins the middle strips of each pair, as the schematic's t1,
+t8 and t9 nets.
+
+Planted bias fault once the bias was drawn
+------------------------------------------
+The planted fault ``bias_fast_on_en`` patched only the bias schematic (the fast switches' gates on en
+in place of hien). Once the column simulated the bias's extraction, the patched schematic no longer
+matched the layout (LVS: port en lacks 2 gates, hien unmatched), so ``make extract`` stopped; with the
+old build of ``make netlist`` the column would have simulated the unpatched extraction and the
+standard tail stayed at 8.45 uA, not caught. The patch now makes the same slip in the layout script
+(the pair's gate vertical rises to the en track: one entry of its list of switch gates) and is built
+with ``make netlist layout extract``: LVS matches and the bias bench reads a standard tail of 62.4 uA
+at tt against the row's 6.8 to 9.2 (``signoff sim signoff/column.toml bias --corner tt --samples 0``
+on a copy with the patch, extracted bias).

@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-CELLS = ("sampler", "preamp", "latch")
+CELLS = ("sampler", "preamp", "latch", "bias")
 
 # core floorplan as in the column: (name shown, cell, mirrored)
 FLOORPLAN = (

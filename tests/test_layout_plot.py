@@ -18,7 +18,7 @@ def draw_cells(folder, skip=(), top_names=None):
     """Throwaway GDS files: a few transistor-like fingers and straps a cell."""
     import klayout.db as db
 
-    sizes = {"sampler": (12, 30), "preamp": (40, 36), "latch": (10, 20)}
+    sizes = {"sampler": (12, 30), "preamp": (40, 36), "latch": (10, 20), "bias": (70, 26)}
     for name, (width, height) in sizes.items():
         if name in skip:
             continue

@@ -15,7 +15,7 @@ converts, and its bias comes on only once both samples are held.
        │                                                        └──► preamp + ──► StrongARM latch ── q ─► cmp
        └── sampler S (level shifter, hv switch, clear) ── top ──┬── bank: 1023 Cu binary + 1 dummy        ▲ strobe
                                                                 └──► preamp -
-                    bank plates ◄── kit inverter, then inverter on vref ◄── b[9:0]
+                    bank plates ◄── own inverter, then inverter on vref ◄── b[9:0]
  preamp: NMOS pair with self-cascodes, PMOS loads whose gates sit at the outputs' midpoint through
          rppd loads (a second rppd leg on each side in the fast setting), 30 fF at each output
  ibias ──► bias: 4 uA reference, switched mirror x2 or x15 (8 or 60 uA), kicked gate, tail clamp over a diode
@@ -25,10 +25,10 @@ converts, and its bias comes on only once both samples are held.
 
 ## Results
 
-The samplers, the preamplifier and the latch are drawn (`layout/sampler.tcl`, `preamp.tcl`, `latch.tcl`) and every column figure
+The samplers, the preamplifier, the latch and the bias cell are drawn (`layout/sampler.tcl`, `preamp.tcl`, `latch.tcl`, `bias.tcl`) and every column figure
 below simulates them from the sign-off's extraction of that layout (`signoff extract
 signoff/core.toml`, each transistor's parallel fingers merged into one instance by
-`layout/extracted.py`); the capacitor bank, C_R, the bias cell and the kit cells are simulated from
+`layout/extracted.py`); the capacitor bank, C_R and the kit cells are simulated from
 their schematics and the kit's SPICE, so the sign-off's own table marks every column row "on the
 schematic". The model rows come from the model (`model/`), its parameters from block runs at each
 corner and seed; the sequencer's rows from its own tools. The datasheet is `doc/datasheet.rst`. The
@@ -74,6 +74,7 @@ its extracted netlist. Areas from its figures (sign-off's own measure of each ce
 | sampler (one cell, used for R and S) | 132.05 um² | held error after a fast window |
 | preamp | 13087 um² | standard gain at 0.987 V in |
 | latch | 334.78 um² | decision time at 1 mV |
+| bias | 1805.4 um² | fast tail current and its wake-up into a bench copy of the input pair |
 
 `make plots` draws `doc/layout_*.png` from the GDS with KLayout's Python module.
 
@@ -110,7 +111,7 @@ that everything that failed is on the pending list.
 | `verif/` | the sequencer's self-checking bench (Verilator) with its reference model of the schedule, and its reset test (Icarus): `make logic` |
 | `flow/` | the sequencer through the kit's stock OpenROAD flow: `flow/run.sh` (`make flow`), its configuration, SDC and report reader |
 | `model/` | the column's error and noise model, and the `model` and `agree` benches that take its parameters from block runs |
-| `layout/` | one Magic script a drawn cell (`sampler.tcl`, `preamp.tcl`, `latch.tcl`) and the drawing procedures they share (`draw.tcl`), `extracted.py` (merges fingers), `plot.py` (PNGs) |
+| `layout/` | one Magic script a drawn cell (`sampler.tcl`, `preamp.tcl`, `latch.tcl`, `bias.tcl`) and the drawing procedures they share (`draw.tcl`), `extracted.py` (merges fingers), `plot.py` (PNGs) |
 | `benches/` | plain ngspice decks of the column, `core/` decks of each drawn block alone, and `stimulus.py`, which writes the `*_stim.spice` files |
 | `hodsar/` | the measurements that benches run as `post`, and `plots.py`, which draws the datasheet's curves (`make curves`) |
 | `signoff/` | `column.toml`, `core.toml`, the locked `*.limits.toml`, and `pending` |
