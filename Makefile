@@ -45,7 +45,7 @@ seq: $(BUILD)/seq/sar_seq.so
 # script runs in a folder of its own, because Magic names generated devices from a fixed seed and
 # writes them beside the script's work; the cell's GDS then moves up to build/layout. The core
 # comes last: it reads the three blocks' GDS
-LAYOUT_CELLS := sampler preamp latch core
+LAYOUT_CELLS := sampler preamp latch bias core
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 layout:

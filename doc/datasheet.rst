@@ -334,6 +334,9 @@ Area
    * - in it: latch
      - 334.78 um\ :sup:`2`
      - drawn; the same run
+   * - bias cell
+     - 1805.4 um\ :sup:`2`
+     - drawn; the same run
    * - capacitor bank, 1024 units
      - about 6660 um\ :sup:`2`
      - estimate: unit count x pitch\ :sup:`2`
@@ -344,18 +347,19 @@ Area
      - 10785 um\ :sup:`2` of cells (731 cells, 94 registers) in a 168.31 um square die
      - flow: ``make flow`` (``flow/run.sh``, the kit's stock OpenROAD flow), cell area without fill
    * - column, analog and sequencer
-     - about 45900 um\ :sup:`2`
-     - the core, the bank, C_R and the sequencer
+     - about 47700 um\ :sup:`2`
+     - the core, the bias cell, the bank, C_R and the sequencer
 
 The unit pitch of the bank and C_R is 2.55 um: a 1.14 um square MIM (the kit's least width, rule
 MIM.a), 0.60 um of Metal5 around it (rule MIM.c) and 0.21 um to the next unit's Metal5 (the Metal2 to
 Metal5 spacing), so 6.50 um\ :sup:`2` a unit. Not counted, because they are not drawn and no estimate
-was made: the bias cell, the bank's and C_R's plate drivers (eleven kit inverters and eleven inverters
-on vref), the kit cells between the sequencer and the analog part, the interlock's two 11 um square
-MIM capacitors (242 um\ :sup:`2` of MIM) and the wiring between the core and the other blocks. The
-core's bounding box holds the preamplifier's tall resistor block and the samplers and latch beside and
-above it, so most of the 8083 um\ :sup:`2` beyond its blocks is empty. In a bank of columns the
-sequencer is shared, so a column's own share is the analog part alone, about 35100 um\ :sup:`2`.
+was made: the bank's and C_R's plate drivers (eleven own inverters on vdd and eleven inverters on
+vref), the kit cells between the sequencer and the analog part, the interlock's two 11 um square
+MIM capacitors (242 um\ :sup:`2` of MIM) and the wiring between the core, the bias cell and the other
+blocks. The core's bounding box holds the preamplifier's tall resistor block and the samplers and
+latch beside and above it, so most of the 8083 um\ :sup:`2` beyond its blocks is empty. In a bank of
+columns the sequencer is shared, so a column's own share is the analog part alone, about
+36900 um\ :sup:`2`.
 
 The assembled core as drawn (``make plots``, from ``build/layout/core.gds``):
 

@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-CELLS = ("sampler", "preamp", "latch")
+CELLS = ("sampler", "preamp", "latch", "bias")
 CORE = "core"
 
 # IHP SG13G2 drawing layers, bottom first: (name, GDS layer, datatype, the kit's colour,
