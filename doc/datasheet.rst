@@ -37,7 +37,7 @@ Functions
   and fast_dark_range).
 - Standard mode: 10 bits, 1 MHz clock, bits tried on the falling edges, standard comparator tail (8 uA).
 - Fast mode: 8 bits (b9 to b2), 10 MHz clock, fast tail (60 uA).
-- Bias enable: the comparator's tail is off between conversions (idle current 81 nA at ff_hot) and is
+- Bias enable: the comparator's tail is off between conversions (idle current 66 nA at ff_hot) and is
   enabled by the sequencer only once both samples are held.
 - Break-before-make: kit-cell interlocks hold each sampling switch off until the one before it has
   opened (clear of C_R, then switch R, then switch S).
@@ -126,18 +126,18 @@ at every half-cycle against a reference model of this schedule (row logic_bench)
      - 23 h: 11.5 us
      - 25 h: 1.25 us
 
-The bias cell brings the tail within 5 % of its final current 23 ns (standard) and 28 ns (fast) after
-bias_en at tt (``signoff sim signoff/column.toml bias --corner tt``, schematic bias cell with the
+The bias cell brings the tail within 5 % of its final current 28 ns (standard) and 31 ns (fast) after
+bias_en at tt (``signoff sim signoff/column.toml bias --corner tt``, extracted bias cell with the
 extracted preamplifier as its load); the fast strobe follows 150 ns after bias_en.
 
 .. image:: wake.png
 
 Results
 -------
-From ``signoff run signoff/column.toml`` on a clean clone (the run CI makes); each figure's bench is
+From ``signoff run signoff/column.toml`` in ``.ci/run`` on a clean clone; each figure's bench is
 named, and one bench at one corner is ``signoff sim signoff/column.toml BENCH --corner CORNER``.
-Column rows are from the whole column or its analog part with the extracted core (*extracted*, see
-above); block rows name their source.
+Column rows are from the whole column or its analog part with the extracted core and bias cell
+(*extracted*, see above); block rows name their source.
 
 .. list-table::
    :header-rows: 1
@@ -150,9 +150,15 @@ above); block rows name their source.
      - limit
      - bench, source
    * - standard staircase, worst code error from the best-fit line
-     - 0.47 LSB
+     - 0.76 LSB
      - 0.79 LSB
-     - 0.64 LSB
+     - 1.08 LSB
+     - 1.5 LSB
+     - ``std_stair``, extracted
+   * - the same, three fixed-seed mismatch samples at tt: worst
+     - 0.87 LSB
+     -
+     -
      - 1.5 LSB
      - ``std_stair``, extracted
    * - standard conversion time, start to done
@@ -162,15 +168,15 @@ above); block rows name their source.
      - 12 us
      - ``std_stair``, extracted
    * - standard energy per conversion, wake-up included
-     - 129.8 pJ
+     - 124.6 pJ
      -
      -
      - 300 pJ
      - ``std_stair``, extracted
    * - fast staircase, worst 8-bit code error
-     - 0.38 LSB
+     - 0.37 LSB
+     - 0.59 LSB
      - 0.62 LSB
-     - 0.63 LSB
      - 1 LSB
      - ``fast_stair``, extracted
    * - fast conversion time
@@ -186,21 +192,21 @@ above); block rows name their source.
      - 300 ns
      - ``fast_stair``, extracted
    * - fast energy per conversion
-     - 74.3 pJ
+     - 74.1 pJ
      -
      -
      - 250 pJ
      - ``fast_stair``, extracted
    * - fast half-scale pair after 20 us idle: wrong decisions; least and greatest gap to the measured MSB transition
-     - 0; 0.87, 1.24 LSB
-     - 0; 0.83, 1.32 LSB
-     - 0; 0.98, 1.07 LSB
+     - 0; 0.84, 1.27 LSB
+     - 0; 0.83, 1.33 LSB
+     - 0; 0.99, 1.08 LSB
      - 0; 0.5 to 1.5 LSB
      - ``fast_stair``, extracted
    * - dark pixel above code 0, and 0.5 V below full code, with a -3 / +3 sigma (12 mV) offset: least margin, standard
-     - 37.0, 31.0 LSB
+     - 37.0, 32.0 LSB
      - 36.1, 40.1 LSB
-     - 37.8, 22.8 LSB
+     - 38.8, 23.8 LSB
      - 0
      - ``std_stair``, extracted
    * - the same, fast (8-bit LSB)
@@ -210,13 +216,13 @@ above); block rows name their source.
      - 0
      - ``fast_stair``, extracted
    * - offset sigma, fast setting (the specification's figure), 30 samples
-     - 2.20 mV
+     - 2.58 mV
      -
      -
      - 4 mV (stretch 2)
      - ``offset``, extracted
    * - offset sigma, standard setting, 30 samples
-     - 2.04 mV
+     - 2.53 mV
      -
      -
      - 4 mV
@@ -230,33 +236,33 @@ above); block rows name their source.
    * - idle current, bias disabled, all supply and bias pins
      -
      -
-     - 81.4 nA
-     - 100 nA
+     - 66.3 nA
+     - 100 nA (own row 75 nA)
      - ``idle``, extracted
    * - preamplifier gain, standard / fast (worse of 0.978 V and 1.0 V in)
      - 14.6 / 14.9
      - 18.1 / 16.9
      - 11.4 / 12.2
      - 8
-     - ``preamp``, extracted preamplifier and latch, schematic bias
+     - ``preamp``, extracted preamplifier, latch and bias cell
    * - bias: tail current standard / fast
      - 8.45 / 62.4 uA
      - 7.99 / 59.1 uA
-     - 8.90 / 65.6 uA
+     - 8.89 / 65.6 uA
      - 8 / 60 uA within 15 %
-     - ``bias``, schematic bias cell
+     - ``bias``, extracted bias cell
    * - bias: within 5 % of final, standard / fast
-     - 23.3 / 27.7 ns
-     - 26.4 / 31.0 ns
-     - 23.6 / 28.8 ns
+     - 27.9 / 31.3 ns
+     - 29.1 / 33.1 ns
+     - 29.3 / 33.6 ns
      - 150 / 100 ns
-     - ``bias``, schematic bias cell
+     - ``bias``, extracted bias cell
    * - break-before-make of the samplers, least gap
-     - 3.16 ns
-     - 5.76 ns
+     - 3.17 ns
+     - 5.77 ns
      - 2.04 ns
      - 1 ns
-     - ``bbm``, extracted samplers
+     - ``bbm``, extracted core
    * - model: worst \|DNL\| over all codes, 10 samples
      - 0.55 LSB
      - 0.55 LSB
@@ -264,9 +270,9 @@ above); block rows name their source.
      - 0.9 LSB (stretch 0.5)
      - ``model``, model
    * - model: worst \|INL\| over all codes, 10 samples
-     - 1.05 LSB
-     - 1.08 LSB
-     - 1.07 LSB
+     - 0.99 LSB
+     - 1.00 LSB
+     - 1.03 LSB
      - 1.5 LSB
      - ``model``, model
    * - model against transistors, standard staircase: worst code difference
@@ -275,20 +281,26 @@ above); block rows name their source.
      - 1 LSB
      - 1 LSB
      - ``agree``, model and extracted
-   * - sequencer: failed checks of the self-checking bench; unknown outputs after reset
-     - 0; 0
+   * - sequencer: failed checks of the self-checking bench; unknown outputs after reset; output pulses under reset
+     - 0; 0; 0
      -
      -
-     - 0; 0
+     - 0; 0; 0
      - ``logic`` (Verilator, Icarus)
-   * - sequencer routed: violations; worst setup and hold slack over the slow and fast corners, 5 % derate
-     - 0; 3.328 ns, 0.144 ns
+   * - sequencer routed: violations (the kit's DRC without density included); worst setup and hold slack over the slow and fast corners, 5 % derate
+     - 0; 2.112 ns, 0.141 ns
      -
      -
      - 0; 0 ns, 0 ns
      - ``flow``, flow
+   * - sequencer routed: output delays missing; reset test on the routed netlist, pulses and unknown bits
+     - 0; 0, 0
+     -
+     -
+     - 0; 0, 0
+     - ``flow``, flow and Icarus
 
-The standard staircase reads codes 59, 970, 190, 842, 321, 712, 452 and 582 at tt for 0, 496, 72, 426,
+The standard staircase reads codes 59, 969, 190, 841, 321, 712, 451 and 582 at tt for 0, 496, 72, 426,
 143, 356, 214 and 285 mV of Vr - Vs (full scale about 0.56 V, an LSB about 0.545 mV). Logic and flow
 figures come from one run each: their tools bear no transistor corner (the flow times the kit's slow
 and fast Liberty corners itself).
@@ -344,10 +356,10 @@ Area
      - about 6660 um\ :sup:`2`
      - estimate: unit count x pitch\ :sup:`2`
    * - sequencer ``sar_seq``
-     - 10785 um\ :sup:`2` of cells (731 cells, 94 registers) in a 168.31 um square die
+     - 11465 um\ :sup:`2` of cells (796 cells) in a 173.70 um square die
      - flow: ``make flow`` (``flow/run.sh``, the kit's stock OpenROAD flow), cell area without fill
    * - column, analog and sequencer
-     - about 47700 um\ :sup:`2`
+     - about 48400 um\ :sup:`2`
      - the core, the bias cell, the bank, C_R and the sequencer
 
 The unit pitch of the bank and C_R is 2.55 um: a 1.14 um square MIM (the kit's least width, rule

@@ -242,6 +242,18 @@ here.
      - fix
      - test or run
      - state
+   * - RV11
+     - The drawn core was three unconnected cells: inp, top, outp, outn, tail and q between the samplers,
+       preamplifier and latch were estimated loads, and no coupling to the comparator's floating inputs
+       was extracted.
+     - high
+     - ``core`` is drawn as one cell (``layout/core.tcl``): samplers R and S (one cell, mirrored), the
+       preamplifier and the latch, wired by the script; inp and top on mirror-image paths shielded by
+       gnd, outp and outn a mirrored pair to the latch. ``spice/core.spice`` lost its estimated loads and
+       is the core's LVS reference; every column deck simulates the core's merged extraction.
+     - DRC and LVS of ``core`` (``signoff run signoff/core.toml``); row ``core_decision`` on the core
+       alone; every column row (the run folders' ``cells.spice`` name the core's extraction).
+     - STATE_RV11
    * - RV12
      - Standard mode enabled the bias on the edge where S opens: bias_en reaches the bias through one
        buffer, phi_s the switch through an and2, a level shifter and the hv switch, so the tail started
@@ -304,3 +316,42 @@ here.
      - A fixed-seed mismatch run of the whole column's standard staircase at tt.
      - Row ``std_stair_mismatch``: every one of three samples within 1.5 LSB.
      - STATE_RV23
+   * - RV24
+     - Idle current had the least margin of any limit: 81.4 nA of 100 at ff_hot, the plate drivers'
+       kit inverters dominating.
+     - medium
+     - Own plate-driver inverters in the bank and C_R (thick-oxide NMOS, lv PMOS) in place of the kit's
+       sg13g2_inv_1.
+     - Project row ``idle_margin``: 75 nA or less at ff_hot, 1.32 V, from a transient.
+     - STATE_RV24
+   * - RV25
+     - One layout file drew three blocks and would pass 2,000 lines with the bias and the core.
+     - low
+     - One script a drawn cell (``layout/sampler.tcl``, ``preamp.tcl``, ``latch.tcl``, ``bias.tcl``,
+       ``core.tcl``) and the shared procedures in ``layout/draw.tcl``; each runs in a folder of its own.
+     - ``make layout``; the planted layout slip (now in ``layout/latch.tcl``) caught by LVS.
+     - STATE_RV25
+   * - RV26
+     - Drawing the bias strands the circuit fault ``bias_fast_on_en``: once the column simulates the
+       bias's extraction, a patch of its schematic moves no figure.
+     - medium
+     - The patch makes the same slip in the schematic and in ``layout/bias.tcl``, built with ``make
+       netlist layout extract``, so LVS matches and the tail is wrong.
+     - ``[[fault]] bias_fast_on_en``, caught by ``bias_tail_std``.
+     - STATE_RV26
+   * - RV27
+     - The three planned steps together would overrun CI (about 245 CPU-minutes and 38 minutes of wall
+       time).
+     - medium
+     - In this step: the core's row at tt only, the staircase's mismatch run at three samples, the
+       bias's row a short deck; the bank of columns is planned as one four-column run.
+     - ``.ci/run``'s printed CPU-minutes and wall time.
+     - STATE_RV27
+   * - RV28
+     - A decision at ±0.27 mV about zero fails at nominal, because the core's offset means are -1.2 and
+       +9.3 mV.
+     - medium
+     - The core's deck finds its own trip point by bisection first, then decides half an LSB either
+       side of it, at tt, on the merged extraction.
+     - Row ``core_decision``.
+     - STATE_RV28

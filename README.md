@@ -41,27 +41,30 @@ not met yet, with its reason.
 
 | figure | tt | ss_cold | ff_hot | limit | bench |
 |---|---|---|---|---|---|
-| standard staircase, worst code error from the best-fit line | 0.47 LSB | 0.79 LSB | 0.64 LSB | 1.5 LSB | `std_stair` |
+| standard staircase, worst code error from the best-fit line | 0.76 LSB | 0.79 LSB | 1.08 LSB | 1.5 LSB | `std_stair` |
+| standard staircase at tt, three mismatch samples: worst | 0.87 LSB | | | 1.5 LSB | `std_stair` |
 | standard conversion time, start to done | 11.54 us | 11.54 us | 11.54 us | 12 us | `std_stair` |
-| standard energy per conversion, wake-up included | 129.8 pJ | | | 300 pJ | `std_stair` |
-| fast staircase, worst 8-bit code error | 0.38 LSB | 0.62 LSB | 0.63 LSB | 1 LSB | `fast_stair` |
+| standard energy per conversion, wake-up included | 124.6 pJ | | | 300 pJ | `std_stair` |
+| fast staircase, worst 8-bit code error | 0.37 LSB | 0.59 LSB | 0.62 LSB | 1 LSB | `fast_stair` |
 | fast conversion time | 1.27 us | 1.27 us | 1.27 us | 1.3 us | `fast_stair` |
 | fast wake-up, bias enable to first strobe | 150 ns | 150 ns | 150 ns | 300 ns | `fast_stair` |
-| fast energy per conversion | 74.3 pJ | | | 250 pJ | `fast_stair` |
-| offset sigma, 30 samples, fast setting (the specification's figure) | 2.20 mV | | | 4 mV (stretch 2) | `offset` |
-| offset sigma, 30 samples, standard setting | 2.04 mV | | | 4 mV | `offset` |
+| fast energy per conversion | 74.1 pJ | | | 250 pJ | `fast_stair` |
+| offset sigma, 30 samples, fast setting (the specification's figure) | 2.58 mV | | | 4 mV (stretch 2) | `offset` |
+| offset sigma, 30 samples, standard setting | 2.53 mV | | | 4 mV | `offset` |
 | input-referred noise, standard (an estimate from .noise plus kT/C) | 0.16 LSB | 0.14 LSB | 0.19 LSB | 0.4 LSB | `noise` |
-| idle current | | | 81.4 nA | 100 nA | `idle` |
+| idle current | | | 66.3 nA | 100 nA (own row 75) | `idle` |
 | preamplifier gain, standard / fast (worse of 0.978 V and 1.0 V in) | 14.6 / 14.9 | 18.1 / 16.9 | 11.4 / 12.2 | 8 (budget) | `preamp` |
-| break-before-make, least gap | 3.16 ns | 5.76 ns | 2.04 ns | 1 ns | `bbm` |
+| break-before-make, least gap | 3.17 ns | 5.77 ns | 2.04 ns | 1 ns | `bbm` |
 | model: worst \|DNL\| over all codes, 10 samples (model) | 0.55 LSB | 0.55 LSB | 0.55 LSB | 0.9 LSB (stretch 0.5) | `model` |
-| model: worst \|INL\| over all codes, 10 samples (model) | 1.05 LSB | 1.08 LSB | 1.07 LSB | 1.5 LSB | `model` |
+| model: worst \|INL\| over all codes, 10 samples (model) | 0.99 LSB | 1.00 LSB | 1.03 LSB | 1.5 LSB | `model` |
 | model against transistors, standard staircase codes: worst difference | 1 LSB | 1 LSB | 1 LSB | 1 LSB | `agree` |
-| sequencer bench: failed checks; reset test: unknown outputs (one run, Verilator and Icarus) | 0; 0 | | | 0; 0 | `logic` |
-| sequencer routed: violations; worst setup, hold slack over slow and fast corners (one run, OpenROAD) | 0; 3.328, 0.144 ns | | | 0; 0, 0 ns | `flow` |
+| sequencer bench: failed checks; reset test: unknown outputs; pulses under reset (one run, Verilator and Icarus) | 0; 0; 0 | | | 0; 0; 0 | `logic` |
+| sequencer routed: violations (the kit's DRC included); worst setup, hold slack over slow and fast corners (one run, OpenROAD) | 0; 2.112, 0.141 ns | | | 0; 0, 0 ns | `flow` |
+| sequencer routed: output delays missing; reset test on the routed netlist, pulses and unknown bits | 0; 0, 0 | | | 0; 0, 0 | `flow` |
 
-The offset's mean is -1.2 mV at the standard setting and +9.3 mV at the fast one (the bias turn-on's
-kick); the bench bisects to 1.56 mV, whose rounding is in the sigma. The standard staircase at tt reads codes 59, 970, 190, 842, 321, 712, 452 and 582 for 0, 496, 72,
+The offset's mean is -4.8 mV at the standard setting and +8.5 mV at the fast one (the bias turn-on's
+kick, which in both modes now lands once both samples are held); the bench bisects to 0.39 mV, whose
+rounding is in the sigma. The standard staircase at tt reads codes 59, 969, 190, 841, 321, 712, 451 and 582 for 0, 496, 72,
 426, 143, 356, 214 and 285 mV of Vr - Vs (full scale about 0.56 V, so an LSB is about 0.55 mV; a dark
 pixel reads about code 59 through the 48-unit pedestal). At four crossings of the specification's ranges
 outside the three corners (`make crossings`) the staircases read as in `doc/crossings.rst`.
