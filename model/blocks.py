@@ -271,6 +271,17 @@ METER_F = 1e-13
 METER_OHM = 1e9
 
 
+# The kit's mismatch is drawn for each device in the order of the netlist, so the bias cell and the
+# core come first in both the comparator and the sampling deck, right after the bench supplies: both
+# then draw the same comparator for a seed. Each deck's other devices follow them.
+COMPARATOR_FIRST = """* first: the bias cell and the core, so that they draw the same mismatch as in the sampling deck
+xbias ibias bias_en_k 0 tail vdd 0 bias
+xcore bus inp top phi_r clr_r phi_s clr_s tail 0 strobe_k q qb vdd vddh 0 core"""
+SAMPLING_FIRST = """* first: the bias cell and the core, so that they draw the same mismatch as in the comparator deck
+xbias ibias bias_en_k 0 tail vdd 0 bias
+xcore bus inp top phi_r_k clr_r_k phi_s_k clr_s_k tail 0 strobe_k q qb vdd vddh 0 core"""
+
+
 class Decision:
     """Source points and read times of the comparator deck: from the decision state at the common mode
     (the operating point), top lowered by a small difference, then both inputs at a higher common mode,
@@ -312,6 +323,7 @@ def comparator_deck(header, netlist, schedule, reset):
         for side in ("top", "inp") for state in ("decision", "difference", "common"))
     return f"""* hodsar model: the comparator in the decision state: input capacitances, offset and noise
 {includes(header, netlist, "benches/bench_supplies.spice", "spice/core.spice")}
+{COMPARATOR_FIRST}
 * samplers open, clears off, standard tail, enabled
 vphi_r phi_r 0 0
 vclr_r clr_r 0 0
@@ -320,8 +332,6 @@ vclr_s clr_s 0 0
 vbias_en bias_en 0 {{vdd}}
 xk_stb strobe_k strobe vdd 0 sg13g2_buf_1
 xk_ben bias_en_k bias_en vdd 0 sg13g2_buf_1
-xbias ibias bias_en_k 0 tail vdd 0 bias
-xcore bus inp top phi_r clr_r phi_s clr_s tail 0 strobe_k q qb vdd vddh 0 core
 xk_cmp cmp q vdd 0 sg13g2_buf_1
 vbus bus_s 0 {reset:g}
 rbus bus_s bus 5k
@@ -571,6 +581,7 @@ def sampling_deck(header, netlist, schedule):
                                    (f"top{index}", "top", read_at), (f"inp{index}", "inp", read_at))])
     return f"""* hodsar model: the column's sampling and decision state at each signal level, through its bit trials
 {includes(header, netlist, "benches/bench_supplies.spice", "spice/core.spice")}
+{SAMPLING_FIRST}
 * bus: the pixel bench's 5 kOhm and 1 pF, at the reset level, then the signal once R has opened
 vbus bus_s 0 {pwl(schedule.bus)}
 rbus bus_s bus 5k
@@ -587,8 +598,6 @@ xk_phr phi_r_k phi_r vdd 0 sg13g2_buf_1
 xk_phs phi_s_k phi_s vdd 0 sg13g2_buf_1
 xk_ben bias_en_k bias_en vdd 0 sg13g2_buf_1
 xk_stb strobe_k strobe vdd 0 sg13g2_buf_1
-xbias ibias bias_en_k 0 tail vdd 0 bias
-xcore bus inp top phi_r_k clr_r_k phi_s_k clr_s_k tail 0 strobe_k q qb vdd vddh 0 core
 xk_cmp cmp q vdd 0 sg13g2_buf_1
 * the bank and C_R as one cap_cmim each, their other plates set by the trials through 100 Ohm
 xc_top top plate_top cap_cmim w={EQUIVALENT_SIDE} l={EQUIVALENT_SIDE} m=1
