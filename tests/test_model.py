@@ -452,7 +452,7 @@ def canned_run(changes=None):
     """A block runner that returns the canned logs of tests/cases/model, with some values changed."""
     def run(deck, name, folder):
         assert deck.startswith("* hodsar model") and ".include H.spice\n.include N.spice\n" in deck
-        with open(os.path.join(CASES, f"{name}.log")) as handle:
+        with open(os.path.join(CASES, f"{name}.txt")) as handle:
             text = handle.read()
         for key, value in (changes or {}).items():
             text = "\n".join(f"model_result {key} {value}" if line.split()[1:2] == [key] else line
@@ -462,7 +462,7 @@ def canned_run(changes=None):
 
 
 def canned(name):
-    with open(os.path.join(CASES, f"{name}.log")) as handle:
+    with open(os.path.join(CASES, f"{name}.txt")) as handle:
         return spice.results(handle.read(), [])
 
 
