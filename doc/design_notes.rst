@@ -612,3 +612,17 @@ standard tail stayed at 8.45 uA, not caught. The patch now makes the same slip i
 with ``make netlist layout extract``: LVS matches and the bias bench reads a standard tail of 62.4 uA
 at tt against the row's 6.8 to 9.2 (``signoff sim signoff/column.toml bias --corner tt --samples 0``
 on a copy with the patch, extracted bias).
+
+Standard staircase after the drawn core and bias
+------------------------------------------------
+With the drawn core, the drawn bias cell, the own plate-driver inverters and the standard bias at 3h
+together, the standard staircase's worst error rose from 0.47/0.79/0.64 LSB to 0.76/0.79/1.08 LSB
+(tt/ss_cold/ff_hot, ``.ci/run`` on a clean clone), although the drawn core alone gave 0.21 LSB at tt
+and the own inverters alone 0.47 LSB. At tt the codes are those of before but for three that moved by
+one (970 to 969, 842 to 841, 452 to 451), and one integer code moved by one moves the worst distance
+from the best-fit line by about half an LSB. The bias's move from 2h to 3h does not cause it: the same
+column with the bias at 2h read the same eight codes and 0.759 LSB (``signoff sim signoff/column.toml
+std_stair --corner tt`` on a copy). The row's limit of 1.5 LSB holds with 0.42 LSB to spare at ff_hot;
+the cause was not looked for further. The bias at 3h saves 5.2 pJ a standard conversion (124.6 against
+129.9 pJ at tt), and the standard offset's mean moved from -1.2 to -4.8 mV, because the turn-on kick
+now lands with both samples held, as in fast mode.
