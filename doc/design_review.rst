@@ -301,6 +301,50 @@ here.
      - ``flow_violations``; ``signoff/pending`` rows ``flow_lvs``, ``flow_density``,
        ``flow_rc_corners``; the flow's comment in ``signoff/column.toml``.
      - STATE_RV16
+   * - RV17
+     - The model's tests did not pin its comparator and block-assembly terms: twelve of fourteen mutants
+       survived (signs of the comparator-capacitance terms, the common mode, the charge correction, the
+       wire load, the offset's sign, best-fit against end-point LSB).
+     - medium
+     - Known-answer tests: the effective input against a direct 2x2 charge solve with non-zero input
+       capacitances, each comparator term moving the input its way, bowed transitions where the
+       best-fit and end-point LSBs differ, and the block runs assembled from canned outputs
+       (``tests/cases/model``).
+     - ``tests/test_model.py``.
+     - STATE_RV17
+   * - RV18
+     - Hard-coded operating points (pedestal, kick, loads, vref, common mode) fed an unbounded
+       extrapolation of the leftover inp - top.
+     - medium
+     - vref, the reset level and the wire loads are read from the files that set them; the sampling
+       run supplies the kick; a state more than 20 mV of common mode or 3 mV of difference from the
+       decision state (the steps its capacitances were measured with) fails the run.
+     - ``tests/test_model.py`` (values read from their files; a state past the steps fails).
+     - STATE_RV18
+   * - RV19
+     - Model and transistors agreed only at the integer limit, one-sided: the decision state's history
+       was not in the sampling block run.
+     - high
+     - The sampling run tries the ten bits by its own decisions on the column's standard schedule and
+       reads the state before the last strobe; agree prints the signed mean difference and the
+       residual of the model's real-valued position outside the transistor code.
+     - Project row ``agree_residual`` (0.5 LSB or less, every corner) beside the locked ``agree``.
+     - STATE_RV19
+   * - RV20
+     - The agree bench could read a stale waveform, and printed two figures before the rest were
+       computed.
+     - low
+     - The old waveform is removed before the run and the new one checked; every figure is computed
+       before any is printed.
+     - ``tests/test_model.py`` (a stale waveform is refused; no figure when one cannot be computed).
+     - STATE_RV20
+   * - RV21
+     - The model's noise counted its own 1 kOhm sense resistors, and its name did not say estimate.
+     - low
+     - Noiseless sense resistors in the comparator run; the figure is ``noise_estimate_lsb``.
+     - ``tests/test_model.py`` (the comparator deck senses without noise); the model's estimate against
+       the ``noise`` bench's.
+     - STATE_RV21
    * - RV22
      - The offset bisection's last step, 1.56 mV, added about 0.45 mV rms of rounding to a sigma near
        the stretch's 2 mV.
