@@ -462,7 +462,7 @@ SIGNAL_HALF = 1
 ENABLE_HALF = 2
 FIRST_TRIAL_HALF = 3
 # the transient's tolerances and largest step
-SAMPLING_OPTIONS = "reltol=1e-3 trtol=25 abstol=1e-10 vntol=1e-5"
+SAMPLING_OPTIONS = "reltol=5e-4 trtol=25 abstol=1e-10 vntol=1e-5"
 MAX_STEP = 40e-9
 # the decision is read, and the next trial set, this long after a strobe falls
 DECISION_DELAY = 1e-9
@@ -607,9 +607,8 @@ rp_inp plate_inp plate_inp_s 100
 vp_top plate_top_s 0 dc 0 ac 1
 vp_inp plate_inp_s 0 dc 0 ac 1
 .csparam logic_high={{vdd}}
-* reltol 1e-3, trtol 25, vntol 10 uV and 40 ns steps: the state read moved by 5 uV against reltol 1e-4
-* and 10 ns steps, in 58 % of the time. A decision within about 0.5 mV of the offset may then go either
-* way, which moves the state read by a code or two; the input capacitances take it back to balance.
+* reltol 5e-4, trtol 25, vntol 10 uV and 40 ns steps: every decision as at reltol 1e-4 and 10 ns, at a
+* third of the time; at reltol 1e-3 decisions went wrong by up to 8 mV at ff_hot
 .option method=gear {SAMPLING_OPTIONS} klu
 
 .control
