@@ -627,6 +627,13 @@ the cause was not looked for further. The bias at 3h saves 5.2 pJ a standard con
 129.9 pJ at tt), and the standard offset's mean moved from -1.2 to -4.8 mV, because the turn-on kick
 now lands with both samples held, as in fast mode.
 
+The model's sampling run still enables the bias as S opens (2h), where the column now enables it with
+b9 (3h). A copy of the model with its bias at 3h gave an agreement residual of 0.470 LSB against 0.449
+at tt (``signoff sim signoff/column.toml model agree --corner tt``), no closer, so the run was left as it
+is; its schedule and the column's differ in that one edge.
+
+Model repairs after the review
+------------------------------
 **The trial history in the sampling run.** The sampling run now tries the bits itself on the column's
 standard schedule (one trial a microsecond, strobed in its second half) and reads the state before the
 last strobe. Against the earlier run, which stepped the plates once to a balance estimated from constants
