@@ -311,7 +311,7 @@ here.
        best-fit and end-point LSBs differ, and the block runs assembled from canned outputs
        (``tests/cases/model``).
      - ``tests/test_model.py``.
-     - STATE_RV17
+     - open: repairs written and tested (the tests and mutants above) but not in the model, because merged with the drawn core and bias cell they failed at ff_hot: 5 of 10 mismatch samples stopped with the comparator's offset outside the bisection's 2 mV window, and the residual read 0.59 LSB against 0.5 (``signoff sim signoff/column.toml model agree --corner ff_hot``); ``signoff/pending`` row ``model_repairs``
    * - RV18
      - Hard-coded operating points (pedestal, kick, loads, vref, common mode) fed an unbounded
        extrapolation of the leftover inp - top.
@@ -320,7 +320,7 @@ here.
        run supplies the kick; a state more than 20 mV of common mode or 3 mV of difference from the
        decision state (the steps its capacitances were measured with) fails the run.
      - ``tests/test_model.py`` (values read from their files; a state past the steps fails).
-     - STATE_RV18
+     - open: repairs written and tested (the tests and mutants above) but not in the model, because merged with the drawn core and bias cell they failed at ff_hot: 5 of 10 mismatch samples stopped with the comparator's offset outside the bisection's 2 mV window, and the residual read 0.59 LSB against 0.5 (``signoff sim signoff/column.toml model agree --corner ff_hot``); ``signoff/pending`` row ``model_repairs``
    * - RV19
      - Model and transistors agreed only at the integer limit, one-sided: the decision state's history
        was not in the sampling block run.
@@ -329,7 +329,7 @@ here.
        reads the state before the last strobe; agree prints the signed mean difference and the
        residual of the model's real-valued position outside the transistor code.
      - Project row ``agree_residual`` (0.5 LSB or less, every corner) beside the locked ``agree``.
-     - STATE_RV19
+     - open: repairs written and tested (the tests and mutants above) but not in the model, because merged with the drawn core and bias cell they failed at ff_hot: 5 of 10 mismatch samples stopped with the comparator's offset outside the bisection's 2 mV window, and the residual read 0.59 LSB against 0.5 (``signoff sim signoff/column.toml model agree --corner ff_hot``); ``signoff/pending`` row ``model_repairs``
    * - RV20
      - The agree bench could read a stale waveform, and printed two figures before the rest were
        computed.
@@ -337,14 +337,14 @@ here.
      - The old waveform is removed before the run and the new one checked; every figure is computed
        before any is printed.
      - ``tests/test_model.py`` (a stale waveform is refused; no figure when one cannot be computed).
-     - STATE_RV20
+     - open: repairs written and tested (the tests and mutants above) but not in the model, because merged with the drawn core and bias cell they failed at ff_hot: 5 of 10 mismatch samples stopped with the comparator's offset outside the bisection's 2 mV window, and the residual read 0.59 LSB against 0.5 (``signoff sim signoff/column.toml model agree --corner ff_hot``); ``signoff/pending`` row ``model_repairs``
    * - RV21
      - The model's noise counted its own 1 kOhm sense resistors, and its name did not say estimate.
      - low
      - Noiseless sense resistors in the comparator run; the figure is ``noise_estimate_lsb``.
      - ``tests/test_model.py`` (the comparator deck senses without noise); the model's estimate against
        the ``noise`` bench's.
-     - STATE_RV21
+     - open: repairs written and tested (the tests and mutants above) but not in the model, because merged with the drawn core and bias cell they failed at ff_hot: 5 of 10 mismatch samples stopped with the comparator's offset outside the bisection's 2 mV window, and the residual read 0.59 LSB against 0.5 (``signoff sim signoff/column.toml model agree --corner ff_hot``); ``signoff/pending`` row ``model_repairs``
    * - RV22
      - The offset bisection's last step, 1.56 mV, added about 0.45 mV rms of rounding to a sigma near
        the stretch's 2 mV.
