@@ -626,3 +626,12 @@ std_stair --corner tt`` on a copy). The row's limit of 1.5 LSB holds with 0.42 L
 the cause was not looked for further. The bias at 3h saves 5.2 pJ a standard conversion (124.6 against
 129.9 pJ at tt), and the standard offset's mean moved from -1.2 to -4.8 mV, because the turn-on kick
 now lands with both samples held, as in fast mode.
+
+CI's time with the drawn core and the repairs
+---------------------------------------------
+The clean-clone ``.ci/run`` with the drawn core and bias cell, the six-step offset bisection and the
+staircase's three mismatch samples passed (SIGNOFF PASS on both configurations) in 203.4 CPU-minutes
+and 2341 s of wall time, against the 150 CPU-minutes and 20 minutes aimed at. Another full column run
+shared the machine's 8 cores for much of it, and every bench's CPU time rose with it: the standard
+staircase took 6.7 to 9.0 CPU-minutes a run against the 5.1 that the same deck took alone, and the
+offset bench 2.4 a sample against 1.35 in a run beside lighter load. The budget is not shown to hold.

@@ -253,7 +253,7 @@ here.
        is the core's LVS reference; every column deck simulates the core's merged extraction.
      - DRC and LVS of ``core`` (``signoff run signoff/core.toml``); row ``core_decision`` on the core
        alone; every column row (the run folders' ``cells.spice`` name the core's extraction).
-     - STATE_RV11
+     - met: ``core`` DRC 0 and LVS match, 21769 um\ :sup:`2`; ``core_decision`` 0 wrong at tt (trip point found by bisection, decisions at +0.27, -0.27 and +0.27 mV about it); every column row met on the core's extraction
    * - RV12
      - Standard mode enabled the bias on the edge where S opens: bias_en reaches the bias through one
        buffer, phi_s the switch through an and2, a level shifter and the hv switch, so the tail started
@@ -263,7 +263,7 @@ here.
        and the reference model).
      - Row ``edge_order`` (``bbm`` bench) now also needs S off 1 ns or more before bias_en reaches the
        bias cell, both modes, every corner; ``logic_bench``.
-     - STATE_RV12
+     - met: ``edge_order`` 0 at tt, ss_cold and ff_hot; S off to bias_en at the bias cell 499.7 ns (standard) and 49.7 ns (fast) at tt
    * - RV13
      - ``set_output_delay -min 0`` without ``-add_delay`` dropped the falling-edge max delay, so
        outputs launched on the rising edge were checked against 54.8 ns instead of 5 ns.
@@ -271,7 +271,7 @@ here.
      - ``-add_delay`` on every output delay after the first (``flow/constraint.sdc``).
      - Row ``flow_output_delays``: the delays missing from the SDC that the flow writes for the routed
        block, four a port (``flow/figures.py``, ``tests/test_flow.py``); ``flow_setup_slack``.
-     - STATE_RV13
+     - met: 0 delays missing of 116 (29 output bits, four each); worst setup slack 2.112 ns with all four in force
    * - RV14
      - The sequencer's bench and reset test exited 0 when they failed, and the tests required exit 0
        in the faulty cases.
@@ -281,7 +281,7 @@ here.
        gives the sign-off no value, so a planted fault would not be caught). CI installs ``patch``.
      - ``tests/test_logic.py``: the faulty copies stop with an error, and with ``+figures`` print
        their figure; the faults check names ``spec:logic_bench``.
-     - STATE_RV14
+     - met: the tests pass; the faults check caught ``fast_bias_late`` by ``spec:logic_bench``
    * - RV15
      - Reset cleared both flops of a pair at once, and a pair at (1, 1) pulses its XOR while the two
        clears race; no gate stood behind the outputs.
@@ -291,7 +291,7 @@ here.
        any output move under reset other than one to the idle value: on the RTL (``logic_reset_pulses``)
        and on the routed netlist with the slow corner's cell delays (``flow_gate_reset_pulses``,
        ``flow_gate_reset_unknowns``); tests with a 1 ns late clear in an RTL copy.
-     - STATE_RV15
+     - met: 0 pulses and 0 unknown bits on the RTL and on the routed netlist
    * - RV16
      - "Routed with no violation" counted the router's reports only; the kit's DRC and LVS were not
        run, and both corners were timed on one nominal RC extraction.
@@ -300,7 +300,7 @@ here.
        bench and counts in ``flow.violations``. LVS, density and RC corners are not run, and say so.
      - ``flow_violations``; ``signoff/pending`` rows ``flow_lvs``, ``flow_density``,
        ``flow_rc_corners``; the flow's comment in ``signoff/column.toml``.
-     - STATE_RV16
+     - partly: kit DRC of the routed GDS 0 (in ``flow_violations``); LVS, density and RC corners not run, on ``signoff/pending``
    * - RV17
      - The model's tests did not pin its comparator and block-assembly terms: twelve of fourteen mutants
        survived (signs of the comparator-capacitance terms, the common mode, the charge correction, the
@@ -352,14 +352,14 @@ here.
      - Six steps in the 25 mV window: 0.39 mV at the end.
      - Rows ``offset_sigma``, ``offset_std_sigma``, ``offset_fast_sigma``, ``offset_found``, and the
        stretch ``offset_sigma_stretch``; CI's printed minutes.
-     - STATE_RV22
+     - met: offset sigma 2.58 mV (fast) and 2.53 mV (standard), 30 samples at tt, every flip 7.0 mV or more inside the window; the stretch of 2 mV missed
    * - RV23
      - Staircase rows saw no mismatch: four samples raised the standard staircase's worst error from
        0.53 to 0.86 LSB at tt.
      - medium
      - A fixed-seed mismatch run of the whole column's standard staircase at tt.
      - Row ``std_stair_mismatch``: every one of three samples within 1.5 LSB.
-     - STATE_RV23
+     - met: 0.87, 0.71 and 0.48 LSB over the three samples
    * - RV24
      - Idle current had the least margin of any limit: 81.4 nA of 100 at ff_hot, the plate drivers'
        kit inverters dominating.
@@ -367,14 +367,14 @@ here.
      - Own plate-driver inverters in the bank and C_R (thick-oxide NMOS, lv PMOS) in place of the kit's
        sg13g2_inv_1.
      - Project row ``idle_margin``: 75 nA or less at ff_hot, 1.32 V, from a transient.
-     - STATE_RV24
+     - met: 66.3 nA at ff_hot (row ``idle_margin``)
    * - RV25
      - One layout file drew three blocks and would pass 2,000 lines with the bias and the core.
      - low
      - One script a drawn cell (``layout/sampler.tcl``, ``preamp.tcl``, ``latch.tcl``, ``bias.tcl``,
        ``core.tcl``) and the shared procedures in ``layout/draw.tcl``; each runs in a folder of its own.
      - ``make layout``; the planted layout slip (now in ``layout/latch.tcl``) caught by LVS.
-     - STATE_RV25
+     - met: ``make layout`` builds the five cells; ``layout_slip`` caught by LVS
    * - RV26
      - Drawing the bias strands the circuit fault ``bias_fast_on_en``: once the column simulates the
        bias's extraction, a patch of its schematic moves no figure.
@@ -382,7 +382,7 @@ here.
      - The patch makes the same slip in the schematic and in ``layout/bias.tcl``, built with ``make
        netlist layout extract``, so LVS matches and the tail is wrong.
      - ``[[fault]] bias_fast_on_en``, caught by ``bias_tail_std``.
-     - STATE_RV26
+     - met: the faults check caught ``bias_fast_on_en`` by ``bias_tail_std`` (62.4 uA at tt against 6.8 to 9.2)
    * - RV27
      - The three planned steps together would overrun CI (about 245 CPU-minutes and 38 minutes of wall
        time).
@@ -390,12 +390,12 @@ here.
      - In this step: the core's row at tt only, the staircase's mismatch run at three samples, the
        bias's row a short deck; the bank of columns is planned as one four-column run.
      - ``.ci/run``'s printed CPU-minutes and wall time.
-     - STATE_RV27
+     - missed: the last clean-clone ``.ci/run`` took 203.4 CPU-minutes and 2341 s of wall time, against 150 and 20 minutes, while another full column run shared the 8 cores (offset 72.5, fast_stair 46.4, std_stair 46.3 with its three samples, agree 27.7 CPU-minutes); see the design notes
    * - RV28
      - A decision at ±0.27 mV about zero fails at nominal, because the core's offset means are -1.2 and
        +9.3 mV.
      - medium
      - The core's deck finds its own trip point by bisection first, then decides half an LSB either
-       side of it, at tt, on the merged extraction.
+       side of it, at tt, on the merged extraction (``signoff run signoff/core.toml``).
      - Row ``core_decision``.
-     - STATE_RV28
+     - met (see RV11)
