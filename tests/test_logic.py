@@ -56,6 +56,7 @@ def test_bench_passes_the_design(tmp_path):
     assert figure(output, "failures") == 0
     assert re.search(r"^checks: (\d+) \(12 signals", output, re.MULTILINE)
     assert int(re.search(r"^checks: (\d+)", output, re.MULTILINE).group(1)) >= 12 * 23 * 100
+    assert re.search(r"^bias order: \d+ standard and \d+ fast bias enables, 0 out of order$", output, re.MULTILINE)
 
 
 def test_bench_catches_the_planted_fault(tmp_path):
@@ -81,6 +82,39 @@ def test_bench_with_figures_leaves_the_judgement_to_the_caller(tmp_path):
                               ["-Ptb_sar_seq.CONVERSIONS=100"], ["+figures"])
     assert status == 0, output
     assert figure(output, "failures") > 0
+
+
+# The bias back on the edge where S opens (standard mode, 2h), in the design and in the reference model
+# alike: the comparison with the model sees nothing, so only the bench's own order check can fail it.
+BIAS_ON_S_EDGE = [("rtl/sar_seq.sv", "next.bias_en = half >= 5'd3;", "next.bias_en = half >= 5'd2;"),
+                  ("verif/sar_seq_model.sv", "        bias_en = half >= 3;", "        bias_en = half >= 2;")]
+
+
+def test_make_logic_catches_the_bias_on_the_edge_of_s(tmp_path):
+    folder = copy_design(tmp_path)
+    shutil.copy(ROOT / "Makefile", folder / "Makefile")
+    for path, old, new in BIAS_ON_S_EDGE:
+        edit(folder / path, old, new)
+    made = subprocess.run(["make", "-s", "logic"], cwd=folder, capture_output=True, text=True, timeout=600)
+    output = made.stdout + made.stderr
+    assert made.returncode != 0, output
+    assert "checks failed" in output
+    # only the order check fails: the model moved with the design
+    assert "mismatch at" not in output
+    assert "bias order at" in output and "rose at the half-cycle where phi_s fell" in output
+    out_of_order = int(re.search(r"^bias order: (\d+) standard and (\d+) fast bias enables, (\d+) out of order",
+                                 output, re.MULTILINE).group(3))
+    assert out_of_order > 0 and figure(output, "failures") == out_of_order
+
+
+def test_bench_catches_the_bias_with_s_in_fast_mode(tmp_path):
+    folder = copy_design(tmp_path)
+    edit(folder / "rtl/sar_seq.sv", "next.bias_en = half >= 5'd7;", "next.bias_en = half >= 5'd5;")
+    edit(folder / "verif/sar_seq_model.sv", "        bias_en = half >= 7;", "        bias_en = half >= 5;")
+    status, output = run_bench(folder)
+    assert status != 0 and "checks failed" in output, output
+    assert "mismatch at" not in output
+    assert "bias_en high while phi_s is high" in output
 
 
 def test_bench_catches_a_strobe_in_the_first_half(tmp_path):

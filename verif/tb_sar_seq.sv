@@ -101,6 +101,51 @@ module tb_sar_seq #(
           {m_phi_r, m_clr_r, m_phi_s, m_clr_s, m_ped, m_strobe, m_b, m_bias_en, m_bias_hi, m_done, m_code});
   endtask
 
+  // Bias order, read from the design's outputs alone and not through the model, which holds the same
+  // half-cycles as the design: bias_en rises only at a half-cycle after the one at which phi_s fell in
+  // the same conversion, and is never high while phi_s is. A conversion starts with phi_r in both modes.
+  logic last_phi_r = 1'b0;
+  logic last_phi_s = 1'b0;
+  logic last_bias_en = 1'b0;
+  logic s_fell = 1'b0;
+  logic fast_conversion = 1'b0;
+  int order_failures = 0;
+  int bias_rises_standard = 0;
+  int bias_rises_fast = 0;
+
+  task automatic check_bias_order();
+    // the mode from the design too: S's clear stays on for the first half-cycles in fast mode only
+    if (phi_r && !last_phi_r) begin
+      s_fell = 1'b0;
+      fast_conversion = clr_s;
+    end
+    if (bias_en && !last_bias_en) begin
+      if (fast_conversion)
+        bias_rises_fast = bias_rises_fast + 1;
+      else
+        bias_rises_standard = bias_rises_standard + 1;
+      if (last_phi_s) begin
+        order_failures = order_failures + 1;
+        if (order_failures <= REPORT_LIMIT)
+          $display("bias order at %0t ns: bias_en rose at the half-cycle where phi_s fell", $time);
+      end else if (!s_fell) begin
+        order_failures = order_failures + 1;
+        if (order_failures <= REPORT_LIMIT)
+          $display("bias order at %0t ns: bias_en rose before phi_s fell", $time);
+      end
+    end
+    if (bias_en && phi_s) begin
+      order_failures = order_failures + 1;
+      if (order_failures <= REPORT_LIMIT)
+        $display("bias order at %0t ns: bias_en high while phi_s is high", $time);
+    end
+    if (last_phi_s && !phi_s)
+      s_fell = 1'b1;
+    last_phi_r = phi_r;
+    last_phi_s = phi_s;
+    last_bias_en = bias_en;
+  endtask
+
   // stimulus plan: start in pulses, held levels and gaps; reset now and then for 0 to 5 half-cycles
   int start_left = 0;
   int reset_left = 0;
@@ -130,6 +175,7 @@ module tb_sar_seq #(
     #(HALF / 4);
 
     compare();
+    check_bias_order();
     #(HALF / 4);
 
     if (!rst_n) begin
@@ -166,6 +212,9 @@ module tb_sar_seq #(
              model.resets_in_conversion, model.starts_ignored, model.starts_back_to_back, model.mode_changes,
              model.starts_in_release);
     $display("checks: %0d (%0d signals at %0d points)", checks, SIGNALS, samples);
+    $display("bias order: %0d standard and %0d fast bias enables, %0d out of order", bias_rises_standard,
+             bias_rises_fast, order_failures);
+    failures = failures + order_failures;
     $display("failures = %0d", failures);
 
     if (checks != SIGNALS * samples || samples != half_cycles || checks < SIGNALS * 23 * CONVERSIONS)
@@ -175,7 +224,8 @@ module tb_sar_seq #(
     if (model.conversions_standard < LEAST_EACH_MODE || model.conversions_fast < LEAST_EACH_MODE
         || model.resets_in_conversion < LEAST_RESETS_IN_CONVERSION
         || model.starts_ignored < LEAST_STARTS_IGNORED || model.starts_back_to_back < LEAST_BACK_TO_BACK
-        || model.mode_changes < LEAST_MODE_CHANGES || model.starts_in_release < LEAST_STARTS_IN_RELEASE)
+        || model.mode_changes < LEAST_MODE_CHANGES || model.starts_in_release < LEAST_STARTS_IN_RELEASE
+        || bias_rises_standard < LEAST_EACH_MODE || bias_rises_fast < LEAST_EACH_MODE)
       $fatal(1, "a case was met fewer times than the bench asks");
     // with +figures the caller judges the figure (the sign-off's row); by hand the bench stops here
     if (failures != 0 && !$test$plusargs("figures"))
