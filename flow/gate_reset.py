@@ -1,5 +1,6 @@
 """The sequencer's reset test (verif/tb_sar_seq_reset.sv) on the routed gate-level netlist, with the
-cell delays of the flow's slow corner, in Icarus. Prints gate_reset_unknowns and gate_reset_pulses."""
+cell delays of the flow's slow corner, in Icarus. Prints gate_reset_unknowns, gate_reset_pulses and
+gate_reset_code_wrong."""
 import argparse
 import os
 import pathlib
@@ -10,7 +11,7 @@ import sys
 STAGE = pathlib.Path("ihp-sg13g2") / "sar_seq" / "base"
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TEST = ROOT / "verif" / "tb_sar_seq_reset.sv"
-FIGURES = ("reset_unknowns", "reset_pulses")
+FIGURES = ("reset_unknowns", "reset_pulses", "reset_code_wrong")
 
 
 class GateResetError(Exception):

@@ -330,10 +330,11 @@ def test_garbled_delays_fail(text):
 
 def test_reset_figures_read_once_each():
     module = gate_reset()
-    assert module.read_figures("reset_unknowns = 0\nreset_pulses = 6\n") == {
-        "reset_unknowns": 0, "reset_pulses": 6}
-    for output in ("reset_unknowns = 0\n", "reset_unknowns = 0\nreset_pulses = 1\nreset_pulses = 1\n",
-                   "reset_unknowns = 0\nreset_pulses = x\n"):
+    assert module.read_figures("reset_unknowns = 0\nreset_pulses = 6\nreset_code_wrong = 2\n") == {
+        "reset_unknowns": 0, "reset_pulses": 6, "reset_code_wrong": 2}
+    for output in ("reset_unknowns = 0\nreset_pulses = 6\n",
+                   "reset_unknowns = 0\nreset_pulses = 1\nreset_pulses = 1\nreset_code_wrong = 0\n",
+                   "reset_unknowns = 0\nreset_pulses = x\nreset_code_wrong = 0\n"):
         with pytest.raises(module.GateResetError):
             module.read_figures(output)
 

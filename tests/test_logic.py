@@ -155,7 +155,38 @@ def test_reset_test_passes_the_design(tmp_path):
     assert figure(output, "reset_unknowns") == 0
     assert figure(output, "reset_pulses") == 0
     assert "255 checks of 29 outputs" in output
-    assert "50 resets inside a conversion" in output
+    assert "100 resets inside a conversion" in output
+    assert figure(output, "reset_code_wrong") == 0
+
+
+# Sampler R closed for one clock at every release, between the first and second rising edges after
+# rst_n rises: outside the time that rst_n is low, so only the watch from release to start sees it.
+RELEASE_PULSE = ("assign phi_r   = reset_n & now.phi_r;",
+                 "assign phi_r   = (reset_n & now.phi_r) | (reset_sync == 2'b01);")
+
+
+def test_reset_test_catches_a_pulse_after_the_release(tmp_path):
+    folder = copy_design(tmp_path)
+    edit(folder / "rtl/sar_seq.sv", *RELEASE_PULSE)
+    status, output = simulate(folder, ["rtl/sar_seq.sv", *RESET])
+    assert status != 0
+    # phi_r (bit 28) rises and falls once at each of the 100 releases after a reset inside a conversion
+    assert figure(output, "reset_pulses") >= 200
+    assert figure(output, "reset_code_wrong") == 0
+    moves = re.findall(r"^output (\d+) moved to ([01]) after the release, before a start", output, re.MULTILINE)
+    assert moves[:2] == [("28", "1"), ("28", "0")]
+
+
+def test_reset_test_catches_a_wrong_code_after_the_release(tmp_path):
+    folder = copy_design(tmp_path)
+    edit(folder / "rtl/sar_seq.sv", "kept = cmp_in ? state.trial : state.trial & ~state.pointer;",
+         "kept = cmp_in ? state.trial & ~state.pointer : state.trial;")
+    status, output = simulate(folder, ["rtl/sar_seq.sv", *RESET])
+    assert status != 0
+    assert figure(output, "reset_pulses") == 0
+    # inverted decisions give the complement of each pattern: all 50 codes are wrong
+    assert figure(output, "reset_code_wrong") == 50
+    assert "after a release, decisions 1011001110" in output
 
 
 # In RTL both flops of a pair clear in the same instant; a copy whose falling-edge flops clear 1 ns

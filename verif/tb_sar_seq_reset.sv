@@ -1,6 +1,7 @@
 // Reset test of sar_seq in a four-state simulator: no output unknown once rst_n has been asserted,
-// and no output pulse while rst_n is held low at any half-cycle of a conversion in either mode. It
-// runs on the RTL (make logic) and on the routed gate-level netlist with its delays (flow/run.sh).
+// no output pulse while rst_n is held low at any half-cycle of a conversion in either mode nor from
+// its release until the next start, and a right code from the conversion after each release. It runs
+// on the RTL (make logic) and on the routed gate-level netlist with its delays (flow/run.sh).
 
 `timescale 1ns / 1ps
 
@@ -12,7 +13,8 @@ module tb_sar_seq_reset;
   // conversion lengths in half-cycles, start to done, and one more so that done is met too
   localparam int STANDARD_HALVES = 24;
   localparam int FAST_HALVES = 26;
-  localparam int PLANNED_RESETS = STANDARD_HALVES + FAST_HALVES;
+  localparam int PLANNED_CODES = STANDARD_HALVES + FAST_HALVES;
+  localparam int PLANNED_RESETS = 2 * PLANNED_CODES;
 
   logic clk = 1'b0;
   logic rst_n = 1'b1;
@@ -41,8 +43,10 @@ module tb_sar_seq_reset;
   // idle values: clears high, everything else low
   localparam logic [OUTPUTS-1:0] IDLE = {1'b0, 1'b1, 1'b0, 1'b1, 1'b0, 1'b0, 10'b0, 1'b0, 1'b0, 1'b0, 10'b0};
 
-  // while held in reset, each output may move once, to its idle value; any other move is a pulse
+  // while held in reset, each output may move once, to its idle value; any other move is a pulse.
+  // From the release until the next start nothing may move at all.
   bit in_reset = 1'b0;
+  bit released = 1'b0;
   logic [OUTPUTS-1:0] held, moved;
   int pulses = 0;
   int resets = 0;
@@ -61,8 +65,35 @@ module tb_sar_seq_reset;
           moved[i] = 1'b1;
         end
       held = outputs;
+    end else if (released) begin
+      for (int i = 0; i < OUTPUTS; i++)
+        if (outputs[i] !== held[i]) begin
+          pulses = pulses + 1;
+          if (reported < 10) begin
+            reported = reported + 1;
+            $display("output %0d moved to %b after the release, before a start, at %0t", i, outputs[i], $realtime);
+          end
+        end
+      held = outputs;
     end
   end
+
+  // Decisions from a known pattern: the bit under trial is the lowest set bit of b, and its
+  // decision is that bit of the pattern, so a whole conversion must return the pattern as its code
+  // (bits 9 to 2 of it in fast mode).
+  bit patterned = 1'b0;
+  logic [9:0] pattern = '0;
+
+  function automatic logic decide(logic [9:0] bits, logic [9:0] wanted);
+    for (int k = 0; k < 10; k++)
+      if (bits[k] === 1'b1)
+        return wanted[k];
+    return 1'b0;
+  endfunction
+
+  always @(b or patterned or pattern)
+    if (patterned)
+      cmp = decide(b, pattern);
 
   function automatic int count_unknown(logic [OUTPUTS-1:0] value);
     int count;
@@ -106,9 +137,53 @@ module tb_sar_seq_reset;
     end
   endtask
 
+  // decisions of the conversions after a release: every bit both ways, and unequal neighbours
+  function automatic logic [9:0] pattern_for(int index);
+    case (index % 4)
+      0: return 10'b10_1100_1110;
+      1: return 10'b01_0011_0001;
+      2: return 10'b11_1111_1111;
+      default: return 10'b00_0000_0000;
+    endcase
+  endfunction
+
+  // one conversion from idle with the decisions of PATTERN_IN, its code checked at done
+  int code_checks = 0;
+  int code_wrong = 0;
+
+  task automatic convert_known(logic fast, logic [9:0] pattern_in);
+    logic [9:0] expected;
+    int waited;
+    released = 1'b0;
+    pattern = pattern_in;
+    patterned = 1'b1;
+    mode = fast;
+    start = 1'b1;
+    while (clk) edges(1);
+    edges(1);
+    start = 1'b0;
+    waited = 0;
+    while (done !== 1'b1 && waited < 2 * FAST_HALVES) begin
+      edges(1);
+      waited = waited + 1;
+    end
+    expected = fast ? pattern_in & 10'b11_1111_1100 : pattern_in;
+    code_checks = code_checks + 1;
+    if (done !== 1'b1 || code !== expected) begin
+      code_wrong = code_wrong + 1;
+      if (reported < 10) begin
+        reported = reported + 1;
+        $display("code %b (done %b) after a release, decisions %b, at %0t", code, done, expected, $realtime);
+      end
+    end
+    patterned = 1'b0;
+    edges(2);
+  endtask
+
   // a conversion started, then reset asserted a quarter half-cycle after its edge number AFTER
   // (counted from the rising edge that takes the start), held for four half-cycles, and released
   task automatic reset_at(logic fast, int after);
+    released = 1'b0;
     mode = fast;
     start = 1'b1;
     while (clk) edges(1);
@@ -128,7 +203,9 @@ module tb_sar_seq_reset;
       pulses = pulses + 1;
       $display("outputs %b, not idle, under reset at %0t", outputs, $realtime);
     end
+    held = outputs;
     in_reset = 1'b0;
+    released = 1'b1;
     rst_n = 1'b1;
     resets = resets + 1;
     edges(6);
@@ -184,11 +261,23 @@ module tb_sar_seq_reset;
     start = 1'b0;
     half_cycles(60);
 
-    // reset at every half-cycle of a conversion, both modes
+    // reset at every half-cycle of a conversion, both modes, each conversion started after a release
     for (int after = 0; after < STANDARD_HALVES; after++)
       reset_at(1'b0, after);
     for (int after = 0; after < FAST_HALVES; after++)
       reset_at(1'b1, after);
+
+    // again, each release followed by a conversion whose decisions are known. A whole conversion
+    // leaves a both-edge pair as (1,1) where a release leaves it (0,0), so the resets of this round
+    // meet the pairs in the other state than those of the first.
+    for (int after = 0; after < STANDARD_HALVES; after++) begin
+      reset_at(1'b0, after);
+      convert_known(1'b0, pattern_for(after));
+    end
+    for (int after = 0; after < FAST_HALVES; after++) begin
+      reset_at(1'b1, after);
+      convert_known(1'b1, pattern_for(after));
+    end
 
     $display("reset test: %0d checks of %0d outputs, %0d unknown output bits at power-up", checks, OUTPUTS,
              powerup_unknowns);
@@ -197,14 +286,18 @@ module tb_sar_seq_reset;
       $fatal(1, "the run made %0d checks, planned %0d", checks, PLANNED_CHECKS);
     if (resets != PLANNED_RESETS)
       $fatal(1, "the run reset %0d conversions, planned %0d", resets, PLANNED_RESETS);
+    if (code_checks != PLANNED_CODES)
+      $fatal(1, "the run checked %0d codes after a release, planned %0d", code_checks, PLANNED_CODES);
     if (powerup_unknowns == 0)
       $fatal(1, "the outputs were known before reset: the simulator did not start the registers unknown");
 
     $display("reset_unknowns = %0d", unknowns);
     $display("reset_pulses = %0d", pulses);
+    $display("reset_code_wrong = %0d", code_wrong);
     // with +figures the caller judges the figures (the sign-off's rows); by hand the test stops here
-    if ((unknowns != 0 || pulses != 0) && !$test$plusargs("figures"))
-      $fatal(1, "%0d output bits unknown after reset, %0d output pulses under reset", unknowns, pulses);
+    if ((unknowns != 0 || pulses != 0 || code_wrong != 0) && !$test$plusargs("figures"))
+      $fatal(1, "%0d output bits unknown after reset, %0d output pulses under reset or after release, %0d wrong codes after release",
+             unknowns, pulses, code_wrong);
     $finish;
   end
 
