@@ -23,7 +23,13 @@ the project:
      - 0
      - 0
    * - ``logic_reset_pulses`` (project)
-     - ``logic.reset_pulses``: output moves while reset is held, other than one move to the idle value
+     - ``logic.reset_pulses``: output moves while reset is held, other than one move to the idle value,
+       and any output move from the release to the next start
+     - 0
+     - 0
+   * - ``logic_reset_code`` (project)
+     - ``logic.reset_code_wrong``: conversions with known decisions, one after each release, whose code
+       is wrong
      - 0
      - 0
 
@@ -99,7 +105,16 @@ and during the release of reset. The mode toggles at random. rst_n goes low abou
 half-cycles, for up to three cycles, often in the middle of a conversion.
 
 Twelve signals are compared at every half-cycle: the eleven outputs and the wrapper's ``out_vec``
-against the model's outputs in the node order of the ``sequencer`` subcircuit (MSB first). The run
+against the model's outputs in the node order of the ``sequencer`` subcircuit (MSB first).
+
+The model holds the same half-cycles as the RTL, so a change made to both would pass the comparison.
+The order that the column's offset depends on is therefore also checked from the design's outputs
+alone: bias_en may rise only at a half-cycle after the one at which phi_s fell in the same
+conversion, and is never high while phi_s is. The conversion and its mode are taken from the
+design's outputs too (phi_r rising starts a conversion, and clr_s is still high then only in fast
+mode). A failure of this check counts in ``failures``; the bench prints how many bias enables it
+checked in each mode (485 standard and 558 fast in the last run, 0 out of order) and stops with an error
+when either is below 300. The run
 ends after 1000 conversions. It stops with an error, and prints no pass, when it made fewer than
 12 x 23 x 1000 checks or fewer conversions than asked, or when a case below came up fewer times
 than its least count.
@@ -149,7 +164,13 @@ A second part asserts rst_n a quarter of a half-cycle after each edge of a conve
 the 24 half-cycles of a standard conversion and the 26 of a fast one (50 resets), holds it for four
 half-cycles and releases it. While rst_n is low each output may move once, to its idle value (clears
 high, everything else low); any other move counts in ``reset_pulses``, and the outputs must be idle
-at the end of the hold. Both flops of each both-edge pair are cleared at once, and a pair at (1, 1)
+at the end of the hold. From the release until the next start no output may move at all, and each
+move there counts in ``reset_pulses`` too. The 50 resets then run a second time, and after each
+release a conversion in the same mode takes its decisions from a known pattern (the bit under trial
+is the lowest set bit of b, and its decision is that bit of the pattern); its code must equal the
+pattern (bits 9 to 2 in fast mode) when done rises, and each wrong code counts in
+``reset_code_wrong``. The second round also meets the both-edge pairs in their other state: a whole
+conversion leaves a pair at (1, 1) where a release leaves it at (0, 0). Both flops of each both-edge pair are cleared at once, and a pair at (1, 1)
 holds a 0 whose XOR pulses to 1 while the two clears race; every output is therefore gated by the
 synchronised reset after its XOR. In RTL the two clears land in the same instant, so the tests make
 the race in a copy whose falling-edge flops clear 1 ns late: with phi_r's gate removed the test counts
@@ -158,7 +179,8 @@ its pulses, with the gates in place it counts none.
 The flow bench runs the same test on the routed gate-level netlist (``flow/gate_reset.py``), with the
 kit's cell models and the cell delays that OpenSTA writes for the slow corner (Icarus reads neither
 the SDF's interconnect delays nor its conditional paths, so those are left out). Rows
-``flow_gate_reset_pulses`` and ``flow_gate_reset_unknowns``; both 0 in the last run.
+``flow_gate_reset_pulses``, ``flow_gate_reset_unknowns`` and ``flow_gate_reset_code``; all 0 in the
+last run (``make flow``).
 
 Commands and run time
 ---------------------
@@ -172,7 +194,13 @@ Commands and run time
 itself takes 0.08 s). The tests take 3 s. In them the testbench runs in Icarus with 100 conversions, and
 catches the planted fault, a strobe in the first half of each trial and swapped wrapper outputs,
 each by stopping with an error (and with ``+figures`` by its figure alone). It
-stops with an error when cut short or when a source is missing. The reset test counts exactly one
+stops with an error when cut short or when a source is missing. With the standard bias moved to the
+edge where phi_s falls in both the RTL and the model, ``make logic`` (Verilator) stops with no
+mismatch against the model and only the order check failing; with the fast bias inside phi_s the
+bench reports bias_en high with phi_s. The reset test counts over 200 pulses in a copy that closes
+sampler R for one clock at every release (phi_r high between the first and second rising edges after
+rst_n rises, a move the test did not watch before), and 50 wrong codes in a copy whose decisions are
+inverted. The reset test counts exactly one
 unknown output at each of its 255 checks in a copy with a register that no reset reaches, and stops
 with an error in a copy whose registers start known.
 
