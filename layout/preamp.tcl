@@ -7,7 +7,7 @@ source [file join [file dirname [info script]] draw.tcl]
 # Trunks: outn on the left edge, outp on the right edge (Metal3). The cell is the mirror image of
 # itself about x = W/2 with the two sides' nets exchanged (inp inn, an ap, outn outp, sn sp), but
 # for the switch and hi inverter at the axis: the pairs' tracks cross at the axis, so each net has
-# the same neighbours as its mirror net (review of the core drawn as one cell, RV33 and RV34).
+# the same neighbours as its mirror net (the design review's RV33 and RV34).
 
 proc preamp_label {name layer x y} {
     box ${x}um ${y}um ${x}um ${y}um
