@@ -195,4 +195,6 @@ proc draw_latch {} {
 }
 
 write_flat latch
+# no fill over the latch: its inputs carry the preamplifier's output
+add_nofill latch.gds latch
 quit -noprompt

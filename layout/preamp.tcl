@@ -516,4 +516,6 @@ proc draw_preamp {} {
 draw_preamp
 gds write preamp.gds
 add_extblock preamp.gds
+# no fill over any of it: the pair, the loads and their tracks, the rppd strings and the MIM caps
+add_nofill preamp.gds preamp
 quit -noprompt

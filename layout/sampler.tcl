@@ -82,4 +82,6 @@ proc draw_sampler {} {
 
 
 write_flat sampler
+# no fill over the sampler: its output is the floating, held input of the comparator
+add_nofill sampler.gds sampler
 quit -noprompt
