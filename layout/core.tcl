@@ -207,8 +207,8 @@ load core
 drc off
 draw_core
 label_pins
+# no metal fill beside the comparator's inputs: the inp and top paths from the samplers to the
+# preamplifier with their gnd shields (the blocks carry their own keep-outs)
+keepout {{-6.6 4.0 3.6 7.2} {66.72 4.0 76.92 7.2}}
 gds write core.gds
-# no fill beside the comparator's inputs: the inp and top paths from the samplers to the preamplifier
-# with their gnd shields (the blocks carry their own keep-outs)
-add_nofill core.gds core {{-6.6 4.0 3.6 7.2} {66.72 4.0 76.92 7.2}}
 quit -noprompt

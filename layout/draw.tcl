@@ -181,7 +181,7 @@ proc via_stack {n1 n2 x y} {
 
 # a cell drawn with its devices as subcells (draw_CELL into CELL_dev), flattened so that the
 # thick-oxide marker is one shape, labelled and written as CELL.gds
-proc write_flat {cell} {
+proc write_flat {cell {keep 0}} {
     global PINS
     set PINS {}
     load ${cell}_dev -silent
@@ -190,6 +190,7 @@ proc write_flat {cell} {
     flatten -nolabels $cell
     load $cell
     label_pins
+    if {$keep} { keepout }
     gds write $cell.gds
 }
 
@@ -208,37 +209,20 @@ ly.write(sys.argv[1])
     exec $exe -c $py $gds
 }
 
-# Fill keep-outs: the kit's nofill layers (datatype 23 of Activ, GatPoly, Metal1 to Metal5, TopMetal1
-# and TopMetal2, which the kit's filler leaves empty) over each box {x1 y1 x2 y2} of the cell, or over
-# its whole bounding box when none is given, written into the GDS after Magic. Magic itself can't draw
-# them: its obstruction types for Metal1 to Metal5 give way to the metal where both are painted, and
-# it reads Activ's keep-out (1/23) onto its active plane, where it replaces poly and rppd (LVS lost
-# every rppd, and still did with Activ and GatPoly cut out): Activ's keep-out therefore leaves out
-# the layers of the devices themselves (Activ, GatPoly, nSD, pSD, SalBlock, EXTBlock, PolyRes), where
-# the filler places nothing anyway.
-proc add_nofill {gds cell {boxes {}}} {
-    set py {
-import sys, klayout.db as db
-gds, cell = sys.argv[1], sys.argv[2]
-ly = db.Layout(); ly.read(gds)
-top = ly.cell(cell)
-boxes = db.Region()
-for text in sys.argv[3:]:
-    x1, y1, x2, y2 = map(float, text.split(","))
-    boxes.insert(db.DBox(x1, y1, x2, y2).to_itype(ly.dbu))
-if boxes.is_empty():
-    boxes.insert(top.bbox())
-boxes.merge()
-taken = db.Region()
-for layer in (1, 5, 7, 14, 28, 111, 128):
-    taken += db.Region(top.begin_shapes_rec(ly.layer(layer, 0)))
-top.shapes(ly.layer(1, 23)).insert(boxes - taken)
-for layer in (5, 8, 10, 30, 50, 67, 126, 134):
-    top.shapes(ly.layer(layer, 23)).insert(boxes)
-ly.write(gds)
-}
-    if {[info exists ::env(PYTHON_EXE)]} {set exe $::env(PYTHON_EXE)} else {set exe python3}
-    set args {}
-    foreach b $boxes { lappend args [join $b ,] }
-    exec $exe -c $py $gds $cell {*}$args
+# Fill keep-out: Magic's fillblock type, which it writes as the kit's NoMetFiller (160/0); the kit's
+# filler leaves Metal1 to Metal5, TopMetal1 and TopMetal2 empty under it. Painted over each box
+# {x1 y1 x2 y2} of the cell in edit, or over its whole bounding box when none is given. The kit's
+# per-layer keep-outs (datatype 23 of each layer, Activ and GatPoly among them) are not drawn:
+# Magic reads them as material of its planes, and the sign-off's extraction of the core with them
+# lost couplings (inp to top 0.75 to 0.69 fF with Activ's alone, 0.08 fF with all of them).
+proc keepout {{boxes {}}} {
+    if {$boxes eq {}} {
+        select top cell
+        set boxes [list [box values]]
+        select clear
+    }
+    foreach b $boxes {
+        box values {*}$b
+        paint fillblock
+    }
 }

@@ -194,7 +194,6 @@ proc draw_latch {} {
     pin vdd metal1 -1.0 13.35 1.0 13.65
 }
 
-write_flat latch
 # no fill over the latch: its inputs carry the preamplifier's output
-add_nofill latch.gds latch
+write_flat latch 1
 quit -noprompt

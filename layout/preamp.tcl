@@ -514,8 +514,8 @@ proc draw_preamp {} {
 
 # the preamp keeps its rppd subcells, on which add_extblock puts EXTBlock
 draw_preamp
+# no metal fill over any of it: the pair, the loads and their tracks, the rppd strings, the MIM caps
+keepout
 gds write preamp.gds
 add_extblock preamp.gds
-# no fill over any of it: the pair, the loads and their tracks, the rppd strings and the MIM caps
-add_nofill preamp.gds preamp
 quit -noprompt

@@ -81,7 +81,6 @@ proc draw_sampler {} {
 }
 
 
-write_flat sampler
 # no fill over the sampler: its output is the floating, held input of the comparator
-add_nofill sampler.gds sampler
+write_flat sampler 1
 quit -noprompt
