@@ -635,3 +635,60 @@ and 2341 s of wall time, against the 150 CPU-minutes and 20 minutes aimed at. An
 shared the machine's 8 cores for much of it, and every bench's CPU time rose with it: the standard
 staircase took 6.7 to 9.0 CPU-minutes a run against the 5.1 that the same deck took alone, and the
 offset bench 2.4 a sample against 1.35 in a run beside lighter load. The budget is not shown to hold.
+
+Preamplifier drawn as its own mirror image
+------------------------------------------
+**Unshielded, unmirrored tracks.** The preamplifier's inp and inn tracks (Metal2) ran side by side over
+the cell's 64 um at 0.25 um, and its columns (A B B A A B B A) and tracks were not mirror images, with
+R3/R4, the switch and the mid risers on one side. The core's extraction put 12.93 fF between inp and
+top, and mirror couplings differed by up to 95 % (outn-ap 8.08 fF against outp-an 0.43 fF, tail-an
+11.60 against tail-ap 5.37 fF; RV33, RV34). The cell is now the mirror image of itself with the two
+sides' nets exchanged: columns D A B B A | B A A B D in the pair rows and A B B A | B A A B in the loads,
+the halves 0.8 um apart at the axis; each pair's tracks cross there (one net jogs on Metal2, the other
+goes over on Metal3, the roles alternating between the rows so that each net has one of each); a gnd
+track runs between inp and inn, with inp over the axis on Metal3 and inn under it on Metal1; R1 and R2
+are one 20-segment string with mid tapped at the axis (no current flows in them while outn equals outp,
+so their match sets no offset), R3 and R4 stand at the two ends of the row and the switch at the axis.
+From layout/couplings.py on the core's merged extraction (``signoff sim signoff/core.toml couplings
+--corner tt``, extracted layout): inp-top 12.93 to 0.75 fF; the worst mirror-coupling difference 94.7
+to 2.97 % (an and ap to the resistor strings' inner nodes, 0.238 against 0.245 fF); outn and outp
+carry 55.98 and 56.01 fF of wiring, against 66.65 and 57.75. DRC and LVS clean, areas as before.
+
+**The gate straps.** With the gnd track in, inp-top still read 0.91 fF: each column's gate strap
+(Metal1, 0.5 um wide), which joins its two rows, passes under the other input's track. Straps and input
+tracks 0.2 um wide took it to 0.75 fF.
+
+**Magic's couplings of a mirror image.** On the mirrored core, bus-an read 0.140 fF and bus-ap 0.151
+fF. The core flipped about its axis in KLayout and extracted again (``signoff extract signoff/core.toml
+-D core_netlist= core``) gave the same figures to the same nets: the 0.011 fF difference follows the
+nets in Magic's extraction, not the drawing. The measurement compares couplings whose larger side is
+0.2 fF or more (where 5 % is 0.01 fF), and each pair's totals.
+
+**What the column's benches saw.** At tt on the merged extraction, before and after: the preamp bench
+(a DC sweep) read the same gains to five digits, 14.649 (standard) and 14.905 V/V (fast), 13.503 and
+12.168 at 1.08 V (``signoff sim signoff/column.toml preamp --corner tt``); the polarity bench's b9 step
+on top rose from 277.61 to 278.12 mV, its ratio to the whole step from 0.49977 to 0.50001, and the
+comparator's decisions stayed right (``signoff sim signoff/column.toml polarity --corner tt``).
+
+Fill keep-outs over the comparator
+----------------------------------
+The kit's per-layer keep-outs (datatype 23 of Activ, GatPoly, Metal1 to Metal5 and TopMetal1 and 2),
+written into the GDS by KLayout after Magic over the preamplifier, latch and samplers, broke the
+sign-off's extraction. With Activ's, LVS lost every rppd (``signoff run signoff/core.toml --only
+drc,lvs``): Magic reads 1/23 onto its active plane, where it replaces poly and rppd. With the device
+layers cut out of it LVS passed, but the couplings fell: inp-top 0.75 to 0.08 fF with all the layers,
+0.69 fF with Activ's alone, and the imbalance 2.97 to 2.02 % with GatPoly's alone, since Magic takes
+the keep-outs for material of its planes. Magic cannot paint them either: its obstruction types give
+way to the metal, and over diffusion or poly they replace the device. The cells now carry Magic's
+fillblock type, which it writes as the kit's NoMetFiller (160/0): the kit's filler leaves Metal1 to
+Metal5 and TopMetal1 and 2 empty under it, and the extraction's figures are those without it. Activ
+and GatPoly fill are not kept out (signoff/pending).
+
+Antenna deck as a command bench
+-------------------------------
+The kit's KLayout antenna deck (layout/antenna.py, one thread, 14 s for the five cells) reads 0 on the
+samplers, preamplifier, latch, bias cell and core; a 0.13 x 0.5 um gate on a 20 um Metal1 plate,
+drawn by its test, reads 7 (the cumulative rule of each metal). As a command bench of the core's
+configuration it first failed to run ("bench antenna needs cell"), then with the cells listed gave no
+value ("the command of bench antenna never read $SIGNOFF_NETLIST"). The script now takes the cells it
+judges from the subcircuits of $SIGNOFF_NETLIST, and a listed cell with no GDS is an error.
