@@ -652,7 +652,7 @@ so their match sets no offset), R3 and R4 stand at the two ends of the row and t
 From layout/couplings.py on the core's merged extraction (``signoff sim signoff/core.toml couplings
 --corner tt``, extracted layout): inp-top 12.93 to 0.75 fF; the worst mirror-coupling difference 94.7
 to 2.97 % (an and ap to the resistor strings' inner nodes, 0.238 against 0.245 fF); outn and outp
-carry 55.98 and 56.01 fF of wiring, against 66.65 and 57.75. DRC and LVS clean, areas as before.
+carry 55.97 and 56.01 fF of wiring, against 66.65 and 57.75. DRC and LVS clean, areas as before.
 
 **The gate straps.** With the gnd track in, inp-top still read 0.91 fF: each column's gate strap
 (Metal1, 0.5 um wide), which joins its two rows, passes under the other input's track. Straps and input
