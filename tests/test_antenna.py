@@ -1,6 +1,3 @@
-import os
-import shutil
-
 import pytest
 
 from script import ROOT, load_script
@@ -45,11 +42,6 @@ def planted_gds(path, plate_um):
     layout.write(str(path))
 
 
-needs_klayout = pytest.mark.skipif(shutil.which("klayout") is None or not os.environ.get("PDK_ROOT"),
-                                   reason="KLayout and the kit are needed to run the deck")
-
-
-@needs_klayout
 def test_the_deck_finds_a_planted_antenna_and_passes_a_small_pad(tmp_path, capsys):
     # 400 um2 of Metal1 on 0.065 um2 of gate: 6150 against the limit of 200, at each metal's
     # cumulative rule (Metal1 to TopMetal2); 1 um2 is a ratio of 15
@@ -61,7 +53,6 @@ def test_the_deck_finds_a_planted_antenna_and_passes_a_small_pad(tmp_path, capsy
     assert "antenna_violations = 0" in capsys.readouterr().out.splitlines()
 
 
-@needs_klayout
 def test_a_deck_that_cannot_run_fails(tmp_path, monkeypatch, capsys):
     planted_gds(tmp_path / "ant.gds", 1.0)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
@@ -74,7 +65,6 @@ def test_a_missing_layout_fails(tmp_path, capsys):
     assert "antenna:" in capsys.readouterr().err
 
 
-@needs_klayout
 def test_a_layout_klayout_cannot_read_fails(tmp_path, capsys):
     (tmp_path / "ant.gds").write_text("not a GDS stream\n")
     assert antenna.main(["--gds-dir", str(tmp_path), "--out", str(tmp_path), "ant"]) == 1
