@@ -181,7 +181,7 @@ proc via_stack {n1 n2 x y} {
 
 # a cell drawn with its devices as subcells (draw_CELL into CELL_dev), flattened so that the
 # thick-oxide marker is one shape, labelled and written as CELL.gds
-proc write_flat {cell} {
+proc write_flat {cell {keep 0}} {
     global PINS
     set PINS {}
     load ${cell}_dev -silent
@@ -190,6 +190,7 @@ proc write_flat {cell} {
     flatten -nolabels $cell
     load $cell
     label_pins
+    if {$keep} { keepout }
     gds write $cell.gds
 }
 
@@ -206,4 +207,22 @@ ly.write(sys.argv[1])
 }
     if {[info exists ::env(PYTHON_EXE)]} {set exe $::env(PYTHON_EXE)} else {set exe python3}
     exec $exe -c $py $gds
+}
+
+# Fill keep-out: Magic's fillblock type, which it writes as the kit's NoMetFiller (160/0); the kit's
+# filler leaves Metal1 to Metal5, TopMetal1 and TopMetal2 empty under it. Painted over each box
+# {x1 y1 x2 y2} of the cell in edit, or over its whole bounding box when none is given. The kit's
+# per-layer keep-outs (datatype 23 of each layer, Activ and GatPoly among them) are not drawn:
+# Magic reads them as material of its planes, and the sign-off's extraction of the core with them
+# lost couplings (inp to top 0.75 to 0.69 fF with Activ's alone, 0.08 fF with all of them).
+proc keepout {{boxes {}}} {
+    if {$boxes eq {}} {
+        select top cell
+        set boxes [list [box values]]
+        select clear
+    }
+    foreach b $boxes {
+        box values {*}$b
+        paint fillblock
+    }
 }

@@ -81,5 +81,6 @@ proc draw_sampler {} {
 }
 
 
-write_flat sampler
+# no fill over the sampler: its output is the floating, held input of the comparator
+write_flat sampler 1
 quit -noprompt
