@@ -692,3 +692,39 @@ drawn by its test, reads 7 (the cumulative rule of each metal). As a command ben
 configuration it first failed to run ("bench antenna needs cell"), then with the cells listed gave no
 value ("the command of bench antenna never read $SIGNOFF_NETLIST"). The script now takes the cells it
 judges from the subcircuits of $SIGNOFF_NETLIST, and a listed cell with no GDS is an error.
+
+Break-before-make from the sequencer
+------------------------------------
+The ``bbm`` deck drove the column's analog part from PWL copies of the schedule, so the gap between S
+opening and the bias starting held whatever the copy said: with the standard bias put back on the
+edge where S opens in the RTL and in the reference model alike, ``make logic`` and the edge order both
+read 0 (RV31). The deck now runs the whole column, its sequencer's RTL in d_cosim driven by a bench
+clock, reset and start through the bench's kit buffers, fast then standard mode up to b9. The reset
+is released before the clock's first edge and the start taken at its third, with the lead-in's two
+cycles at the fast rate in both modes, since nothing in the column moves under reset. A run of both
+modes took 31 to 37 CPU-seconds at tt against about 20 for the PWL deck; most of it is the column's
+own time points (2076 accepted and 730 rejected in fast mode, 1650 and 510 in standard), which the
+sequencer's edges add to. A 2 ns largest step in fast mode gave the same gaps as 1 ns within 0.001 ns.
+
+A switch's off edge was taken at 1.6 V on its gate for every switch, while S holds about 0.66 V and
+conducts down to about 1.3 V. Each switch edge is now taken at a threshold above the level the switch
+holds: three copies of the switch in the deck (4u/0.45u hv NMOS, body at gnd, 50 mV across), their
+gates ramped down over the run, give the gate voltage at which each carries 100 nA W/L with its source
+at the reset level, at the signal level and at gnd. At tt the thresholds are 0.80 V (R holding 0.95
+V), 0.75 V (S holding 0.66 V) and 0.61 V (from a cleared plate); 0.90, 0.85 and 0.71 V at ss_cold;
+0.70, 0.65 and 0.50 V at ff_hot. The least gap is then 3.17 ns at tt, 5.86 at ss_cold and 1.96 at
+ff_hot (``signoff sim signoff/column.toml bbm --corner tt,ss_cold,ff_hot --samples 0``, extracted core
+and bias), and 3.07 ns over 30 mismatch samples at tt. S off to bias_en at the bias cell: 499.7 ns
+(standard) and 49.7 ns (fast) at tt. With the standard bias moved to 2h in the RTL, the same deck read
+the tail starting 0.31 ns before S was off, and edge_order 1 (a copy, not committed).
+
+Reset test's watch after release
+--------------------------------
+The reset test stopped watching at each release and ran six edges unchecked, so a copy that closes
+sampler R for one clock at every release read no pulse (RV32). The watch now runs from each release
+to the next start. The first attempt followed each of the 50 resets with a conversion of known
+decisions, and the test that plants a 1 ns late clear with phi_r's gate removed then passed: a whole
+conversion leaves phi_r's both-edge pair at (1, 1), the next start turns it to (0, 1) and then (0, 0),
+and a pair at (0, 0) cannot pulse when its clears race. The 50 resets now run twice, the first round
+as before (pairs left at (0, 0) by the release meet the reset at (1, 1)) and the second with a
+conversion of known decisions after each release.
