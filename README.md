@@ -72,7 +72,15 @@ outside the three corners (`make crossings`) the staircases read as in `doc/cros
 ## Drawn core
 
 `signoff run signoff/core.toml` checks the drawn cells: DRC, LVS and one row on each block alone, from
-its extracted netlist. Areas from its figures (sign-off's own measure of each cell):
+its extracted netlist. Its DRC leaves out the kit's density and antenna rules. The antenna rules run
+beside it as the core's bench `antenna` (the kit's KLayout antenna deck on each drawn cell, row
+`antenna_violations`: 0 on every cell); density is not run on the drawn cells, which fill 1 to 4 %
+of their box against the kit's 35 % (`signoff/pending`). Metal fill is kept out of the samplers, the
+preamplifier, the latch and the inp and top paths by the kit's NoMetFiller layer; Activ and GatPoly
+fill are not kept out (`signoff/pending`). The core's bench `couplings` reads its extraction: inp to
+top 0.75 fF (row `core_input_coupling`, 1 fF at most) and mirror couplings of each pair equal within
+2.97 % (row `core_pair_imbalance`, 5 % at most). Areas from its figures (sign-off's own measure of each
+cell):
 
 | cell | area | row on the extraction |
 |---|---|---|
