@@ -60,6 +60,9 @@ xvt_0 drn_0 gate_t 0 0 sg13_hv_nmos w=4u l=0.45u ng=1 m=1
 
 .control
 set num_threads=1
+* ngspice lowers trtol from 7 to 1 once the circuit holds an XSPICE device (the sequencer and its
+* bridges); the transistor decks' 7 is kept
+set xtrtol=7
 * the core is simulated from its flat extraction, where sampler R's switch gate is xsr_gate
 save v(xcol.xana.clr_r_k) v(xcol.xana.clr_s_k) v(xcol.xana.xcore.xsr_gate) v(xcol.xana.xcore.xss_gate)
 + v(xcol.xana.inp) v(xcol.xana.top) v(xcol.xana.xcref.plate) v(xcol.xana.bias_en_k) v(gate_t)

@@ -702,9 +702,11 @@ read 0 (RV31). The deck now runs the whole column, its sequencer's RTL in d_cosi
 clock, reset and start through the bench's kit buffers, fast then standard mode up to b9. The reset
 is released before the clock's first edge and the start taken at its third, with the lead-in's two
 cycles at the fast rate in both modes, since nothing in the column moves under reset. A run of both
-modes took 31 to 37 CPU-seconds at tt against about 20 for the PWL deck; most of it is the column's
-own time points (2076 accepted and 730 rejected in fast mode, 1650 and 510 in standard), which the
-sequencer's edges add to. A 2 ns largest step in fast mode gave the same gaps as 1 ns within 0.001 ns.
+modes first took 31 to 37 CPU-seconds at tt against about 20 for the PWL deck (2076 accepted and 730
+rejected time points in fast mode, 1650 and 510 in standard): ngspice had lowered trtol from 7 to 1
+for the whole circuit because it holds XSPICE devices. With ``set xtrtol=7`` a run takes 21
+CPU-seconds and every gap moves by 0.007 ns or less. A 2 ns largest step in fast mode gave the same
+gaps as 1 ns within 0.001 ns.
 
 A switch's off edge was taken at 1.6 V on its gate for every switch, while S holds about 0.66 V and
 conducts down to about 1.3 V. Each switch edge is now taken at a threshold above the level the switch
