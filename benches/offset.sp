@@ -6,8 +6,11 @@
 * one a clock period, each kept when q is 1 and cleared with the next trial's edge when q is 0. A trial
 * that adds the bank's step s to the top plate tries the input d - s, so the trials bisect a window of
 * 63 LSB (about 34 mV) below d in one transient, to one LSB. A second transient is the fine step: it
-* samples d moved by half that last interval toward its other end, raises the last trial's bits with
-* b9 and decides at the first strobe, so the last step is half an LSB, about 0.27 mV.
+* samples d moved by half that last interval toward its other end, decides b9 alone at the first
+* strobe and the last trial's bits at the second, so the last step is half an LSB, about 0.27 mV.
+* Every decision that sets the interval is so taken at the second strobe or later: the first strobe's
+* threshold lay some 0.2 mV lower (fast setting; the tail is 150 ns on there), and a fine step decided
+* there fell below the middle of the interval in 13 of 18 samples.
 * Each trial's input is d less the differential step that the bits and the pedestal put on the
 * comparator's inputs, read from the run itself: top's step from just before b9 to just before the
 * trial's strobe, and inp's step from just before b9 in a run at the same d whose pedestal is still
@@ -62,7 +65,6 @@ foreach mode 0 1
   alterparam fast = $mode
   alterparam d = $d_top
   reset
-  let look_b9 = t_look_before
   * the strobe, high in the second half of each trial's clock period, as the sequencer gives it
   set train = "0 0"
   let j = 0
@@ -104,7 +106,7 @@ foreach mode 0 1
     meas tran q_now find v(cmp) at=$&read
     meas tran top_now find v(xana.top) at=$&look
     meas tran inp_now find v(xana.inp) at=$&look
-    meas tran top_b9 find v(xana.top) at=$&look_b9
+    meas tran top_b9 find v(xana.top) at=$&t_look_before
     set jj = "$&j"
     let decided[$jj] = q_now gt half_vdd
     let tried[$jj] = $d_top - (top_now - top_b9) + inp_now
@@ -123,7 +125,7 @@ foreach mode 0 1
     let j = j + 1
   end
   resume
-  meas tran inp_b9 find v(xana.inp) at=$&look_b9
+  meas tran inp_b9 find v(xana.inp) at=$&t_look_before
   let inp_sar[$mode] = inp_b9
   let ped_early[$mode] = t_ped_now lt t_look_before
 
@@ -169,8 +171,9 @@ foreach mode 0 1
   let lower_ends[$mode] = lower
   let found[$mode] = decided[0] * any_low * (upper gt lower)
 
-  * The fine step: the last trial (b0) is always one end of the interval. Its bits rise with b9, d
-  * moves by half the interval toward the other end, and the first strobe decides.
+  * The fine step: the last trial (b0) is always one end of the interval. d moves by half the
+  * interval toward the other end; trial 0 (b9 alone) is decided at the first strobe, and that
+  * trial's bits, raised together where trial 1 rose, at the second.
   if found[$mode] gt 0
     if decided[6] gt 0
       let fine_d = $d_top - (upper - lower) / 2
@@ -188,19 +191,24 @@ foreach mode 0 1
     let levels[6] = 1
     alterparam d = $d_fine
     reset
+    alter vstrobe pwl = [ $train ]
+    let rise = strobe_now + half_now
+    let rise_end = rise + edge_now
     let j = 1
     while j le 6
       let bit = 6 - j
       let level = vdd_now * levels[j]
-      let rise = look_b9 + 1n
-      let rise_end = rise + edge_now
       alter vb$&bit pwl = [ 0 0 $&rise 0 $&rise_end $&level ]
       let j = j + 1
     end
-    tran $&t_step $&t_stop
-    meas tran q_now find v(cmp) at=$&t_read
-    meas tran top_now find v(xana.top) at=$&t_look_after
-    meas tran inp_now find v(xana.inp) at=$&t_look_after
+    let fine_end = strobe_now + 2.9 * half_now
+    tran $&t_step $&fine_end
+    * the run's own plot: its reads are made here
+    let read = strobe_now + 2.8 * half_now
+    let look = strobe_now + 2 * half_now - 1n
+    meas tran q_now find v(cmp) at=$&read
+    meas tran top_now find v(xana.top) at=$&look
+    meas tran inp_now find v(xana.inp) at=$&look
     meas tran top_b9 find v(xana.top) at=$&t_look_before
     meas tran inp_b9 find v(xana.inp) at=$&t_look_before
     let fine_x[$mode] = $d_fine - (top_now - top_b9) + inp_now
