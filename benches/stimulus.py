@@ -94,6 +94,33 @@ def pwl(points):
     return f"pwl({text})"
 
 
+def clock(plan):
+    """The clock source, rising at every whole period from t = 0 with 0.5 ns edges. Where the plan stops the
+    clock, the source itself has no edge from the stop to the restart: a source's edges are breakpoints
+    that cut the simulator's steps to a fraction of a nanosecond even where the gate holds the clock low,
+    and they made the fast staircase's 20 us idles cost as much as five conversions."""
+    edge = f"{EDGE * 1e9:g}n"
+    stops = plan.clock_stops()
+    if not stops:
+        return [f"vclk clk_s 0 pulse(0 {{vdd}} 0 {edge} {edge} {{half-{edge}}} {{2*half}})"]
+    period = 2 * plan.half
+    points = [(0, 0)]
+    count = int(round(plan.end / period)) + 1
+    for index in range(count):
+        begin = index * period
+        if begin >= plan.end or any(stop < begin + plan.half + EDGE and begin < restart for stop, restart in stops):
+            continue
+        points += [(begin, 0), (begin + EDGE, "{vdd}"), (begin + plan.half, "{vdd}"), (begin + plan.half + EDGE, 0)]
+    points = points[1:] if points[1][0] == 0 else points
+    text = pwl(points)
+    words = text[len("pwl("):-1].split(" ")
+    lines = ["vclk clk_s 0 pwl("]
+    for start in range(0, len(words), 16):
+        lines.append("+ " + " ".join(words[start:start + 16]))
+    lines[-1] += ")"
+    return lines
+
+
 def clock_run(plan):
     stops = plan.clock_stops()
     if not stops:
@@ -125,8 +152,8 @@ def lines(plan):
     text = [
         f"* {plan.name} stimulus, written by benches/stimulus.py: do not edit",
         f".param half={half * 1e9:g}n tstop={plan.end * 1e6:.4f}u",
-        "* clock, rising at every whole period from t = 0",
-        f"vclk clk_s 0 pulse(0 {{vdd}} 0 {EDGE * 1e9:g}n {EDGE * 1e9:g}n {{half-{EDGE * 1e9:g}n}} {{2*half}})",
+        "* clock, rising at every whole period from t = 0" + (", with no edge in long idles" if plan.clock_stops() else ""),
+        *clock(plan),
         "* clock enable, gating the clock through a kit and2 in the bench: low in long idles",
         clock_run(plan),
         "* reset released at the first falling edge",

@@ -1,3 +1,5 @@
+import pytest
+
 from script import load_script
 
 
@@ -71,3 +73,39 @@ def test_clock_stops_only_inside_the_fast_idles_on_a_low_half_cycle():
     for other in (stimulus.std_plan(), stimulus.idle_plan()):
         assert other.clock_stops() == []
         assert "vclkrun clk_run_s 0 {vdd}" in stimulus.render(other)
+
+
+def clock_edges(text):
+    """Times (s) of the clock source's PWL points, from a rendered stimulus."""
+    lines = text.splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith("vclk "))
+    words = []
+    for line in lines[start:]:
+        if line is not lines[start] and not line.startswith("+"):
+            break
+        words += line.replace("vclk clk_s 0 pwl(", "").lstrip("+").replace(")", "").split()
+    return [float(word[:-1]) * 1e-9 for word in words[0::2]], words[1::2]
+
+
+def test_fast_clock_source_has_the_pulse_edges_outside_the_stops_and_none_inside():
+    stimulus = load()
+    plan = stimulus.fast_plan()
+    times, values = clock_edges(stimulus.render(plan))
+    assert times == sorted(times)
+    stops = plan.clock_stops()
+    period = 2 * plan.half
+    # the top of every period's rise where the gate lets the clock through, none between a stop and
+    # its restart
+    rises = [when for when, value in zip(times, values) if value == "{vdd}"][0::2]
+    expected = [index * period + stimulus.EDGE for index in range(int(plan.end / period) + 1)
+                if not any(stop < index * period + plan.half + stimulus.EDGE and index * period < restart for stop, restart in stops)
+                and index * period < plan.end]
+    assert rises == [pytest.approx(when, abs=1e-12) for when in expected]
+    for stop, restart in stops:
+        assert not [when for when in times if stop < when < restart]
+        # the last pulse before a stop and the first after its restart are whole, with 0.5 ns edges
+        before = [when for when in times if when < stop][-4:]
+        assert [round((when - before[0]) * 1e9, 3) for when in before] == [0, 0.5, 50, 50.5]
+    # the standard staircase and the idle bench keep the pulse source
+    for other in (stimulus.std_plan(), stimulus.idle_plan()):
+        assert "vclk clk_s 0 pulse(0 {vdd} 0 0.5n 0.5n {half-0.5n} {2*half})" in stimulus.render(other)
