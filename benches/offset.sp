@@ -8,9 +8,11 @@
 * 63 LSB (about 34 mV) below d in one transient, to one LSB. A second transient is the fine step: it
 * samples d moved by half that last interval toward its other end, decides b9 alone at the first
 * strobe and the last trial's bits at the second, so the last step is half an LSB, about 0.27 mV.
-* Every decision that sets the interval is so taken at the second strobe or later: the first strobe's
-* threshold lay some 0.2 mV lower (fast setting; the tail is 150 ns on there), and a fine step decided
-* there fell below the middle of the interval in 13 of 18 samples.
+* Every decision that sets the interval is so taken at the second strobe or later, as are all of a
+* conversion's but b9's. The first strobe's threshold lies lower: the bisection of d that this bench
+* ran before, every decision at the first strobe, read offsets 0.13 mV (standard) and 0.21 mV (fast)
+* lower in the mean over the same 30 samples at tt, and a fine step decided there fell below the
+* interval's middle in 13 of 18 samples (at the second strobe, 31 of 60).
 * Each trial's input is d less the differential step that the bits and the pedestal put on the
 * comparator's inputs, read from the run itself: top's step from just before b9 to just before the
 * trial's strobe, and inp's step from just before b9 in a run at the same d whose pedestal is still
