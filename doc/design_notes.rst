@@ -635,3 +635,77 @@ and 2341 s of wall time, against the 150 CPU-minutes and 20 minutes aimed at. An
 shared the machine's 8 cores for much of it, and every bench's CPU time rose with it: the standard
 staircase took 6.7 to 9.0 CPU-minutes a run against the 5.1 that the same deck took alone, and the
 offset bench 2.4 a sample against 1.35 in a run beside lighter load. The budget is not shown to hold.
+
+CI's time: the offset bench and the staircases
+----------------------------------------------
+The offset bench ran thirteen transients a sample from t = 0: six steps of a bisection of d at each
+setting, each a whole phase sequence to the first strobe, and one run with the pedestal held low. It
+now samples once a setting and lets the comparator decide trials as a conversion does: b9 alone at the
+first strobe, then b5 to b0 one a clock period, each kept on q = 1 and cleared with the next trial's
+edge on q = 0, over a window of 63 LSB (34 mV) below d = 261 mV. A second transient is the fine step:
+d moved by half the last interval toward its other end, b9 alone at the first strobe and the last
+trial's bits at the second, so the last step is half an LSB (0.22 to 0.33 mV over the 30 samples).
+Priced at tt without mismatch (``rusage`` in a copy of the deck): the successive approximation's
+8.55 us of standard mode took 14.8 CPU-seconds (1.7 a microsecond), the fine step's 2.55 us 6.6; fast
+mode, whose largest step is 2 ns, 15.4 s for 1.25 us and 7.8 s for 0.65 us; the run with the pedestal
+held low 7.0 s; 52 s a sample in all, where the bisection took 104 s. A largest step of 25 ns
+(standard) and 5 ns (fast) saved a tenth of the iterations and moved the offsets by 0.02 mV: not kept.
+On the same 30 samples at tt (``signoff sim signoff/column.toml offset --corner tt --samples 30``,
+old and new deck, two at a time): standard mean -4.836 and sigma 2.527 mV before, -4.702 and 2.502
+now; fast 8.533 and 2.581 before, 8.742 and 2.535 now; every sample's flip 8.6 mV or more inside the
+window; 29.6 CPU-minutes against 51.2. The per-sample differences have a spread of 0.14 mV, the two
+benches' roundings together, about a mean of +0.13 mV (standard) and +0.21 mV (fast), at most 0.36 and
+0.46 mV. That mean is the first strobe's lower threshold: the bisection decided everything at the first
+strobe, the new bench decides at the second and later ones, as a conversion decides all its bits but
+b9. A sampled d 9.5 mV lower (251.5 mV, the bits then making up less of the window) moved the offsets
+by 0.02 and 0.03 mV (tt without mismatch), so the level is not the cause. A first version took the
+fine step at the first strobe: it fell below the middle of the interval in 13 of 18 samples, against 31
+of 60 at the second strobe, so every decision of the interval is now taken at the second strobe or
+later.
+
+The bisection's deck carried a latent fault: ``let ped_early[$mode] = t_ped_now < t_look_before``.
+In ngspice's control language ``<`` and ``>`` on a ``let`` line redirect (the log said
+"t_look_before: No such file or directory"), so the line did nothing, and ``ped_early`` kept the
+values 0 and 1 that ``vector(2)`` starts with, by chance the right ones. The new deck writes ``lt`` and
+``gt``, and starts its vectors at zero (``vector(n) * 0``); a known-answer test
+(``tests/test_offset_deck.py``) runs the deck on an ideal stand-in of the column with unequal offsets
+of opposite sign at the two settings and a 5 mV pedestal, which the run with the pedestal held low must
+remove in fast mode. In the stand-in, a comparator B-source with ``{fast ? off_fast : off_std}`` in its
+expression read inp - top as zero inside the subcircuit; a parameter computed at the top level serves.
+
+A PWL source altered while a transient is paused keeps the breakpoints it had: a trial bit's new
+falling edge was then crossed in one 10 ns step, not 0.5 ns. Each bit's source is given its falling
+edge's times from the start, at the level it holds, and the decision sets only the level after it.
+
+The staircases hold the sequencer in XSPICE (d_cosim and its bridges), and ngspice then lowers trtol
+from 7 to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A' devices"). ``set xtrtol=7`` in
+the probe keeps the default: the standard staircase at tt took 234.5 s of analysis against 343.4 with
+the same codes (59, 969, 190, 841, 321, 712, 451, 582) and worst error (0.7589 against 0.7591 LSB).
+In the fast staircase with trtol at 7 the two 20 us idles still cost 53 and 38 s of its 364 s: the
+bench's clock gate held the column's clock low, but the clock source's own edges every 50 ns are
+breakpoints, and the simulator stepped at about 2.2 ns through the idle (``rusage`` at stops in a copy
+of the deck). The stimulus now gives the clock source no edge
+from the gate's stop to its restart (benches/stimulus.py). With both, the fast staircase at tt took
+296.9 s against 691.5, with the same twelve codes, worst error 0.3672 against 0.3662 LSB and the
+half-scale pair at -1.270 and +0.839 LSB against -1.268 and +0.840 (``signoff sim
+signoff/column.toml fast_stair --corner tt``). At ff_hot the fast staircase took 324.3 s against 559.4 with the
+same twelve codes, worst error 0.629 against 0.617 LSB (the sampled inputs moved by about 0.03 mV) and
+the pair at -0.993 and +1.070 LSB against -0.985 and +1.075 (the old deck from a copy, ``signoff sim
+... --corner ff_hot``); at ss_cold it took 278.5 s with worst error 0.589 LSB. The standard staircase
+took 245.5 s at ss_cold and 229.3 s at ff_hot with worst errors 0.79 and 1.08 LSB, and the idle bench
+read 66.28 nA at ff_hot, the figures of the last clean-clone CI run.
+
+With trtol at 7, a largest step of 10 ns in place of 5 ns took the standard staircase at tt from
+234.5 to 179.8 s, but moved one code (190 to 189) and the worst error from 0.759 to 0.709 LSB: 5 ns
+stays, the step at which the codes hold. The fast staircase's lead-in with its three stops for the
+reset level (8 s at tt) and its two probe conversions for the MSB transition (about 40 s) serve the
+rows reset_level_fast and fast_half_pair and stay.
+
+The planted faults' builds cost little: on a copy, ``make layout`` took 7 s and ``make extract`` (the
+layout again, then the sign-off's extraction of the five drawn cells and the merge) 14 s, and the bias
+bench that ``bias_fast_on_en`` reruns took 21 s at its three corners (``signoff sim
+signoff/column.toml bias --corner tt,ss_cold,ff_hot --samples 0``). The core's sign-off took 2.5
+minutes on one core with its fault ``layout_slip`` in 9 s (``signoff run signoff/core.toml -j 1``),
+and wrote nothing outside build/signoff/core, so CI now runs it beside the column's sign-off; a make
+target a cell would save some 10 s a fault and is left for the array, whose extraction is to be
+measured first.
