@@ -8,7 +8,8 @@
 * in fast mode without it; about 1 pA a node, far below the idle and energy figures
 .option rshunt=1e12
 * largest time step 5 ns: 1 ns gave the same codes but one code at one level (ss_cold), in twice the
-* CPU time; 10 ns saved no time
+* CPU time; 10 ns saved no time while trtol was 1, and with trtol at 7 (the probe's xtrtol) saved a
+* quarter but moved one code at tt
 .tran 1n {tstop} 0 5n
 .include benches/column_probe.spice
 .end
