@@ -5,7 +5,7 @@ set num_threads=1
 * ngspice lowers trtol from 7 to 1 for the whole circuit once it holds an XSPICE device (the
 * sequencer and its bridges): the column's time steps were then bounded by a truncation error seven
 * times tighter than any transistor-only deck's. The default of 7 is kept: the staircases' codes came
-* out the same at every corner, in about half the time (design notes, "CI's time")
+* out the same at every corner, in about half the time (design notes, "CI's time: the offset bench and the staircases")
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
