@@ -627,6 +627,11 @@ the cause was not looked for further. The bias at 3h saves 5.2 pJ a standard con
 129.9 pJ at tt), and the standard offset's mean moved from -1.2 to -4.8 mV, because the turn-on kick
 now lands with both samples held, as in fast mode.
 
+The model's sampling run still enables the bias as S opens (2h), where the column now enables it with
+b9 (3h). A copy of the model with its bias at 3h gave an agreement residual of 0.470 LSB against 0.449
+at tt (``signoff sim signoff/column.toml model agree --corner tt``), no closer, so the run was left as it
+is; its schedule and the column's differ in that one edge.
+
 CI's time with the drawn core and the repairs
 ---------------------------------------------
 The clean-clone ``.ci/run`` with the drawn core and bias cell, the six-step offset bisection and the
@@ -635,3 +640,62 @@ and 2341 s of wall time, against the 150 CPU-minutes and 20 minutes aimed at. An
 shared the machine's 8 cores for much of it, and every bench's CPU time rose with it: the standard
 staircase took 6.7 to 9.0 CPU-minutes a run against the 5.1 that the same deck took alone, and the
 offset bench 2.4 a sample against 1.35 in a run beside lighter load. The budget is not shown to hold.
+
+Model repairs after the review
+------------------------------
+**The trial history in the sampling run.** The sampling run now tries the bits itself on the column's
+standard schedule (one trial a microsecond, strobed in its second half) and reads the state before the
+last strobe. Against the earlier run, which stepped the plates once to a balance estimated from constants
+and never strobed, the charge on inp - top moved by 0.06 mV at most over the six levels at tt (-0.004 to
++0.063 mV). The history is therefore not what makes the model read one code high (see "The equivalent
+capacitors" below).
+
+**Fast trials that lost the balance.** Trials at the offset bisection's pace (a plate, 40 ns, a 20 ns
+strobe) took 15 s and ended 11 mV from balance at 0.35 V and at code 511 for both dark levels: after the
+first steps of 0.3 to 0.6 V the preamplifier had not recovered within 40 ns. The trials take the column's
+own microsecond.
+
+**Decisions at the sampling run's tolerance.** At reltol 1e-3 the deck's comparator decided 0 at
++0.32 mV and 1 at -0.47 mV at tt (the offset -0.016 mV), and at ff_hot its last states lay 2 to 8 mV
+from the offset, past the 3 mV step of the input capacitances, so every run there failed (``signoff sim
+signoff/column.toml model agree --corner ff_hot``). The charge itself, moved to balance, differed by
+0.07 mV at most from a run at reltol 1e-4. At reltol 5e-4 with trtol 25, vntol 10 uV and 40 ns steps,
+every state at ff_hot lay within 0.6 mV of the offset, as at reltol 1e-4 and 10 ns steps, in a third of
+their time (12 s against 41 s, scratch copies of the deck).
+
+**Two comparators in one model.** The leftover check (inp - top within 3 mV of the offset) failed at
+five of ten mismatch samples at tt: with offsets of +3.1 mV and -3.1 mV, the sampling runs balanced
+4.5 mV below and 6.2 mV above them (``signoff sim signoff/column.toml model --corner tt``). The kit's
+mismatch is drawn device by device in the order of the netlist, and the two decks had different kit
+buffers before the core, so each drew another comparator for the same seed, and the model had combined
+the offset of one with the charges of another in every mismatch run. The bias cell and the core are now
+the first devices of both decks; in five samples every state then lay within 1.7 mV of its offset.
+
+**The equivalent capacitors.** The one-sided code difference comes from the sampling run's two cap_cmim
+of the bank's and C_R's size. Scratch copies of that run at 0.75 V on tt, at reltol 1e-4, with the
+column's own bank, C_R, wire loads and switch interlock in their place, gave the column's own inp - top
+to 0.005 mV; with the equivalent capacitors (through 100 Ohm) it was 0.18 mV higher, and with their plates
+through 1 Ohm 0.22 mV higher. The real cells take about 3 fC more from each input than the single
+capacitors (-2.8 fC on top, -3.2 fC on inp), and the difference of the two is 0.16 mV, 0.3 LSB. Part of it
+appears as each sampler opens: 500 ns after R opened, inp on C_R sat 0.27 mV below inp on its equivalent
+capacitor, and 300 ns after S opened, top on the bank 0.14 mV below. A sampler opening onto 1024 unit cap_cmim and onto one
+of the bank's size left the same charge to 2 uV, so the cause lies in the floating inputs with the
+comparator attached, and it is not found yet. The real cells would make the sampling run ten times
+slower (58 s at tt), so the run keeps the equivalent capacitors, the agreement bench prints the mean of
+the model's position against the transistor code's middle (``position_mean_lsb``, about +0.4 LSB) and the
+signed mean code difference, and the row ``agree_residual`` holds the model within half an LSB of every
+transistor code.
+
+**Sense resistors in the noise.** The comparator deck held both inputs through 1 kOhm that the column
+does not have, and .noise counted them: 0.0663 mV of input-referred preamplifier noise at tt against
+0.0645 mV with the resistors noiseless (``noisy=0``), against 0.0641 mV from the ``noise`` bench, which
+drives the preamplifier through noiseless controlled sources.
+
+**An old waveform.** The agreement bench read ``column.dat`` from its folder without removing an earlier
+copy, so a staircase run that wrote nothing would have been judged on the last one. It now removes the
+file before the run and fails unless the run wrote it anew.
+
+**ngspice's control language.** ``compose v values 0 -0.32 -0.37`` made a vector of five, reading
+"0 -0.32" as a difference, and vectors made before a transient belong to the plot of the analysis before
+it, so the sampling run's loop found none of them once the transient had started. The deck now writes
+each value of the trials itself.

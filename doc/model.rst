@@ -32,15 +32,24 @@ w_k = vref C_k / C_T a trial is kept when
 and the greedy search from the MSB gives the code. The code transitions in u follow from the weights
 alone (``equations.transitions``); with Vr held at the specification's 0.95 V, each is mapped back to an
 input Vr - Vs, and DNL and INL are taken against the best-fit line through all 1023 transitions, whose
-slope is the LSB. The noise is not in the transitions: it is printed as an estimate, the comparator's
-.noise referred to its input plus kT/C of both samples. ``bench.linearity_from_log`` gives the DNL and
-INL arrays from the parameters that every run prints on its ``model_parameters`` line.
+slope is the LSB. The noise is not in the transitions: it is printed as an estimate
+(``noise_estimate_lsb``), the comparator's .noise referred to its input plus kT/C of both samples.
+``bench.linearity_from_log`` gives the DNL and INL arrays from the parameters that every run prints on
+its ``model_parameters`` line.
+
+For a conversion the model also gives a real-valued position (``equations.positions``): its code plus
+how far u lies across that code's width between its two transitions. The agreement bench compares it
+with the transistor code c: the residual of a conversion is how far the position lies outside [c, c + 1),
+zero when the two codes agree.
 
 Parameters and their block runs
 -------------------------------
 
 Each run includes the sign-off's header and cells, so the samplers, preamplifier and latch come from the
-extraction of their layout and the bank, C_R and the bias cell from their schematics.
+extraction of their layout and the bank, C_R and the bias cell from their schematics. The bench's own
+values come from the files that set them: vref from the source ``vs_vref`` in
+``benches/bench_supplies.spice``, the reset level from ``reset_v`` in the standard staircase's stimulus,
+and the wire loads of top and inp from the column's analog subcircuit in ``spice/column.spice``.
 
 .. list-table::
    :header-rows: 1
@@ -57,16 +66,26 @@ extraction of their layout and the bank, C_R and the bias cell from their schema
      - sampler
      - the charge that the sampler leaves as it opens, at five bus levels, onto a cap_cmim of the bank's
        size (printed as the samplers' share of Q_T and Q_I)
-   * - ``comparator``
-     - core, bias
-     - the comparator's input capacitances in the decision state (charge meters on both inputs), its
-       offset by seven bisection steps about the preamplifier's balance, and its noise by .noise
    * - ``sampling``
      - core, bias
-     - Q_T and Q_I at six signal levels: the column's own standard sequence (idle, R, S, bias on, plates
-       stepped) between the pixel bench's bus and two cap_cmim of the bank's and C_R's size
+     - Q_T and Q_I at six signal levels: the column's own standard sequence (idle, R, S, bias on as S
+       opens, pedestal and b9 a half-cycle later) between the pixel bench's bus and two cap_cmim of the
+       bank's and C_R's size, whose plates the deck steps by vref C_k / C_T and vref C_ped / C_I. The
+       deck tries the ten bits itself, one a microsecond, each strobed in its second half, keeping a bit
+       when cmp is high, and reads both inputs 1 ns before the last trial's strobe. A level outside the
+       middle of the bank's range gets a shift of its top plate that brings it to half scale, so every
+       state read lies near balance.
+   * - ``comparator``
+     - core, bias
+     - the comparator's input capacitances (charge meters on both inputs, each held through a noiseless
+       1 kOhm), its offset by seven bisection steps about the preamplifier's balance, and its noise by
+       .noise, all at the sampling run's mean common mode
 
-The wire load of the top plate in ``spice/column.spice`` (10 fF) is read from that file and added to C_T.
+The charge of each sampling state is moved to the comparator's decision state by its input
+capacitances; a state whose common mode lies more than 20 mV from it, or whose inp - top lies more than
+3 mV from the offset (the steps those capacitances were measured with), fails the run. The bias cell and
+the core are the first devices of both the comparator and the sampling deck, so that both draw the same
+comparator for a mismatch seed.
 
 Cost
 ----

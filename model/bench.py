@@ -14,6 +14,7 @@ import math
 import os
 import re
 import sys
+import time
 
 import numpy as np
 
@@ -125,22 +126,34 @@ def describe(parameters, reset=RESET_V):
 
 # --- linearity ---------------------------------------------------------------------------------
 
-def linearity(parameters_given=None):
-    """Figures of the linearity bench: worst |DNL| and |INL| over all codes, LSB, offset and noise."""
-    parameters_now = parameters_given or parameters()
-    dnl, inl = equations.linearity(parameters_now, RESET_V)
-    lsb = equations.lsb(parameters_now, RESET_V)
-    for line in describe(parameters_now):
-        print(line)
+def linearity_figures(parameters_now, reset=RESET_V):
+    """Every figure of the linearity bench, and the lines that explain them, computed before any is
+    printed: worst |DNL| and |INL| over all codes, the LSB, the offset and the noise estimate."""
+    dnl, inl = equations.linearity(parameters_now, reset)
+    lsb = equations.lsb(parameters_now, reset)
     worst_dnl, worst_inl = int(np.argmax(np.abs(dnl))), int(np.argmax(np.abs(inl)))
-    print(f"worst DNL {dnl[worst_dnl]:+.4f} LSB at code {worst_dnl + 1}, worst INL {inl[worst_inl]:+.4f} LSB "
-          f"at transition {worst_inl + 1}")
-    figure("dnl_lsb", float(np.max(np.abs(dnl))))
-    figure("inl_lsb", float(np.max(np.abs(inl))))
-    figure("lsb_mv", lsb * 1e3)
-    figure("offset_mv", parameters_now.offset * 1e3)
-    figure("noise_lsb", parameters_now.total_noise() / lsb)
-    return dnl, inl
+    figures = {"dnl_lsb": float(np.max(np.abs(dnl))), "inl_lsb": float(np.max(np.abs(inl))),
+               "lsb_mv": lsb * 1e3, "offset_mv": parameters_now.offset * 1e3,
+               "noise_estimate_lsb": parameters_now.total_noise() / lsb}
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise SimulationError(f"figure {name} has no finite value ({value})")
+    lines = describe(parameters_now, reset) + [
+        f"worst DNL {dnl[worst_dnl]:+.4f} LSB at code {worst_dnl + 1}, worst INL {inl[worst_inl]:+.4f} LSB "
+        f"at transition {worst_inl + 1}",
+        f"noise estimate: the preamplifier's .noise referred to its input {parameters_now.noise * 1e3:.4f} mV "
+        f"rms and kT/C of both samples {parameters_now.ktc_noise() * 1e3:.4f} mV rms"]
+    return figures, lines, (dnl, inl)
+
+
+def linearity(parameters_given=None):
+    """The linearity bench: its figures, printed once all are computed."""
+    figures, lines, arrays = linearity_figures(parameters_given or parameters())
+    for line in lines:
+        print(line)
+    for name, value in figures.items():
+        figure(name, value)
+    return arrays
 
 
 # --- agreement ----------------------------------------------------------------------------------
@@ -202,29 +215,79 @@ def worst_difference(model_codes, transistor_codes):
     return int(difference[index]), index
 
 
-def agree():
-    """Figures of the agreement bench: the worst code difference of the model on the staircase's samples."""
-    parameters_now = parameters()
-    for line in describe(parameters_now):
-        print(line)
+def residuals(positions, transistor_codes):
+    """How far each of the model's real-valued positions lies outside the transistor code's width,
+    [code, code + 1): zero inside it, signed outside (model above is positive)."""
+    positions = np.asarray(positions, dtype=float)
+    transistor_codes = np.asarray(transistor_codes, dtype=float)
+    if positions.shape != transistor_codes.shape or positions.size == 0:
+        raise SimulationError(f"{positions.size} model positions against {transistor_codes.size} transistor codes")
+    return positions - np.clip(positions, transistor_codes, transistor_codes + 1)
+
+
+def agreement(parameters_now, resets, signals, transistor_codes):
+    """The agreement figures for the staircase's conversions: the worst and the signed mean of the
+    model's code minus the transistors', the worst |residual| of the model's real-valued position
+    against the transistor code, and the mean of that position less the middle of the transistor code."""
+    transistor_codes = np.asarray(transistor_codes, dtype=int)
+    model_codes = equations.codes(parameters_now, resets, signals)
+    positions = equations.positions(parameters_now, resets, signals)
+    if not np.array_equal(np.floor(positions).astype(int), model_codes):
+        raise SimulationError("the model's positions do not fall in its own codes")
+    worst, index = worst_difference(model_codes, transistor_codes)
+    left = residuals(positions, transistor_codes)
+    figures = {"max_code_diff_lsb": worst,
+               "mean_code_diff_lsb": float(np.mean(model_codes - transistor_codes)),
+               "residual_lsb": float(np.max(np.abs(left))),
+               "position_mean_lsb": float(np.mean(positions - transistor_codes - 0.5))}
+    details = {"model_codes": model_codes, "positions": positions, "residuals": left, "worst_index": index}
+    return figures, details
+
+
+def fresh_waveform(path, started):
+    """Fails unless PATH was written by the run that started at STARTED (s since the epoch)."""
+    if not os.path.isfile(path):
+        raise SimulationError(f"{path}: the staircase run wrote no waveform")
+    if os.path.getmtime(path) < started:
+        raise SimulationError(f"{path}: older than the staircase run, a stale waveform")
+
+
+def agree(parameters_given=None, run=spice.run):
+    """The agreement bench: the model's codes and positions on the staircase's samples against the
+    transistors' codes, printed once every figure is computed."""
+    parameters_now = parameters_given or parameters()
     folder = spice.environment("SIGNOFF_DIR")
     deck = staircase_deck(spice.environment("SIGNOFF_HEADER"), spice.environment("SIGNOFF_NETLIST"),
                           spice.project_root())
-    spice.run(deck, "std_stair", folder, timeout=3600)
+    waveform = os.path.join(folder, "column.dat")
+    if os.path.lexists(waveform):
+        os.remove(waveform)
+    # file times can lag the clock by the file system's resolution
+    started = time.time() - 2
+    run(deck, "std_stair", folder, timeout=3600)
+    fresh_waveform(waveform, started)
     try:
         vdd = supply()
     except MeasureError as error:
         raise SimulationError(str(error)) from None
-    rows = staircase_samples(os.path.join(folder, "column.dat"), vdd)
+    rows = staircase_samples(waveform, vdd)
     resets, signals, transistor_codes = rows[:, 0], rows[:, 1], rows[:, 2].astype(int)
-    model_codes = equations.codes(parameters_now, resets, signals)
-    worst, index = worst_difference(model_codes, transistor_codes)
-    print("sampled input, mV: " + " ".join(f"{value * 1e3:.3f}" for value in resets - signals))
-    print("transistor codes: " + " ".join(str(code) for code in transistor_codes))
-    print("model codes: " + " ".join(str(code) for code in model_codes))
-    print(f"worst difference at conversion {index + 1}")
-    figure("max_code_diff_lsb", worst)
-    return model_codes, transistor_codes
+    figures, details = agreement(parameters_now, resets, signals, transistor_codes)
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise SimulationError(f"figure {name} has no finite value ({value})")
+    lines = describe(parameters_now) + [
+        "sampled input, mV: " + " ".join(f"{value * 1e3:.3f}" for value in resets - signals),
+        "transistor codes: " + " ".join(str(code) for code in transistor_codes),
+        "model codes: " + " ".join(str(code) for code in details["model_codes"]),
+        "model positions: " + " ".join(f"{value:.3f}" for value in details["positions"]),
+        "residuals outside the transistor code, LSB: " + " ".join(f"{value:+.3f}" for value in details["residuals"]),
+        f"worst difference at conversion {details['worst_index'] + 1}"]
+    for line in lines:
+        print(line)
+    for name, value in figures.items():
+        figure(name, value)
+    return details["model_codes"], transistor_codes
 
 
 def main(argv=None):

@@ -7,11 +7,17 @@ Four short ngspice decks, each including $SIGNOFF_HEADER (models, corner, seed) 
 |---|---|---|
 | capacitors | bank, cref | C_k, C_bank, C_R, C_ped, by ac |
 | sampler | sampler | the sampler's charge at each level, onto a cap_cmim of the bank's size |
-| comparator | core, bias | input capacitances, offset (bisection) and noise in the decision state |
-| sampling | core, bias | the charge that sampling and the comparator leave on each input, per signal level |
+| sampling | core, bias | the charge that sampling and the comparator leave on each input, per signal level, read
+  before the last of the bit trials that the deck's own decisions set |
+| comparator | core, bias | input capacitances, offset (bisection) and noise in the decision state, at the common
+  mode of the sampling run |
+
+The bench's values come from the files that set them: vref from benches/bench_supplies.spice, the reset
+level from the staircase's stimulus, the wire loads from spice/column.spice.
 """
 
 import os
+import re
 
 import numpy as np
 
@@ -21,19 +27,61 @@ from .spice import SimulationError
 
 BITS = 10
 
-# bench values of the column's decks (benches/bench_supplies.spice, benches/column_bench.spice)
-VREF = 0.6
-RESET_V = 0.95
+# the files that set the bench's values
+SUPPLIES = "benches/bench_supplies.spice"
+STIMULUS = "benches/std_stair_stim.spice"
+COLUMN = "spice/column.spice"
 
 # ac of the capacitors: one frequency, far above any leakage corner and far below the drivers' poles
 AC_HZ = 1e5
 
-# the decision state: both inputs near the column's common mode, the reset level plus the pedestal
-COMMON_MODE = 0.978
+# the comparator's decision state: both inputs at the sampling run's common mode, then moved by these
+# steps; the charge of a sampling state is moved no farther than them
 COMMON_STEP = 0.02
 DIFFERENCE_STEP = 0.003
 
 EDGE = 0.5e-9
+
+
+# --- bench values from the files that set them ---------------------------------------------------
+
+def bench_vref(path):
+    """The reference's source value in the bench supplies: the line 'vs_vref NODE 0 VALUE'."""
+    found = []
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if fields and fields[0].lower() == "vs_vref":
+                if len(fields) != 4:
+                    raise SimulationError(f"{path}: reference line {line.strip()!r} is garbled")
+                found.append(fields[3])
+    if len(found) != 1:
+        raise SimulationError(f"{path}: {len(found)} vs_vref lines, one expected")
+    try:
+        value = spice_number(found[0])
+    except ValueError:
+        raise SimulationError(f"{path}: vref {found[0]!r} is not a number") from None
+    if not 0 < value < 2:
+        raise SimulationError(f"{path}: vref {value:g} V is not a reference of this column")
+    return value
+
+
+def bench_reset(path):
+    """The bench pixel's reset level on the bus: 'reset_v=VALUE' on a .csparam line of the stimulus."""
+    found = []
+    with open(path) as handle:
+        for line in handle:
+            if line.lower().startswith(".csparam"):
+                found += re.findall(r"\breset_v\s*=\s*(\S+)", line)
+    if len(found) != 1:
+        raise SimulationError(f"{path}: {len(found)} reset_v values, one expected")
+    try:
+        value = spice_number(found[0])
+    except ValueError:
+        raise SimulationError(f"{path}: reset_v {found[0]!r} is not a number") from None
+    if not 0.5 < value < 1.5:
+        raise SimulationError(f"{path}: reset level {value:g} V is not a pixel's")
+    return value
 
 
 def includes(header, netlist, *project_files):
@@ -61,14 +109,14 @@ def reads(names_nodes_times):
 CAPACITOR_RESULTS = [f"c_bit{bit}" for bit in range(BITS)] + ["c_ped", "c_bank", "c_cref"]
 
 
-def capacitor_deck(header, netlist):
+def capacitor_deck(header, netlist, vref):
     """Bank and C_R by ac: each bit's capacitance, the pedestal group's, and each top plate's total."""
     bits = "\n".join(f"vb{bit} b{bit} 0 dc 0" for bit in range(BITS))
     return f"""* hodsar model: bank and reference capacitor by ac at {AC_HZ:g} Hz
 {includes(header, netlist)}
 vs_vdd vdd 0 {{vdd}}
 * plates to vref through their drivers; each top plate held by a 0 V source whose current is read
-vs_vref vref 0 dc {VREF} ac 0
+vs_vref vref 0 dc {vref:g} ac 0
 {bits}
 vped ped 0 dc 0
 vtop top 0 dc 0 ac 0
@@ -216,10 +264,22 @@ STROBE_PERIOD = 60e-9
 STROBE_HIGH = 20e-9
 STROBE_READ = 18e-9
 # charge meters: the current into each input, through 1 kOhm, into 0.1 pF that 1 GOhm discharges (1 Ohm
-# in its place took the transient seven times the iterations)
+# in its place took the transient seven times the iterations); the sense resistors are noiseless, as the
+# column's inputs have no resistor
 SENSE_OHM = 1e3
 METER_F = 1e-13
 METER_OHM = 1e9
+
+
+# The kit's mismatch is drawn for each device in the order of the netlist, so the bias cell and the
+# core come first in both the comparator and the sampling deck, right after the bench supplies: both
+# then draw the same comparator for a seed. Each deck's other devices follow them.
+COMPARATOR_FIRST = """* first: the bias cell and the core, so that they draw the same mismatch as in the sampling deck
+xbias ibias bias_en_k 0 tail vdd 0 bias
+xcore bus inp top phi_r clr_r phi_s clr_s tail 0 strobe_k q qb vdd vddh 0 core"""
+SAMPLING_FIRST = """* first: the bias cell and the core, so that they draw the same mismatch as in the comparator deck
+xbias ibias bias_en_k 0 tail vdd 0 bias
+xcore bus inp top phi_r_k clr_r_k phi_s_k clr_s_k tail 0 strobe_k q qb vdd vddh 0 core"""
 
 
 class Decision:
@@ -227,7 +287,8 @@ class Decision:
     (the operating point), top lowered by a small difference, then both inputs at a higher common mode,
     then back, with strobes for the offset's bisection."""
 
-    def __init__(self, common=COMMON_MODE):
+    def __init__(self, common):
+        self.common = common
         self.top, self.inp, self.reads = [(0, common)], [(0, common)], {}
         time = DECISION_SETTLE
         self.reads["decision"] = time - 1e-9
@@ -250,11 +311,10 @@ COMPARATOR_RESULTS = ["offset_lower", "offset_upper", "balance", "gain", "noise_
     f"q_{side}_{state}" for side in ("top", "inp") for state in ("decision", "difference", "common")]
 
 
-def comparator_deck(header, netlist, schedule=None):
+def comparator_deck(header, netlist, schedule, reset):
     """The core (samplers open, clears off), the bias cell and the kit cells around them as in the column,
     both inputs held through 1 kOhm by sources whose currents a charge meter integrates; the offset by
     bisection; .noise of the preamplifier in the decision state."""
-    schedule = schedule or Decision()
     first_read = schedule.strobes[0] + STROBE_READ
     charges = "\n".join(
         f"meas tran q_{side}_{state} find v(q_{side}) at={schedule.reads[state]:.6e}\n"
@@ -263,6 +323,7 @@ def comparator_deck(header, netlist, schedule=None):
         for side in ("top", "inp") for state in ("decision", "difference", "common"))
     return f"""* hodsar model: the comparator in the decision state: input capacitances, offset and noise
 {includes(header, netlist, "benches/bench_supplies.spice")}
+{COMPARATOR_FIRST}
 * samplers open, clears off, standard tail, enabled
 vphi_r phi_r 0 0
 vclr_r clr_r 0 0
@@ -271,22 +332,20 @@ vclr_s clr_s 0 0
 vbias_en bias_en 0 {{vdd}}
 xk_stb strobe_k strobe vdd 0 sg13g2_buf_1
 xk_ben bias_en_k bias_en vdd 0 sg13g2_buf_1
-xbias ibias bias_en_k 0 tail vdd 0 bias
-xcore bus inp top phi_r clr_r phi_s clr_s tail 0 strobe_k q qb vdd vddh 0 core
 xk_cmp cmp q vdd 0 sg13g2_buf_1
-vbus bus_s 0 {RESET_V}
+vbus bus_s 0 {reset:g}
 rbus bus_s bus 5k
 cbus bus 0 1p
 * input sources through 1 kOhm, whose current the meters integrate; the dc values are the decision state,
 * for the operating point and .noise; vdelta moves top in the bisection
-vtop top_s 0 dc {COMMON_MODE} ac 1 {pwl(schedule.top)}
+vtop top_s 0 dc {schedule.common:.6f} ac 1 {pwl(schedule.top)}
 vdelta top_d top_s dc 0
-rsense_top top_d top {SENSE_OHM:g}
+rsense_top top_d top {SENSE_OHM:g} noisy=0
 gq_top 0 q_top top_d top {1 / SENSE_OHM:g}
 cq_top q_top 0 {METER_F:g}
 rq_top q_top 0 {METER_OHM:g}
-vinp inp_s 0 dc {COMMON_MODE} {pwl(schedule.inp)}
-rsense_inp inp_s inp {SENSE_OHM:g}
+vinp inp_s 0 dc {schedule.common:.6f} {pwl(schedule.inp)}
+rsense_inp inp_s inp {SENSE_OHM:g} noisy=0
 gq_inp 0 q_inp inp_s inp {1 / SENSE_OHM:g}
 cq_inp q_inp 0 {METER_F:g}
 rq_inp q_inp 0 {METER_OHM:g}
@@ -392,42 +451,68 @@ def input_capacitances(values):
 
 # --- sampling: the column's own sequence at each signal level ----------------------------------
 
-# signal levels on the bus when S samples; a first conversion at the last level sets the history
+# signal levels on the bus when S samples, one conversion each, in this order
 SAMPLING_LEVELS = (0.35, 0.55, 0.75, 0.9, 1.0, 1.05)
+# the standard schedule in half-cycles from phi_r: S samples in the second, the bias comes on as S
+# opens, the pedestal and b9 at the fourth, each trial lasts two and is strobed in its second, done
+# when the last strobe falls
 HALF = 500e-9
 IDLE = 500e-9
-PLATE_DELAY = 100e-9
-DECISION_READ = 300e-9
-CONVERSION = IDLE + 2 * HALF + PLATE_DELAY + DECISION_READ
+SIGNAL_HALF = 1
+ENABLE_HALF = 2
+FIRST_TRIAL_HALF = 3
+# the transient's tolerances and largest step
+SAMPLING_OPTIONS = "reltol=5e-4 trtol=25 abstol=1e-10 vntol=1e-5"
+MAX_STEP = 40e-9
+# the decision is read, and the next trial set, this long after a strobe falls
+DECISION_DELAY = 1e-9
+READ_BEFORE = 1e-9
+# a level whose balance lies nearer an end of the bank's range than this fraction is shifted to half scale
+SHIFT_MARGIN = 0.05
 # the bank and C_R as one cap_cmim each, about their size
 EQUIVALENT_SIDE = "38.1u"
-# plate steps that bring the inputs near balance: inp gets the pedestal, top the signal less the
-# pedestal, both scaled for the comparator's load on each input and the kick it gives top
-NOMINAL_PEDESTAL = 0.028
-NOMINAL_KICK = 0.0065
-NOMINAL_LOAD = 1.07
 
 
 class Sampling:
-    """Source points and read times of the sampling deck: one conversion for each level, each the column's
-    own standard sequence: idle (both inputs cleared, bias off), R samples (the bus at the reset level),
-    the bus falls to the level, S samples, the bias comes on as S opens, then the plates step and the
-    decision state is read."""
+    """Source points, decision times and read times of the sampling deck: one conversion for each level,
+    each the column's own standard sequence. Idle (both inputs cleared, bias off), R samples (the bus at
+    the reset level), the bus falls to the level, S samples, the bias comes on as S opens, the pedestal
+    and b9 are set a half-cycle later, and the bits are tried by the deck's own decisions, as the
+    sequencer tries them; the latch is strobed at every trial. The decision state is read before the
+    last trial's strobe. Each conversion has the one before as its history; the first, the brightest
+    level and outside the code range, has none.
 
-    def __init__(self, levels=SAMPLING_LEVELS, reset=RESET_V):
-        self.levels = (levels[-1],) + tuple(levels)
+    BIT_STEPS (V, bit 0 first) and PEDESTAL_STEP are the plate steps on the equivalent capacitors that
+    move top and inp as the bank's bits and C_R's pedestal group move them in the column. A level whose
+    balance (Vr - Vs plus the pedestal) lies outside the middle of the bank's range, which the charge
+    tables' ends need, gets a shift of the top plate with b9 that brings it to half scale, so that the
+    state is read near balance at every level."""
+
+    def __init__(self, bit_steps, pedestal_step, reset, levels=SAMPLING_LEVELS):
+        self.bit_steps = np.asarray(bit_steps, dtype=float)
+        if self.bit_steps.shape != (BITS,) or not np.all(self.bit_steps > 0):
+            raise SimulationError("ten positive plate steps are needed for the sampling deck's trials")
+        if not 0 < pedestal_step < 0.1:
+            raise SimulationError(f"pedestal step {pedestal_step:g} V is not the column's")
+        self.pedestal_step, self.reset = float(pedestal_step), float(reset)
+        self.levels = tuple(levels)
+        full_scale = float(self.bit_steps.sum())
+        self.shifts = []
+        for level in self.levels:
+            balance = reset - level + self.pedestal_step
+            inside = SHIFT_MARGIN * full_scale <= balance <= (1 - SHIFT_MARGIN) * full_scale
+            self.shifts.append(0.0 if inside else round(balance - full_scale / 2, 3))
         self.bus, self.clear, self.reset_phase, self.signal_phase = [(0, reset)], [(0, "{vdd}")], [(0, 0)], [(0, 0)]
-        self.enable, self.top_plate, self.inp_plate = [(0, 0)], [(0, 0.0)], [(0, 0.0)]
-        self.reads, self.steps = [], []
-        inp_step = NOMINAL_PEDESTAL * NOMINAL_LOAD
+        self.enable, self.strobe = [(0, 0)], [(0, 0)]
+        self.plates, self.decisions, self.reads = [], [], []
+        time = 0.0
         for index, level in enumerate(self.levels):
-            start = index * CONVERSION
-            release = start + IDLE
-            reset_open = release + HALF
-            signal_open = reset_open + HALF
-            plates = signal_open + PLATE_DELAY
-            done = plates + DECISION_READ
-            top_step = (reset - level + NOMINAL_PEDESTAL + NOMINAL_KICK) * NOMINAL_LOAD
+            release = time + IDLE
+            reset_open = release + SIGNAL_HALF * HALF
+            signal_open = release + ENABLE_HALF * HALF
+            plates = release + FIRST_TRIAL_HALF * HALF
+            rises = [plates + (2 * trial + 1) * HALF for trial in range(BITS)]
+            done = rises[-1] + HALF
             fall = reset_open + 0.2 * HALF
             self.clear += [(release, "{vdd}"), (release + EDGE, 0), (done, 0), (done + EDGE, "{vdd}")]
             self.reset_phase += [(release, 0), (release + EDGE, "{vdd}"), (reset_open, "{vdd}"),
@@ -436,28 +521,67 @@ class Sampling:
                                   (signal_open + EDGE, 0)]
             self.bus += [(fall, reset), (fall + 5e-9, level), (done, level), (done + 5e-9, reset)]
             self.enable += [(signal_open, 0), (signal_open + EDGE, "{vdd}"), (done, "{vdd}"), (done + EDGE, 0)]
-            self.top_plate += [(plates, 0.0), (plates + 2e-9, top_step), (done, top_step), (done + 2e-9, 0.0)]
-            self.inp_plate += [(plates, 0.0), (plates + 2e-9, inp_step), (done, inp_step), (done + 2e-9, 0.0)]
-            if index:
-                self.reads.append((reset_open - 1e-9, signal_open - 1e-9, done - 1e-9))
-                self.steps.append((top_step, inp_step))
-        self.stop = len(self.levels) * CONVERSION
+            for rise in rises:
+                self.strobe += [(rise, 0), (rise + EDGE, "{vdd}"), (rise + HALF, "{vdd}"), (rise + HALF + EDGE, 0)]
+            self.plates.append(plates)
+            self.decisions.append([rise + HALF + DECISION_DELAY for rise in rises])
+            self.reads.append((reset_open - 1e-9, signal_open - 1e-9, rises[-1] - READ_BEFORE))
+            time = done + EDGE
+        self.stop = time + IDLE
+
+    def trial_plate(self, code, index):
+        """The top plate's step in the last trial of conversion INDEX, which gave CODE: its bits above
+        b0, b0 and the level's shift."""
+        trial = (int(code) & ~1) | 1
+        return self.shifts[index] + float(sum(self.bit_steps[bit] for bit in range(BITS) if trial >> bit & 1))
 
 
 SAMPLING_RESULTS = ["c_top_equivalent", "c_inp_equivalent"] + [
-    f"{name}{index}" for index in range(len(SAMPLING_LEVELS)) for name in ("reset", "signal", "top", "inp")]
+    f"{name}{index}" for index in range(len(SAMPLING_LEVELS))
+    for name in ("reset", "signal", "top", "inp", "plate", "code")]
 
 
-def sampling_deck(header, netlist, schedule=None):
+def sampling_control(schedule):
+    """The deck's successive approximation: at each decision it reads cmp, keeps or clears the bit, and
+    sets the next trial on the top plate's source; at done both plates return to gnd."""
+    lines = ["* the trials, the transient stopped at each plate event of the sequence",
+             f"stop when time > {schedule.plates[0] - 1e-9:.6e}",
+             f"tran 0.1n {schedule.stop:.6e} 0 {MAX_STEP * 1e9:g}n"]
+    steps = schedule.bit_steps
+    for index, (plates, decisions) in enumerate(zip(schedule.plates, schedule.decisions)):
+        lines += [f"* conversion {index} at {schedule.levels[index]} V, shifted by {schedule.shifts[index]} V",
+                  "let code = 0", f"let kept = {schedule.shifts[index]:.9e}",
+                  f"let trial = kept + {steps[BITS - 1]:.9e}", "alter vp_top dc = $&trial",
+                  f"alter vp_inp dc = {schedule.pedestal_step:.9e}"]
+        for position, decided in enumerate(decisions):
+            bit = BITS - 1 - position
+            lines += ["delete all", f"stop when time > {decided:.6e}", "resume",
+                      "let decision = v(cmp)[length(v(cmp)) - 1]"]
+            if bit == 0:
+                lines.append("let plate_read = trial")
+            lines += ["if decision > logic_high / 2", "  let kept = trial", f"  let code = code + {2 ** bit}", "end"]
+            lines.append(f"let trial = kept + {steps[bit - 1]:.9e}" if bit else "let trial = 0")
+            lines.append("alter vp_top dc = $&trial")
+        lines.append("alter vp_inp dc = 0")
+        lines += [f"echo \"{spice.RESULT} plate{index} $&plate_read\"",
+                  f"echo \"{spice.RESULT} code{index} $&code\""]
+        if index + 1 < len(schedule.plates):
+            lines += ["delete all", f"stop when time > {schedule.plates[index + 1] - 1e-9:.6e}", "resume"]
+    lines += ["delete all", "resume"]
+    return "\n".join(lines)
+
+
+def sampling_deck(header, netlist, schedule):
     """The core, the bias cell and kit buffers as in the column, between the pixel bench's bus and two
     cap_cmim about the size of the bank and C_R whose other plates sources step: one conversion of the
-    column's own sequence at each signal level, read in the decision state."""
-    schedule = schedule or Sampling()
-    measured = reads([item for index, (reset_at, signal_at, decision_at) in enumerate(schedule.reads)
+    column's own sequence at each signal level, its bits tried by the deck's own decisions, read before
+    the last trial's strobe."""
+    measured = reads([item for index, (reset_at, signal_at, read_at) in enumerate(schedule.reads)
                       for item in ((f"reset{index}", "bus", reset_at), (f"signal{index}", "bus", signal_at),
-                                   (f"top{index}", "top", decision_at), (f"inp{index}", "inp", decision_at))])
-    return f"""* hodsar model: the column's sampling and decision state at each signal level
+                                   (f"top{index}", "top", read_at), (f"inp{index}", "inp", read_at))])
+    return f"""* hodsar model: the column's sampling and decision state at each signal level, through its bit trials
 {includes(header, netlist, "benches/bench_supplies.spice")}
+{SAMPLING_FIRST}
 * bus: the pixel bench's 5 kOhm and 1 pF, at the reset level, then the signal once R has opened
 vbus bus_s 0 {pwl(schedule.bus)}
 rbus bus_s bus 5k
@@ -467,23 +591,25 @@ vclr clr 0 dc {{vdd}} {pwl(schedule.clear)}
 vphi_r phi_r 0 dc 0 {pwl(schedule.reset_phase)}
 vphi_s phi_s 0 dc 0 {pwl(schedule.signal_phase)}
 vbias_en bias_en 0 dc 0 {pwl(schedule.enable)}
+vstrobe strobe 0 dc 0 {pwl(schedule.strobe)}
 xk_clr clr_r_k clr vdd 0 sg13g2_buf_1
 xk_cls clr_s_k clr vdd 0 sg13g2_buf_1
 xk_phr phi_r_k phi_r vdd 0 sg13g2_buf_1
 xk_phs phi_s_k phi_s vdd 0 sg13g2_buf_1
 xk_ben bias_en_k bias_en vdd 0 sg13g2_buf_1
-xbias ibias bias_en_k 0 tail vdd 0 bias
-xcore bus inp top phi_r_k clr_r_k phi_s_k clr_s_k tail 0 0 q qb vdd vddh 0 core
+xk_stb strobe_k strobe vdd 0 sg13g2_buf_1
 xk_cmp cmp q vdd 0 sg13g2_buf_1
-* the bank and C_R as one cap_cmim each, their other plates stepped through 100 Ohm
+* the bank and C_R as one cap_cmim each, their other plates set by the trials through 100 Ohm
 xc_top top plate_top cap_cmim w={EQUIVALENT_SIDE} l={EQUIVALENT_SIDE} m=1
 xc_inp inp plate_inp cap_cmim w={EQUIVALENT_SIDE} l={EQUIVALENT_SIDE} m=1
 rp_top plate_top plate_top_s 100
 rp_inp plate_inp plate_inp_s 100
-vp_top plate_top_s 0 dc 0 ac 1 {pwl(schedule.top_plate)}
-vp_inp plate_inp_s 0 dc 0 ac 1 {pwl(schedule.inp_plate)}
-* reltol 1e-3 with trtol 25: the charges moved by 0.05 fC or less against reltol 1e-4, in 40 % of the time
-.option method=gear reltol=1e-3 trtol=25 klu
+vp_top plate_top_s 0 dc 0 ac 1
+vp_inp plate_inp_s 0 dc 0 ac 1
+.csparam logic_high={{vdd}}
+* reltol 5e-4, trtol 25, vntol 10 uV and 40 ns steps: every decision as at reltol 1e-4 and 10 ns, at a
+* third of the time; at reltol 1e-3 decisions went wrong by up to 8 mV at ff_hot
+.option method=gear {SAMPLING_OPTIONS} klu
 
 .control
 set numdgt=12
@@ -493,8 +619,8 @@ let c_top_equivalent = -imag(i(vp_top)) / (2 * pi * {AC_HZ:g})
 let c_inp_equivalent = -imag(i(vp_inp)) / (2 * pi * {AC_HZ:g})
 echo "{spice.RESULT} c_top_equivalent $&c_top_equivalent"
 echo "{spice.RESULT} c_inp_equivalent $&c_inp_equivalent"
-save v(bus) v(top) v(inp)
-tran 0.1n {schedule.stop:.6e} 0 10n
+save v(bus) v(top) v(inp) v(cmp)
+{sampling_control(schedule)}
 {measured}
 rusage time
 .endc
@@ -504,18 +630,44 @@ rusage time
 
 def sampled_charges(values, schedule):
     """For each conversion of the sampling deck: (Vr, Vs, inp, top, charge left on top, charge left on
-    inp), the charges being each capacitor's voltage less its share of the plate's step."""
+    inp), the charges being each capacitor's voltage less its plate's step in the last trial."""
     c_top, c_inp = values["c_top_equivalent"], values["c_inp_equivalent"]
     if not c_top > 0 or not c_inp > 0:
         raise SimulationError("an equivalent capacitor is not positive")
     rows = []
-    for index, (top_step, inp_step) in enumerate(schedule.steps):
+    for index in range(len(schedule.reads)):
         reset, signal = values[f"reset{index}"], values[f"signal{index}"]
-        top, inp = values[f"top{index}"], values[f"inp{index}"]
-        if abs(signal - schedule.levels[index + 1]) > 0.01 or abs(reset - RESET_V) > 0.01:
-            raise SimulationError(f"the bus did not settle at {schedule.levels[index + 1]} V in the sampling deck")
-        rows.append((reset, signal, inp, top, c_top * (top - signal - top_step), c_inp * (inp - reset - inp_step)))
+        top, inp, plate, code = (values[f"{name}{index}"] for name in ("top", "inp", "plate", "code"))
+        if abs(signal - schedule.levels[index]) > 0.01 or abs(reset - schedule.reset) > 0.01:
+            raise SimulationError(f"the bus did not settle at {schedule.levels[index]} V in the sampling deck")
+        if code != int(code) or not 0 <= code < 2 ** BITS:
+            raise SimulationError(f"the sampling deck's code {code:g} is not a code")
+        if abs(plate - schedule.trial_plate(code, index)) > 1e-6:
+            raise SimulationError(f"the sampling deck's last trial {plate:.6f} V is not that of its code {code:g} "
+                                  f"({schedule.trial_plate(code, index):.6f} V)")
+        rows.append((reset, signal, inp, top, c_top * (top - signal - plate),
+                     c_inp * (inp - reset - schedule.pedestal_step)))
     return np.array(rows)
+
+
+def balanced_charges(rows, common_mode, capacitances, offset):
+    """Q_T and Q_I of each sampling conversion, moved by the comparator's input capacitances from the
+    state read to the decision state at COMMON_MODE with the inputs balanced. The model then moves them
+    to inp - top = OFFSET, so each state read must lie within the steps that the capacitances were
+    measured with: its common mode within COMMON_STEP, its inp - top within DIFFERENCE_STEP of the offset."""
+    top_per_common, inp_per_common, top_per_difference, inp_per_difference = capacitances
+    signal, inp, top = rows[:, 1], rows[:, 2], rows[:, 3]
+    common, difference = (inp + top) / 2 - common_mode, inp - top
+    for level, moved_common, moved_difference in zip(signal, common, difference - offset):
+        if abs(moved_common) > COMMON_STEP or abs(moved_difference) > DIFFERENCE_STEP:
+            raise SimulationError(
+                f"the sampling state at {level:.3f} V lies {moved_common * 1e3:+.2f} mV in common mode and "
+                f"{moved_difference * 1e3:+.2f} mV in inp - top from the decision state, past the steps of "
+                f"{COMMON_STEP * 1e3:g} and {DIFFERENCE_STEP * 1e3:g} mV that the input capacitances were "
+                f"measured with")
+    top_charge = rows[:, 4] + top_per_common * common + top_per_difference * difference
+    inp_charge = rows[:, 5] + inp_per_common * common + inp_per_difference * difference
+    return top_charge, inp_charge
 
 
 # --- the column's own wire loads ----------------------------------------------------------------
@@ -564,42 +716,51 @@ def wire_loads(path, subckt="column_analog", nets=("top", "inp")):
 
 # --- all block runs ------------------------------------------------------------------------------
 
-def run_blocks(folder, header, netlist, temperature_c):
-    """Runs the four decks in FOLDER and returns the model's Parameters."""
-    def run(deck, name, expected):
-        return spice.results(spice.run(deck, name, folder), expected, f"{name}.log")
+def run_blocks(folder, header, netlist, temperature_c, run=spice.run, root=None):
+    """Runs the four decks in FOLDER and returns the model's Parameters. RUN(deck, name, folder) gives
+    a deck's log; ROOT holds the files that set the bench's values (the project's root)."""
+    root = root or spice.project_root()
 
-    values = run(capacitor_deck(header, netlist), "capacitors", CAPACITOR_RESULTS)
+    def simulate(deck, name, expected):
+        return spice.results(run(deck, name, folder), expected, f"{name}.log")
+
+    vref = bench_vref(os.path.join(root, SUPPLIES))
+    reset = bench_reset(os.path.join(root, STIMULUS))
+    wires = wire_loads(os.path.join(root, COLUMN))
+    c_top_wire, c_inp_wire = wires["top"], wires["inp"]
+
+    values = simulate(capacitor_deck(header, netlist, vref), "capacitors", CAPACITOR_RESULTS)
     bits, c_bank, c_cref, c_ped = capacitors(values)
-    wires = wire_loads(os.path.join(spice.project_root(), "spice", "column.spice"))
+    c_top, c_inp = c_bank + c_top_wire, c_cref + c_inp_wire
 
-    values = run(sampler_deck(header, netlist), "sampler", SAMPLER_RESULTS)
+    values = simulate(sampler_deck(header, netlist), "sampler", SAMPLER_RESULTS)
     sampler_levels, sampler_charge = sampler_charges(values)
     c_hold = values["c_hold"]
 
-    values = run(comparator_deck(header, netlist), "comparator", COMPARATOR_RESULTS)
+    # the trials move top and inp as the bank's bits and C_R's pedestal group do in the column
+    schedule = Sampling(vref * bits / c_top, vref * c_ped / c_inp, reset)
+    sampled = simulate(sampling_deck(header, netlist, schedule), "sampling", SAMPLING_RESULTS)
+    rows = sampled_charges(sampled, schedule)
+    signal, inp, top = rows[:, 1], rows[:, 2], rows[:, 3]
+    common_mode = round(float(np.mean((inp + top) / 2)), 6)
+
+    values = simulate(comparator_deck(header, netlist, Decision(common_mode), reset), "comparator",
+                      COMPARATOR_RESULTS)
     offset = comparator_offset(values)
     noise = preamplifier_noise(values)
-    gain = values["gain"]
-    top_per_common, inp_per_common, top_per_difference, inp_per_difference = input_capacitances(values)
+    capacitances = input_capacitances(values)
+    top_charge, inp_charge = balanced_charges(rows, common_mode, capacitances, offset)
+    top_per_common, inp_per_common, top_per_difference, inp_per_difference = capacitances
 
-    schedule = Sampling()
-    values = run(sampling_deck(header, netlist, schedule), "sampling", SAMPLING_RESULTS)
-    rows = sampled_charges(values, schedule)
-    signal, inp, top = rows[:, 1], rows[:, 2], rows[:, 3]
-    # each conversion's decision state, moved to the common mode and balance
-    common, difference = (inp + top) / 2 - COMMON_MODE, inp - top
-    top_charge = rows[:, 4] + top_per_common * common + top_per_difference * difference
-    inp_charge = rows[:, 5] + inp_per_common * common + inp_per_difference * difference
-
+    count = len(schedule.reads)
     return Parameters(
-        vref=VREF, c_bits=bits, c_top=c_bank + wires["top"], c_inp=c_cref + wires["inp"], c_ped=c_ped,
-        signal_levels=signal, top_charge=top_charge, inp_charge=inp_charge, common_mode=COMMON_MODE,
+        vref=vref, c_bits=bits, c_top=c_top, c_inp=c_inp, c_ped=c_ped,
+        signal_levels=signal, top_charge=top_charge, inp_charge=inp_charge, common_mode=common_mode,
         top_per_common=top_per_common, inp_per_common=inp_per_common,
         top_per_difference=top_per_difference, inp_per_difference=inp_per_difference,
         offset=offset, noise=noise, temperature=temperature_c + 273.15,
         sampler_levels=sampler_levels, sampler_charge=sampler_charge,
-        notes={"gain": gain, "c_hold": c_hold, "wire_top": wires["top"], "wire_inp": wires["inp"],
-               "c_top_equivalent": values["c_top_equivalent"], "c_inp_equivalent": values["c_inp_equivalent"],
-               "sampled_difference": difference.tolist()})
-
+        notes={"gain": values["gain"], "c_hold": c_hold, "wire_top": c_top_wire, "wire_inp": c_inp_wire,
+               "reset": reset, "c_top_equivalent": sampled["c_top_equivalent"],
+               "c_inp_equivalent": sampled["c_inp_equivalent"], "sampled_difference": (inp - top).tolist(),
+               "sampling_codes": [int(sampled[f"code{index}"]) for index in range(count)]})

@@ -174,6 +174,19 @@ def codes(parameters, reset, signal):
     return sar_code(parameters.effective_input(reset, signal), parameters.weights)
 
 
+def positions(parameters, reset, signal):
+    """The real-valued code of conversions whose samples were Vr = RESET and Vs = SIGNAL: the code, plus
+    how far the effective input lies across that code's width between its two transitions (the end
+    codes take the mean width). Its integer part is the code."""
+    target = np.atleast_1d(np.asarray(parameters.effective_input(reset, signal), dtype=float))
+    threshold = transitions(parameters.weights)
+    width = (threshold[-1] - threshold[0]) / (threshold.size - 1)
+    edges = np.concatenate(([threshold[0] - width], threshold, [threshold[-1] + width]))
+    code = np.searchsorted(threshold, target, side="right")
+    lower, upper = edges[code], edges[code + 1]
+    return code + (target - lower) / (upper - lower)
+
+
 def input_transitions(parameters, reset, points=20001):
     """Vr - Vs at each code transition 1..1023, the reset level held at RESET."""
     signal = np.linspace(parameters.signal_levels[0], parameters.signal_levels[-1], points)

@@ -214,19 +214,42 @@ def test_input_capacitances_known_answer():
     np.testing.assert_allclose(blocks.input_capacitances(values), [100e-15, 100e-15, -150e-15, 150e-15])
 
 
+def sampling_schedule():
+    bits = np.array(BINARY) * UNIT
+    return blocks.Sampling(VREF * bits / (1024 * UNIT), VREF * 48 / 1024, RESET)
+
+
 def test_sampled_charges_known_answer():
-    schedule = blocks.Sampling()
+    schedule = sampling_schedule()
     values = {"c_top_equivalent": 2e-12, "c_inp_equivalent": 2e-12}
-    for index, level in enumerate(blocks.SAMPLING_LEVELS):
-        top_step, inp_step = schedule.steps[index]
-        values.update({f"reset{index}": 0.95, f"signal{index}": level,
-                       f"top{index}": level + top_step + 0.002, f"inp{index}": 0.95 + inp_step - 0.001})
+    for index, level in enumerate(schedule.levels):
+        plate = schedule.trial_plate(300, index)
+        values.update({f"reset{index}": 0.95, f"signal{index}": level, f"code{index}": 300, f"plate{index}": plate,
+                       f"top{index}": level + plate + 0.002, f"inp{index}": 0.95 + PEDESTAL - 0.001})
     rows = blocks.sampled_charges(values, schedule)
     np.testing.assert_allclose(rows[:, 4], 4e-15)
     np.testing.assert_allclose(rows[:, 5], -2e-15)
-    values["signal3"] = 0.3
-    with pytest.raises(SimulationError):
-        blocks.sampled_charges(values, schedule)
+    for change in ({"signal3": 0.3}, {"plate2": values["plate2"] + 1e-4}, {"code1": 300.5}):
+        with pytest.raises(SimulationError):
+            blocks.sampled_charges({**values, **change}, schedule)
+
+
+def test_sampling_trials_follow_the_columns_schedule():
+    schedule = sampling_schedule()
+    half = blocks.HALF
+    for plates, decisions, (reset_at, signal_at, read_at) in zip(schedule.plates, schedule.decisions, schedule.reads):
+        release = plates - 3 * half
+        assert reset_at == pytest.approx(release + half - 1e-9) and signal_at == pytest.approx(release + 2 * half - 1e-9)
+        # a decision as each strobe falls, in the second half of every 1 us trial; the state read just
+        # before the last strobe, b0's, a half-cycle after its plate moved
+        np.testing.assert_allclose(np.diff(decisions), 2 * half)
+        assert decisions[0] == pytest.approx(plates + 2 * half + blocks.DECISION_DELAY)
+        assert read_at == pytest.approx(plates + 19 * half - blocks.READ_BEFORE)
+    # levels outside the middle of the range are shifted to half scale, the others are not
+    assert schedule.shifts[0] > 0 and schedule.shifts[-1] < 0 and schedule.shifts[2] == 0
+    control = blocks.sampling_control(schedule)
+    assert control.count("stop when time >") == len(schedule.levels) * 11
+    assert control.count("alter vp_top dc") == len(schedule.levels) * 11
 
 
 def test_wire_loads_of_one_subcircuit(tmp_path):
@@ -246,8 +269,9 @@ def test_the_columns_own_wire_load_on_top_is_read():
 
 
 def test_decks_include_header_and_cells():
-    for deck in (blocks.capacitor_deck("H.spice", "N.spice"), blocks.sampler_deck("H.spice", "N.spice"),
-                 blocks.comparator_deck("H.spice", "N.spice"), blocks.sampling_deck("H.spice", "N.spice")):
+    for deck in (blocks.capacitor_deck("H.spice", "N.spice", VREF), blocks.sampler_deck("H.spice", "N.spice"),
+                 blocks.comparator_deck("H.spice", "N.spice", blocks.Decision(0.9765), RESET),
+                 blocks.sampling_deck("H.spice", "N.spice", sampling_schedule())):
         assert deck.startswith("* hodsar model")
         assert ".include H.spice\n.include N.spice\n" in deck
         assert "=" not in "".join(line for line in deck.splitlines() if line.startswith("echo"))
@@ -267,7 +291,8 @@ def test_parameters_survive_the_log(tmp_path, capsys):
     np.testing.assert_allclose(dnl, expected_dnl)
     np.testing.assert_allclose(inl, expected_inl)
     for line in log.read_text().splitlines():
-        assert "=" not in line or line.split(" = ")[0] in ("dnl_lsb", "inl_lsb", "lsb_mv", "offset_mv", "noise_lsb")
+        assert "=" not in line or line.split(" = ")[0] in ("dnl_lsb", "inl_lsb", "lsb_mv", "offset_mv",
+                                                           "noise_estimate_lsb")
 
 
 def test_log_without_parameters_fails(tmp_path):
@@ -341,3 +366,268 @@ def test_bench_without_the_sign_offs_files_exits_non_zero(tmp_path):
     completed = subprocess.run([sys.executable, "-m", "model", "agree"], cwd=spice.project_root(),
                                env=environment, capture_output=True, text=True)
     assert completed.returncode != 0
+
+
+# --- the comparator's terms and the block runs' assembly, by known answers ------------------------
+
+def loaded_column(**changes):
+    """A column with unequal, non-zero comparator input capacitances, charges and offset."""
+    fields = dict(top_charge=[-60e-15, -30e-15, -10e-15], inp_charge=[-3e-15, -3.2e-15, -3.5e-15],
+                  common_mode=0.97, top_per_common=80e-15, inp_per_common=95e-15,
+                  top_per_difference=-140e-15, inp_per_difference=150e-15, offset=0.8e-3)
+    fields.update(changes)
+    return column(**fields)
+
+
+def solve_decision(parameters, reset, signal, weight):
+    """(inp, top) from the two charge equations, solved together: with W = vref sum(c_k C_k),
+    C_I (inp - Vr) = vref C_ped + Q_I - a_I (cm - cm0) - b_I (inp - top)
+    C_T (top - Vs) = W + Q_T - a_T (cm - cm0) - b_T (inp - top), cm = (inp + top) / 2."""
+    p = parameters
+    matrix = np.array([[p.c_inp + p.inp_per_common / 2 + p.inp_per_difference,
+                        p.inp_per_common / 2 - p.inp_per_difference],
+                       [p.top_per_common / 2 + p.top_per_difference,
+                        p.c_top + p.top_per_common / 2 - p.top_per_difference]])
+    right = np.array([p.c_inp * reset + p.vref * p.c_ped + p.inp_sampled(signal) + p.inp_per_common * p.common_mode,
+                      p.c_top * signal + weight + p.top_sampled(signal) + p.top_per_common * p.common_mode])
+    return np.linalg.solve(matrix, right)
+
+
+@pytest.mark.parametrize("signal", [0.45, 0.62, 0.9])
+def test_effective_input_is_the_two_by_two_charge_solve(signal):
+    # the weight at which the solved inputs sit at inp - top = offset is the trial code's threshold:
+    # the model's u must equal it over C_T
+    parameters = loaded_column()
+    differences = []
+    for weight in (0.1e-12, 0.2e-12):
+        inp, top = solve_decision(parameters, RESET, signal, weight)
+        differences.append(inp - top - parameters.offset)
+    threshold = 0.1e-12 - differences[0] * 0.1e-12 / (differences[1] - differences[0])
+    assert parameters.effective_input(RESET, signal) == pytest.approx(threshold / parameters.c_top, abs=1e-9)
+    inp, top = parameters.decision_inputs(RESET, signal)
+    solved = solve_decision(parameters, RESET, signal, threshold)
+    np.testing.assert_allclose([inp, top], solved, atol=1e-9)
+
+
+def test_comparator_terms_move_the_effective_input_their_way():
+    # each term alone, against the column without it: known shifts of u in volts
+    signal, plain = 0.62, column(common_mode=0.97).effective_input(RESET, 0.62)
+    inp0 = (1024 * UNIT * RESET + VREF * 48 * UNIT) / (1024 * UNIT)
+    # offset alone: u falls by the offset
+    assert column(offset=0.8e-3).effective_input(RESET, signal) - plain == pytest.approx(-0.8e-3, abs=1e-12)
+    # top's capacitance with inp - top alone: charge b_T * offset leaves top, u rises by b_T offset / C_T
+    moved = column(offset=0.8e-3, top_per_difference=-140e-15).effective_input(RESET, signal)
+    assert moved - (plain - 0.8e-3) == pytest.approx(-140e-15 * 0.8e-3 / (1024 * UNIT), rel=1e-6)
+    # top's capacitance with the common mode alone, the decision state (at inp0, balanced) 10 mV above cm0
+    moved = column(common_mode=inp0 - 0.01, top_per_common=80e-15).effective_input(RESET, signal)
+    assert moved - plain == pytest.approx(80e-15 * 0.01 / (1024 * UNIT), rel=1e-6)
+    # inp's capacitance with the common mode: inp settles below its sample, closer to cm0
+    moved = column(common_mode=inp0 - 0.01, inp_per_common=95e-15).effective_input(RESET, signal)
+    assert moved - plain == pytest.approx(-95e-15 * 0.01 / (1024 * UNIT + 95e-15), rel=1e-6)
+    # inp's capacitance with inp - top: b_I offset leaves inp
+    moved = column(offset=0.8e-3, inp_per_difference=150e-15).effective_input(RESET, signal)
+    assert moved - (plain - 0.8e-3) == pytest.approx(-150e-15 * 0.8e-3 / (1024 * UNIT), rel=1e-6)
+
+
+def test_bowed_transitions_use_the_best_fit_lsb():
+    # levels = a line plus a cubic orthogonal to 1 and k: the best-fit line is that line, while the
+    # end points give another slope; INL is the cubic over the slope, DNL its steps
+    index = np.arange(1, 1024, dtype=float)
+    x = index - index.mean()
+    cubic = x ** 3 - x * np.sum(x ** 4) / np.sum(x ** 2)
+    slope, bow = 0.55e-3, 0.5 / np.max(np.abs(cubic))
+    levels = 0.02 + slope * index + slope * bow * cubic
+    dnl, inl = equations.linearity_of_transitions(levels)
+    np.testing.assert_allclose(inl, bow * cubic, atol=1e-9)
+    np.testing.assert_allclose(dnl, np.diff(bow * cubic), atol=1e-9)
+    assert np.max(np.abs(inl)) == pytest.approx(0.5, rel=1e-6)
+    end_point = (levels[-1] - levels[0]) / (levels.size - 1)
+    assert abs(end_point / slope - 1) > 5e-4
+
+
+CASES = os.path.join(os.path.dirname(__file__), "cases", "model")
+
+
+def canned_run(changes=None):
+    """A block runner that returns the canned logs of tests/cases/model, with some values changed."""
+    def run(deck, name, folder):
+        assert deck.startswith("* hodsar model") and ".include H.spice\n.include N.spice\n" in deck
+        with open(os.path.join(CASES, f"{name}.txt")) as handle:
+            text = handle.read()
+        for key, value in (changes or {}).items():
+            text = "\n".join(f"model_result {key} {value}" if line.split()[1:2] == [key] else line
+                             for line in text.splitlines()) + "\n"
+        return text
+    return run
+
+
+def canned(name):
+    with open(os.path.join(CASES, f"{name}.txt")) as handle:
+        return spice.results(handle.read(), [])
+
+
+def test_block_runs_assembled_from_canned_logs(tmp_path):
+    parameters = blocks.run_blocks(str(tmp_path), "H.spice", "N.spice", 27.0, run=canned_run())
+    wire = blocks.wire_loads(os.path.join(spice.project_root(), "spice", "column.spice"))
+    assert wire["top"] > 0 and wire["inp"] == 0
+    # vref from the bench's supplies; the top plate's wire load added to the bank
+    assert parameters.vref == 0.6
+    assert parameters.c_top == pytest.approx(1024 * 2.13e-15 + wire["top"], rel=1e-12)
+    assert parameters.c_inp == pytest.approx(1024 * 2.13e-15, rel=1e-12)
+    # the comparator's offset (+0.4 mV, its sign kept) and capacitances from the canned charges
+    assert parameters.offset == pytest.approx(0.4e-3, rel=1e-9)
+    np.testing.assert_allclose([parameters.top_per_common, parameters.inp_per_common, parameters.top_per_difference,
+                                parameters.inp_per_difference], [80e-15, 95e-15, -140e-15, 150e-15], rtol=1e-6)
+    assert parameters.noise == pytest.approx(1e-3 / 14, rel=1e-9)
+    # the decision states sit about 0.9765 V, their mean the comparator's common mode
+    assert parameters.common_mode == pytest.approx(0.9765, abs=1e-9)
+    # each state's charge, moved to that common mode and balance: Q + a (cm - cm0) + b (inp - top)
+    sampled = canned("sampling")
+    pedestal = 0.6 * 48 / 1024
+    for index in range(6):
+        top, inp = sampled[f"top{index}"], sampled[f"inp{index}"]
+        signal, plate = sampled[f"signal{index}"], sampled[f"plate{index}"]
+        common, difference = (top + inp) / 2 - 0.9765, inp - top
+        assert common == pytest.approx(0.001 * (index - 2.5), abs=1e-9)
+        expected_top = 2.2e-12 * (top - signal - plate) + 80e-15 * common - 140e-15 * difference
+        expected_inp = 2.19e-12 * (inp - 0.95 - pedestal) + 95e-15 * common + 150e-15 * difference
+        assert parameters.top_charge[index] == pytest.approx(expected_top, abs=1e-21)
+        assert parameters.inp_charge[index] == pytest.approx(expected_inp, abs=1e-21)
+    np.testing.assert_allclose(parameters.signal_levels, blocks.SAMPLING_LEVELS)
+
+
+@pytest.mark.parametrize("changes", [
+    {"top2": 0.9765 - 0.0004 - 0.0035},      # inp - top 3.5 mV past the offset
+    {"top4": 0.95, "inp4": 0.95},            # common mode 26 mV below the decision state's
+    {"code3": 148},                          # a code whose last trial is not the plate read
+    {"offset_upper": 0.0025},                # offset at the edge of the bisection's window
+])
+def test_block_runs_refuse_a_state_past_their_steps(tmp_path, changes):
+    with pytest.raises(SimulationError):
+        blocks.run_blocks(str(tmp_path), "H.spice", "N.spice", 27.0, run=canned_run(changes))
+
+
+def test_leftover_past_the_step_fails():
+    capacitances = (80e-15, 95e-15, -140e-15, 150e-15)
+    rows = np.array([[0.95, 0.6, 0.9770, 0.9760, -50e-15, -3e-15]])
+    top, inp = blocks.balanced_charges(rows, 0.9765, capacitances, 0.4e-3)
+    assert top[0] == pytest.approx(-50e-15 + 80e-15 * 0 - 140e-15 * 1e-3, abs=1e-21)
+    for offset in (-2.1e-3, 4.1e-3):
+        with pytest.raises(SimulationError):
+            blocks.balanced_charges(rows, 0.9765, capacitances, offset)
+    with pytest.raises(SimulationError):
+        blocks.balanced_charges(rows, 0.9765 + blocks.COMMON_STEP + 1e-3, capacitances, 0.4e-3)
+
+
+# --- bench values from the files that set them --------------------------------------------------
+
+def test_bench_values_are_read_from_their_files(tmp_path):
+    root = spice.project_root()
+    assert blocks.bench_vref(os.path.join(root, blocks.SUPPLIES)) == 0.6
+    assert blocks.bench_reset(os.path.join(root, blocks.STIMULUS)) == 0.95
+    supplies = tmp_path / "supplies.spice"
+    supplies.write_text("* s\nvs_vref vref_s 0 550m\nrs_vref vref_s vref 100\n")
+    assert blocks.bench_vref(str(supplies)) == pytest.approx(0.55)
+    stimulus = tmp_path / "stim.spice"
+    stimulus.write_text(".csparam gate=2 reset_v=0.97 other=1\n")
+    assert blocks.bench_reset(str(stimulus)) == pytest.approx(0.97)
+    for text in ("* no reference\n", "vs_vref vref_s 0 abc\n", "vs_vref vref_s 0 0.6\nvs_vref x 0 0.6\n"):
+        supplies.write_text(text)
+        with pytest.raises(SimulationError):
+            blocks.bench_vref(str(supplies))
+    for text in (".csparam gate=2\n", ".csparam reset_v=x\n"):
+        stimulus.write_text(text)
+        with pytest.raises(SimulationError):
+            blocks.bench_reset(str(stimulus))
+
+
+def test_comparator_deck_senses_without_noise():
+    deck = blocks.comparator_deck("H.spice", "N.spice", blocks.Decision(0.9765), RESET)
+    senses = [line for line in deck.splitlines() if line.startswith("rsense")]
+    assert len(senses) == 2 and all(line.endswith("noisy=0") for line in senses)
+    assert "vtop top_s 0 dc 0.976500" in deck
+
+
+# --- agreement ----------------------------------------------------------------------------------
+
+def test_positions_known_answer():
+    parameters = column()
+    # the ideal column: code c spans c to c + 1 steps above the pedestal's zero, so an input half a step
+    # into a code sits at c + 0.5, and a quarter step at c + 0.25
+    for code, fraction in ((1, 0.5), (100, 0.25), (511, 0.75), (1022, 0.5)):
+        signal = RESET - ((code + fraction) * STEP - PEDESTAL)
+        assert equations.positions(parameters, RESET, signal)[0] == pytest.approx(code + fraction, abs=1e-6)
+    below = RESET - (-0.5 * STEP - PEDESTAL)
+    assert equations.positions(parameters, RESET, below)[0] == pytest.approx(-0.5, abs=1e-6)
+
+
+def test_residuals_outside_the_transistor_code_either_way():
+    np.testing.assert_allclose(bench.residuals([10.2, 10.99, 12.3, 8.6], [10, 10, 11, 9]), [0, 0, 0.3, -0.4],
+                               atol=1e-12)
+    with pytest.raises(SimulationError):
+        bench.residuals([1.0, 2.0], [1])
+
+
+def test_agreement_figures_known_answer():
+    parameters = column()
+    positions = np.array([60.3, 971.2, 190.9, 842.5])
+    signals = RESET - (positions * STEP - PEDESTAL)
+    figures, details = bench.agreement(parameters, np.full(4, RESET), signals, [60, 970, 190, 843])
+    np.testing.assert_array_equal(details["model_codes"], [60, 971, 190, 842])
+    assert figures["max_code_diff_lsb"] == 1
+    assert figures["mean_code_diff_lsb"] == pytest.approx(0.0)
+    # 971.2 lies 0.2 above 970's width, 842.5 lies 0.5 below 843's
+    np.testing.assert_allclose(details["residuals"], [0, 0.2, 0, -0.5], atol=1e-6)
+    assert figures["residual_lsb"] == pytest.approx(0.5, abs=1e-6)
+    assert figures["position_mean_lsb"] == pytest.approx(np.mean(positions - [60.5, 970.5, 190.5, 843.5]), abs=1e-6)
+
+
+def agree_environment(monkeypatch, folder):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_HEADER", "H.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "N.spice")
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+
+
+def test_agree_reads_a_waveform_its_run_wrote(tmp_path, monkeypatch, capsys):
+    agree_environment(monkeypatch, tmp_path)
+    codes = ideal_codes(LEVELS)
+
+    def run(deck, name, folder, timeout=None):
+        write_waves(os.path.join(folder, "column.dat"), column_run(codes, LEVELS))
+        return ""
+
+    parameters = column()
+    bench.agree(parameters, run=run)
+    out = capsys.readouterr().out
+    for name in ("max_code_diff_lsb", "mean_code_diff_lsb", "residual_lsb", "position_mean_lsb"):
+        assert f"\n{name} = " in out
+    # every figure after every other line
+    lines = out.splitlines()
+    first = min(index for index, line in enumerate(lines) if " = " in line)
+    assert all(" = " in line for line in lines[first:])
+
+
+def test_agree_refuses_a_stale_waveform(tmp_path, monkeypatch, capsys):
+    agree_environment(monkeypatch, tmp_path)
+    write_waves(tmp_path / "column.dat", column_run(ideal_codes(LEVELS), LEVELS))
+
+    def run(deck, name, folder, timeout=None):
+        return ""
+
+    with pytest.raises(SimulationError):
+        bench.agree(column(), run=run)
+    assert " = " not in capsys.readouterr().out
+    # an old file left where the run writes it is also refused by its time
+    path = tmp_path / "old.dat"
+    path.write_text("time\n")
+    os.utime(path, (1e9, 1e9))
+    with pytest.raises(SimulationError):
+        bench.fresh_waveform(str(path), 2e9)
+
+
+def test_linearity_prints_no_figure_when_one_cannot_be_computed(capsys):
+    parameters = column(noise=float("nan"))
+    with pytest.raises(SimulationError):
+        bench.linearity(parameters)
+    assert " = " not in capsys.readouterr().out
