@@ -256,13 +256,20 @@ def sampler_charges(values, levels=SAMPLER_LEVELS):
 
 DECISION_SETTLE = 300e-9
 DECISION_HOLD = 150e-9
-# offset: bisection about the preamplifier's balance, one strobe every 60 ns. With 13 ns of reset
-# between 7 ns strobes, the bisection landed up to 1 mV off, in the direction of the last decisions.
-OFFSET_WINDOW = 0.002
-OFFSET_STEPS = 7
-STROBE_PERIOD = 60e-9
-STROBE_HIGH = 20e-9
-STROBE_READ = 18e-9
+# offset: bisection about the preamplifier's balance, one strobe every 120 ns, 60 ns high. With 13 ns
+# of reset between 7 ns strobes, the bisection landed up to 1 mV off, in the direction of the last
+# decisions; with 40 ns between 20 ns strobes still up to 1 mV, and with 60 ns between 60 ns strobes
+# 0.1 mV, as with the column's own 500 ns. The first strobe after the operating point decides wrong
+# (1 at 3 mV below the offset, 0 at 3 mV above, ff_hot), so the bisection follows two warm-up strobes.
+# The window reaches 20 mV each side of the balance, that sample's own: the column's offsets spread by
+# 2.5 mV sigma about means of -4.8 mV (standard) and +8.5 mV (fast), and the latch puts the flip up to
+# 3.2 mV from the preamplifier's balance (ff_hot). Eleven steps end on an interval of 20 uV.
+OFFSET_WINDOW = 0.02
+OFFSET_STEPS = 11
+WARM_UP_STROBES = 2
+STROBE_PERIOD = 120e-9
+STROBE_HIGH = 60e-9
+STROBE_READ = 58e-9
 # charge meters: the current into each input, through 1 kOhm, into 0.1 pF that 1 GOhm discharges (1 Ohm
 # in its place took the transient seven times the iterations); the sense resistors are noiseless, as the
 # column's inputs have no resistor
@@ -299,7 +306,8 @@ class Decision:
             self.inp += [(time, self.inp[-1][1]), (time + 2e-9, inp)]
             time += DECISION_HOLD
             self.reads[name] = time - 1e-9
-        self.strobes = [time + index * STROBE_PERIOD for index in range(OFFSET_STEPS)]
+        # warm-up strobes at the balance, then one strobe for each step of the bisection
+        self.strobes = [time + index * STROBE_PERIOD for index in range(WARM_UP_STROBES + OFFSET_STEPS)]
         self.strobe = [(0, 0)]
         for start in self.strobes:
             self.strobe += [(start, 0), (start + EDGE, "{vdd}"), (start + STROBE_HIGH, "{vdd}"),
@@ -315,7 +323,7 @@ def comparator_deck(header, netlist, schedule, reset):
     """The core (samplers open, clears off), the bias cell and the kit cells around them as in the column,
     both inputs held through 1 kOhm by sources whose currents a charge meter integrates; the offset by
     bisection; .noise of the preamplifier in the decision state."""
-    first_read = schedule.strobes[0] + STROBE_READ
+    first_read = schedule.strobes[WARM_UP_STROBES] + STROBE_READ
     charges = "\n".join(
         f"meas tran q_{side}_{state} find v(q_{side}) at={schedule.reads[state]:.6e}\n"
         f"let q_{side}_{state} = (q_{side}_{state} - v(q_{side})[0]) * {METER_F:g}\n"
@@ -374,8 +382,9 @@ set gain = "$&gain"
 let delta_now = 0 - balance
 alter vdelta dc = $&delta_now
 
-* bisection: q = 1 (keep the bit) when inp - top is above the offset. Each decision is read while the
-* strobe is high, then top moves for the next one.
+* the warm-up strobes at the balance, whose decisions are not read; then the bisection: q = 1 (keep the
+* bit) when inp - top is above the offset. Each decision is read while the strobe is high, then top
+* moves for the next one.
 let step = 0
 let read_at = {first_read:.6e}
 delete all
@@ -462,7 +471,7 @@ SIGNAL_HALF = 1
 ENABLE_HALF = 2
 FIRST_TRIAL_HALF = 3
 # the transient's tolerances and largest step
-SAMPLING_OPTIONS = "reltol=5e-4 trtol=25 abstol=1e-10 vntol=1e-5"
+SAMPLING_OPTIONS = "reltol=2e-4 trtol=25 abstol=1e-10 vntol=1e-5"
 MAX_STEP = 40e-9
 # the decision is read, and the next trial set, this long after a strobe falls
 DECISION_DELAY = 1e-9
@@ -536,33 +545,53 @@ class Sampling:
         return self.shifts[index] + float(sum(self.bit_steps[bit] for bit in range(BITS) if trial >> bit & 1))
 
 
+# the levels of the run with the column's own bank and C_R: those that need no shift of the top plate
+CALIBRATION_LEVELS = (0.55, 0.75, 0.9)
+CELL_RESULTS = [f"{name}{index}" for index in range(len(CALIBRATION_LEVELS))
+                for name in ("reset", "signal", "top", "inp", "plate", "code", "vref")]
+
 SAMPLING_RESULTS = ["c_top_equivalent", "c_inp_equivalent"] + [
     f"{name}{index}" for index in range(len(SAMPLING_LEVELS))
     for name in ("reset", "signal", "top", "inp", "plate", "code")]
 
 
-def sampling_control(schedule):
+def sampling_control(schedule, cells=False):
     """The deck's successive approximation: at each decision it reads cmp, keeps or clears the bit, and
-    sets the next trial on the top plate's source; at done both plates return to gnd."""
+    sets the next trial, on the top plate's source of the equivalent capacitor or, with CELLS, on the
+    bank's bit lines; at done both plates return to gnd."""
     lines = ["* the trials, the transient stopped at each plate event of the sequence",
              f"stop when time > {schedule.plates[0] - 1e-9:.6e}",
              f"tran 0.1n {schedule.stop:.6e} 0 {MAX_STEP * 1e9:g}n"]
     steps = schedule.bit_steps
     for index, (plates, decisions) in enumerate(zip(schedule.plates, schedule.decisions)):
-        lines += [f"* conversion {index} at {schedule.levels[index]} V, shifted by {schedule.shifts[index]} V",
-                  "let code = 0", f"let kept = {schedule.shifts[index]:.9e}",
-                  f"let trial = kept + {steps[BITS - 1]:.9e}", "alter vp_top dc = $&trial",
-                  f"alter vp_inp dc = {schedule.pedestal_step:.9e}"]
+        lines.append(f"* conversion {index} at {schedule.levels[index]} V, shifted by {schedule.shifts[index]} V")
+        if cells:
+            if schedule.shifts[index]:
+                raise SimulationError(f"the level {schedule.levels[index]} V needs a shift of the top plate, "
+                                      f"which the bank's own bits cannot make")
+            lines += ["let code = 0", f"alter vb{BITS - 1} dc = $&logic_high", "alter vped dc = $&logic_high"]
+        else:
+            lines += ["let code = 0", f"let kept = {schedule.shifts[index]:.9e}",
+                      f"let trial = kept + {steps[BITS - 1]:.9e}", "alter vp_top dc = $&trial",
+                      f"alter vp_inp dc = {schedule.pedestal_step:.9e}"]
         for position, decided in enumerate(decisions):
             bit = BITS - 1 - position
             lines += ["delete all", f"stop when time > {decided:.6e}", "resume",
                       "let decision = v(cmp)[length(v(cmp)) - 1]"]
+            if cells:
+                if bit == 0:
+                    lines.append("let plate_read = code + 1")
+                lines += ["if decision > logic_high / 2", f"  let code = code + {2 ** bit}", "else",
+                          f"  alter vb{bit} dc = 0", "end"]
+                lines.append(f"alter vb{bit - 1} dc = $&logic_high" if bit else
+                             "\n".join(f"alter vb{other} dc = 0" for other in range(BITS)))
+                continue
             if bit == 0:
                 lines.append("let plate_read = trial")
             lines += ["if decision > logic_high / 2", "  let kept = trial", f"  let code = code + {2 ** bit}", "end"]
             lines.append(f"let trial = kept + {steps[bit - 1]:.9e}" if bit else "let trial = 0")
             lines.append("alter vp_top dc = $&trial")
-        lines.append("alter vp_inp dc = 0")
+        lines.append("alter vped dc = 0" if cells else "alter vp_inp dc = 0")
         lines += [f"echo \"{spice.RESULT} plate{index} $&plate_read\"",
                   f"echo \"{spice.RESULT} code{index} $&code\""]
         if index + 1 < len(schedule.plates):
@@ -571,14 +600,42 @@ def sampling_control(schedule):
     return "\n".join(lines)
 
 
-def sampling_deck(header, netlist, schedule):
+def sampling_deck(header, netlist, schedule, wires=None):
     """The core, the bias cell and kit buffers as in the column, between the pixel bench's bus and two
     cap_cmim about the size of the bank and C_R whose other plates sources step: one conversion of the
     column's own sequence at each signal level, its bits tried by the deck's own decisions, read before
-    the last trial's strobe."""
+    the last trial's strobe. With WIRES, (top, inp) in F, the column's own bank and C_R stand in place of
+    the two cap_cmim, their bit and pedestal lines through kit buffers, with those wire loads."""
+    cells = wires is not None
     measured = reads([item for index, (reset_at, signal_at, read_at) in enumerate(schedule.reads)
                       for item in ((f"reset{index}", "bus", reset_at), (f"signal{index}", "bus", signal_at),
-                                   (f"top{index}", "top", read_at), (f"inp{index}", "inp", read_at))])
+                                   (f"top{index}", "top", read_at), (f"inp{index}", "inp", read_at))
+                      + (((f"vref{index}", "vref", read_at),) if cells else ())])
+    if cells:
+        lines = ["* the column's own bank and C_R, each bit and the pedestal through a kit buffer as the",
+                 "* sequencer drives them, and the column's wire loads",
+                 f"xbank top {' '.join(f'b{bit}' for bit in range(BITS - 1, -1, -1))} vref vdd 0 bank",
+                 "xcref inp ped vref vdd 0 cref"]
+        for line in [f"b{bit}" for bit in range(BITS - 1, -1, -1)] + ["ped"]:
+            lines += [f"v{line} {line}_s 0 dc 0", f"xk_{line} {line} {line}_s vdd 0 sg13g2_buf_1"]
+        lines += [f"cw_{net} {net} 0 {value:.6e}" for net, value in zip(("top", "inp"), wires) if value > 0]
+        capacitors_now = "\n".join(lines)
+        measure_capacitors = "* the bank and C_R: their capacitances come from the capacitors deck"
+    else:
+        capacitors_now = f"""* the bank and C_R as one cap_cmim each, their other plates set by the trials through 100 Ohm
+xc_top top plate_top cap_cmim w={EQUIVALENT_SIDE} l={EQUIVALENT_SIDE} m=1
+xc_inp inp plate_inp cap_cmim w={EQUIVALENT_SIDE} l={EQUIVALENT_SIDE} m=1
+rp_top plate_top plate_top_s 100
+rp_inp plate_inp plate_inp_s 100
+vp_top plate_top_s 0 dc 0 ac 1
+vp_inp plate_inp_s 0 dc 0 ac 1"""
+        measure_capacitors = f"""* the equivalent capacitors, with the clears holding both nodes at gnd
+ac lin 1 {AC_HZ:g} {AC_HZ:g}
+let c_top_equivalent = -imag(i(vp_top)) / (2 * pi * {AC_HZ:g})
+let c_inp_equivalent = -imag(i(vp_inp)) / (2 * pi * {AC_HZ:g})
+echo "{spice.RESULT} c_top_equivalent $&c_top_equivalent"
+echo "{spice.RESULT} c_inp_equivalent $&c_inp_equivalent\""""
+    saved = "v(bus) v(top) v(inp) v(cmp)" + (" v(vref)" if cells else "")
     return f"""* hodsar model: the column's sampling and decision state at each signal level, through its bit trials
 {includes(header, netlist, "benches/bench_supplies.spice")}
 {SAMPLING_FIRST}
@@ -599,28 +656,18 @@ xk_phs phi_s_k phi_s vdd 0 sg13g2_buf_1
 xk_ben bias_en_k bias_en vdd 0 sg13g2_buf_1
 xk_stb strobe_k strobe vdd 0 sg13g2_buf_1
 xk_cmp cmp q vdd 0 sg13g2_buf_1
-* the bank and C_R as one cap_cmim each, their other plates set by the trials through 100 Ohm
-xc_top top plate_top cap_cmim w={EQUIVALENT_SIDE} l={EQUIVALENT_SIDE} m=1
-xc_inp inp plate_inp cap_cmim w={EQUIVALENT_SIDE} l={EQUIVALENT_SIDE} m=1
-rp_top plate_top plate_top_s 100
-rp_inp plate_inp plate_inp_s 100
-vp_top plate_top_s 0 dc 0 ac 1
-vp_inp plate_inp_s 0 dc 0 ac 1
+{capacitors_now}
 .csparam logic_high={{vdd}}
-* reltol 5e-4, trtol 25, vntol 10 uV and 40 ns steps: every decision as at reltol 1e-4 and 10 ns, at a
-* third of the time; at reltol 1e-3 decisions went wrong by up to 8 mV at ff_hot
+* reltol 2e-4, trtol 25, vntol 10 uV and 40 ns steps: the charges as at reltol 1e-4 and 10 ns; at reltol
+* 1e-3 decisions went wrong by up to 8 mV at ff_hot, and at 5e-4 one mismatch sample there stopped with
+* 'timestep too small' in the bias cell
 .option method=gear {SAMPLING_OPTIONS} klu
 
 .control
 set numdgt=12
-* the equivalent capacitors, with the clears holding both nodes at gnd
-ac lin 1 {AC_HZ:g} {AC_HZ:g}
-let c_top_equivalent = -imag(i(vp_top)) / (2 * pi * {AC_HZ:g})
-let c_inp_equivalent = -imag(i(vp_inp)) / (2 * pi * {AC_HZ:g})
-echo "{spice.RESULT} c_top_equivalent $&c_top_equivalent"
-echo "{spice.RESULT} c_inp_equivalent $&c_inp_equivalent"
-save v(bus) v(top) v(inp) v(cmp)
-{sampling_control(schedule)}
+{measure_capacitors}
+save {saved}
+{sampling_control(schedule, cells)}
 {measured}
 rusage time
 .endc
@@ -648,6 +695,50 @@ def sampled_charges(values, schedule):
         rows.append((reset, signal, inp, top, c_top * (top - signal - plate),
                      c_inp * (inp - reset - schedule.pedestal_step)))
     return np.array(rows)
+
+
+def cell_charges(values, schedule, bits, c_top, c_inp, c_ped):
+    """sampled_charges for the deck with the column's own bank and C_R: each top plate's charge since it
+    sampled, less its bits' (or the pedestal group's) share at the vref read with the state. BITS,
+    C_TOP, C_INP and C_PED are the capacitors deck's, C_TOP and C_INP with the wire loads."""
+    bits = np.asarray(bits, dtype=float)
+    rows = []
+    for index in range(len(schedule.reads)):
+        reset, signal, vref = values[f"reset{index}"], values[f"signal{index}"], values[f"vref{index}"]
+        top, inp, trial, code = (values[f"{name}{index}"] for name in ("top", "inp", "plate", "code"))
+        if abs(signal - schedule.levels[index]) > 0.01 or abs(reset - schedule.reset) > 0.01:
+            raise SimulationError(f"the bus did not settle at {schedule.levels[index]} V in the sampling deck")
+        if code != int(code) or not 0 <= code < 2 ** BITS:
+            raise SimulationError(f"the sampling deck's code {code:g} is not a code")
+        if trial != (int(code) & ~1) | 1:
+            raise SimulationError(f"the sampling deck's last trial {trial:g} is not that of its code {code:g}")
+        if not 0.5 < vref < 0.7:
+            raise SimulationError(f"vref read {vref:g} V with the state at {schedule.levels[index]} V")
+        kept = sum(bits[bit] for bit in range(BITS) if int(trial) >> bit & 1)
+        rows.append((reset, signal, inp, top, c_top * (top - signal) - vref * kept,
+                     c_inp * (inp - reset) - vref * c_ped))
+    return np.array(rows)
+
+
+def calibration(levels, equivalent, cells):
+    """The charge that the column's own bank and C_R leave on an input less the equivalent capacitor's,
+    at each of the equivalent run's LEVELS: (top, inp) arrays. EQUIVALENT and CELLS are (levels, top
+    charges, inp charges) of the two runs, balanced; the cells run's levels must be some of the
+    equivalent run's. Between them the difference is linear; beyond them, that of the nearest."""
+    levels = np.asarray(levels, dtype=float)
+    equivalent_levels, cell_levels = (np.asarray(run[0], dtype=float) for run in (equivalent, cells))
+    if cell_levels.size < 2 or np.any(np.diff(cell_levels) <= 0):
+        raise SimulationError("the calibration needs two or more rising levels of the cells run")
+    where = [int(np.argmin(np.abs(equivalent_levels - level))) for level in cell_levels]
+    if np.max(np.abs(equivalent_levels[where] - cell_levels)) > 0.01:
+        raise SimulationError("a level of the cells run is not a level of the equivalent run")
+    differences = []
+    for side in (1, 2):
+        difference = np.asarray(cells[side], dtype=float) - np.asarray(equivalent[side], dtype=float)[where]
+        if not np.all(np.isfinite(difference)):
+            raise SimulationError("a calibration difference is not finite")
+        differences.append(np.interp(levels, cell_levels, difference))
+    return differences[0], differences[1]
 
 
 def balanced_charges(rows, common_mode, capacitances, offset):
@@ -716,9 +807,12 @@ def wire_loads(path, subckt="column_analog", nets=("top", "inp")):
 
 # --- all block runs ------------------------------------------------------------------------------
 
-def run_blocks(folder, header, netlist, temperature_c, run=spice.run, root=None):
+def run_blocks(folder, header, netlist, temperature_c, run=spice.run, root=None, cells=False):
     """Runs the four decks in FOLDER and returns the model's Parameters. RUN(deck, name, folder) gives
-    a deck's log; ROOT holds the files that set the bench's values (the project's root)."""
+    a deck's log; ROOT holds the files that set the bench's values (the project's root). With CELLS, a
+    fifth deck runs the sampling sequence with the column's own bank and C_R at CALIBRATION_LEVELS, and
+    the charges of the equivalent capacitors are moved by the difference (nominal devices only: the
+    bank's mismatch is drawn in another order there than in the capacitors deck)."""
     root = root or spice.project_root()
 
     def simulate(deck, name, expected):
@@ -751,6 +845,24 @@ def run_blocks(folder, header, netlist, temperature_c, run=spice.run, root=None)
     capacitances = input_capacitances(values)
     top_charge, inp_charge = balanced_charges(rows, common_mode, capacitances, offset)
     top_per_common, inp_per_common, top_per_difference, inp_per_difference = capacitances
+    calibrated = {}
+    if cells:
+        with open(header) as handle:
+            if "_mismatch" in handle.read():
+                raise SimulationError(f"{header}: the cells run calibrates nominal devices only, not a "
+                                      f"mismatch sample")
+        cell_schedule = Sampling(schedule.bit_steps, schedule.pedestal_step, reset, levels=CALIBRATION_LEVELS)
+        cell_values = simulate(sampling_deck(header, netlist, cell_schedule, wires=(c_top_wire, c_inp_wire)),
+                               "sampling_cells", CELL_RESULTS)
+        cell_rows = cell_charges(cell_values, cell_schedule, bits, c_top, c_inp, c_ped)
+        cell_top, cell_inp = balanced_charges(cell_rows, common_mode, capacitances, offset)
+        top_shift, inp_shift = calibration(signal, (signal, top_charge, inp_charge),
+                                           (cell_rows[:, 1], cell_top, cell_inp))
+        top_charge, inp_charge = top_charge + top_shift, inp_charge + inp_shift
+        calibrated = {"calibration_levels": cell_rows[:, 1].tolist(), "calibration_top": top_shift.tolist(),
+                      "calibration_inp": inp_shift.tolist(),
+                      "cells_difference": (cell_rows[:, 2] - cell_rows[:, 3]).tolist(),
+                      "cells_codes": [int(cell_values[f"code{index}"]) for index in range(len(CALIBRATION_LEVELS))]}
 
     count = len(schedule.reads)
     return Parameters(
@@ -763,4 +875,4 @@ def run_blocks(folder, header, netlist, temperature_c, run=spice.run, root=None)
         notes={"gain": values["gain"], "c_hold": c_hold, "wire_top": c_top_wire, "wire_inp": c_inp_wire,
                "reset": reset, "c_top_equivalent": sampled["c_top_equivalent"],
                "c_inp_equivalent": sampled["c_inp_equivalent"], "sampled_difference": (inp - top).tolist(),
-               "sampling_codes": [int(sampled[f"code{index}"]) for index in range(count)]})
+               "sampling_codes": [int(sampled[f"code{index}"]) for index in range(count)], **calibrated})

@@ -191,6 +191,14 @@ def test_sampler_charge_known_answer():
 def test_offset_found_only_inside_its_window():
     assert blocks.comparator_offset({"offset_lower": 0.0010, "offset_upper": 0.0012, "balance": 0.0}) == \
         pytest.approx(0.0011)
+    # offsets 5 to 15 mV from the sample's own balance, as at ff_hot, past the earlier 2 mV window
+    assert blocks.comparator_offset({"offset_lower": -0.0098, "offset_upper": -0.00978, "balance": -0.0048}) == \
+        pytest.approx(-0.00979)
+    assert blocks.comparator_offset({"offset_lower": 0.0235, "offset_upper": 0.02352, "balance": 0.0085}) == \
+        pytest.approx(0.02351)
+    assert 0.015 <= blocks.OFFSET_WINDOW <= 0.05
+    # the last interval is no wider than 40 uV
+    assert 2 * blocks.OFFSET_WINDOW / 2 ** blocks.OFFSET_STEPS <= 40e-6
     edge = blocks.OFFSET_WINDOW - 1e-6
     with pytest.raises(SimulationError):
         blocks.comparator_offset({"offset_lower": edge, "offset_upper": blocks.OFFSET_WINDOW, "balance": 0.0})
@@ -500,7 +508,8 @@ def test_block_runs_assembled_from_canned_logs(tmp_path):
     {"top2": 0.9765 - 0.0004 - 0.0035},      # inp - top 3.5 mV past the offset
     {"top4": 0.95, "inp4": 0.95},            # common mode 26 mV below the decision state's
     {"code3": 148},                          # a code whose last trial is not the plate read
-    {"offset_upper": 0.0025},                # offset at the edge of the bisection's window
+    {"offset_upper": 0.0204},                # offset at the edge of the bisection's window (0.4 + 20 mV)
+    {"offset_lower": -0.0196},               # and at its other edge
 ])
 def test_block_runs_refuse_a_state_past_their_steps(tmp_path, changes):
     with pytest.raises(SimulationError):
@@ -517,6 +526,104 @@ def test_leftover_past_the_step_fails():
             blocks.balanced_charges(rows, 0.9765, capacitances, offset)
     with pytest.raises(SimulationError):
         blocks.balanced_charges(rows, 0.9765 + blocks.COMMON_STEP + 1e-3, capacitances, 0.4e-3)
+
+
+# --- the cells run that calibrates the equivalent capacitors ------------------------------------
+
+def cells_schedule():
+    bits = np.array(BINARY) * UNIT
+    return blocks.Sampling(VREF * bits / (1024 * UNIT), VREF * 48 / 1024, RESET, levels=blocks.CALIBRATION_LEVELS)
+
+
+def test_cell_charges_known_answer():
+    schedule = cells_schedule()
+    bits = np.array(BINARY) * UNIT
+    values = {}
+    for index, level in enumerate(schedule.levels):
+        values.update({f"reset{index}": 0.95, f"signal{index}": level, f"code{index}": 300, f"plate{index}": 301,
+                       f"top{index}": 0.976, f"inp{index}": 0.977, f"vref{index}": 0.6})
+    rows = blocks.cell_charges(values, schedule, bits, 2.2e-12, 2.1e-12, 48 * UNIT)
+    # code 300 tried b0 last: bits 0, 2, 3, 5 and 8 at vref, 301 units
+    for index, level in enumerate(schedule.levels):
+        assert rows[index, 4] == pytest.approx(2.2e-12 * (0.976 - level) - 0.6 * 301 * UNIT, rel=1e-12)
+        assert rows[index, 5] == pytest.approx(2.1e-12 * (0.977 - 0.95) - 0.6 * 48 * UNIT, rel=1e-12)
+    for change in ({"plate1": 300}, {"plate0": 303}, {"code2": 300.5}, {"vref1": 0.3}, {"signal2": 0.5}):
+        with pytest.raises(SimulationError):
+            blocks.cell_charges({**values, **change}, schedule, bits, 2.2e-12, 2.1e-12, 48 * UNIT)
+    del values["vref2"]
+    with pytest.raises(KeyError):
+        blocks.cell_charges(values, schedule, bits, 2.2e-12, 2.1e-12, 48 * UNIT)
+
+
+def test_calibration_is_the_difference_at_its_levels_and_the_nearest_beyond():
+    levels = np.array(blocks.SAMPLING_LEVELS)
+    equivalent = (levels, np.arange(6) * 1e-15, -np.arange(6) * 1e-15)
+    cells = (np.array([0.55, 0.75, 0.9]), np.array([1, 2, 3]) * 1e-15 - 3e-15, -np.array([1, 2, 3]) * 1e-15 + 1e-15)
+    top, inp = blocks.calibration(levels, equivalent, cells)
+    np.testing.assert_allclose(top, [-3e-15] * 6, rtol=1e-12)
+    np.testing.assert_allclose(inp, [1e-15] * 6, rtol=1e-12)
+    # a difference that changes with the level: linear between the levels, the nearest one's beyond
+    cells = (cells[0], np.array([1, 2, 3]) * 1e-15 + [-4e-15, -2e-15, 0.0], cells[2])
+    top, _ = blocks.calibration(np.array([0.35, 0.55, 0.65, 0.9, 1.05]), equivalent, cells)
+    np.testing.assert_allclose(top, [-4e-15, -4e-15, -3e-15, 0.0, 0.0], atol=1e-27)
+    for bad in ((np.array([0.6, 0.75, 0.9]), cells[1], cells[2]),        # a level the equivalent run lacks
+                (np.array([0.75]), cells[1][:1], cells[2][:1]),          # one level
+                (np.array([0.9, 0.75, 0.55]), cells[1], cells[2]),       # falling levels
+                (cells[0], np.array([np.nan, 0, 0]), cells[2])):         # not finite
+        with pytest.raises(SimulationError):
+            blocks.calibration(levels, equivalent, bad)
+
+
+def test_cells_control_sets_the_banks_own_bits():
+    control = blocks.sampling_control(cells_schedule(), cells=True)
+    levels = len(blocks.CALIBRATION_LEVELS)
+    assert "vp_top" not in control and "vp_inp" not in control
+    assert control.count("alter vb9 dc = $&logic_high") == levels
+    assert control.count("alter vped dc = $&logic_high") == levels and control.count("alter vped dc = 0") == levels
+    # each bit set once a conversion, cleared when it is not kept and at done
+    for bit in range(10):
+        assert control.count(f"alter vb{bit} dc = $&logic_high") == levels
+        assert control.count(f"alter vb{bit} dc = 0") == 2 * levels
+    # a level that needs a shift of the top plate cannot be run on the bank's own bits
+    with pytest.raises(SimulationError):
+        blocks.sampling_control(sampling_schedule(), cells=True)
+    deck = blocks.sampling_deck("H.spice", "N.spice", cells_schedule(), wires=(10e-15, 0.0))
+    assert "xbank top b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 vref vdd 0 bank" in deck and "xcref inp ped vref vdd 0 cref" in deck
+    assert "cw_top top 0 1.000000e-14" in deck and "cw_inp" not in deck and "cap_cmim" not in deck
+
+
+def test_block_runs_calibrated_by_the_cells_run(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "H.spice").write_text("* tt\n.lib cornerMOSlv.lib mos_tt\n")
+    plain = blocks.run_blocks(str(tmp_path), "H.spice", "N.spice", 27.0, run=canned_run())
+    calibrated = blocks.run_blocks(str(tmp_path), "H.spice", "N.spice", 27.0, run=canned_run(), cells=True)
+    wire = blocks.wire_loads(os.path.join(spice.project_root(), "spice", "column.spice"))
+    c_top, c_inp = 1024 * 2.13e-15 + wire["top"], 1024 * 2.13e-15
+    cells = canned("sampling_cells")
+    pedestal_charge = 0.6 * 1.0224e-13
+    for index, level in enumerate(blocks.CALIBRATION_LEVELS):
+        top, inp, signal = cells[f"top{index}"], cells[f"inp{index}"], cells[f"signal{index}"]
+        kept = sum(2.13e-15 * 2 ** bit for bit in range(10) if int(cells[f"plate{index}"]) >> bit & 1)
+        common, difference = (top + inp) / 2 - 0.9765, inp - top
+        expected_top = c_top * (top - signal) - cells[f"vref{index}"] * kept + 80e-15 * common - 140e-15 * difference
+        expected_inp = c_inp * (inp - 0.95) - cells[f"vref{index}"] * 1.0224e-13 + 95e-15 * common + 150e-15 * difference
+        assert calibrated.top_charge[index + 1] == pytest.approx(expected_top, abs=1e-21)
+        assert calibrated.inp_charge[index + 1] == pytest.approx(expected_inp, abs=1e-21)
+    assert pedestal_charge > 0
+    # beyond the cells run's levels, the equivalent's charge moved by the nearest level's difference
+    for index, nearest in ((0, 1), (4, 3), (5, 3)):
+        for name in ("top_charge", "inp_charge"):
+            moved = getattr(calibrated, name)[nearest] - getattr(plain, name)[nearest]
+            assert getattr(calibrated, name)[index] - getattr(plain, name)[index] == pytest.approx(moved, abs=1e-21)
+    np.testing.assert_allclose(calibrated.notes["calibration_levels"], blocks.CALIBRATION_LEVELS)
+    # a mismatch sample is refused: the cells run draws the bank's mismatch in another order
+    (tmp_path / "H.spice").write_text("* tt sample 3\n.lib cornerMOSlv.lib mos_tt_mismatch\n")
+    with pytest.raises(SimulationError):
+        blocks.run_blocks(str(tmp_path), "H.spice", "N.spice", 27.0, run=canned_run(), cells=True)
+    # a garbled cells log fails
+    (tmp_path / "H.spice").write_text("* tt\n.lib cornerMOSlv.lib mos_tt\n")
+    with pytest.raises(SimulationError):
+        blocks.run_blocks(str(tmp_path), "H.spice", "N.spice", 27.0, run=canned_run({"vref1": "abc"}), cells=True)
 
 
 # --- bench values from the files that set them --------------------------------------------------
