@@ -47,15 +47,16 @@ def temperature():
         raise SimulationError(f"SIGNOFF_TEMP={text!r} is not a number") from None
 
 
-def parameters():
-    """The block runs at the sign-off's corner and seed, in $SIGNOFF_DIR."""
+def parameters(cells=False):
+    """The block runs at the sign-off's corner and seed, in $SIGNOFF_DIR; with CELLS, calibrated by a
+    sampling run with the column's own bank and C_R."""
     header = spice.environment("SIGNOFF_HEADER")
     netlist = spice.environment("SIGNOFF_NETLIST")
     folder = spice.environment("SIGNOFF_DIR")
     for path in (header, netlist):
         if not os.path.isfile(path):
             raise SimulationError(f"{path}: no such file")
-    return blocks.run_blocks(folder, header, netlist, temperature())
+    return blocks.run_blocks(folder, header, netlist, temperature(), cells=cells)
 
 
 # --- parameters in the log ----------------------------------------------------------------------
@@ -118,10 +119,26 @@ def describe(parameters, reset=RESET_V):
               f"  comparator offset {parameters.offset * 1e3:.4f} mV, noise {parameters.noise * 1e3:.4f} mV rms, "
               f"kT/C of both samples {parameters.ktc_noise() * 1e3:.4f} mV rms at {parameters.temperature:.2f} K",
               f"{PARAMETERS_LINE} {to_json(parameters)}"]
+    notes = parameters.notes or {}
+    if "calibration_levels" in notes:
+        lines[-1:-1] = [
+            "  calibrated by the sampling run with the column's own bank and C_R at " +
+            " ".join(f"{value:.3f}" for value in notes["calibration_levels"]) + " V: charge moved on top, fC: " +
+            " ".join(f"{value * 1e15:+.3f}" for value in notes["calibration_top"]) + "; on inp, fC: " +
+            " ".join(f"{value * 1e15:+.3f}" for value in notes["calibration_inp"]) +
+            f"; the effective input moved by {calibration_shift(parameters) * 1e3:+.4f} mV at 0.75 V"]
     for line in lines:
         if "=" in line:
             raise SimulationError(f"a log line would read as a figure: {line[:60]!r}")
     return lines
+
+
+def calibration_shift(parameters, level=0.75):
+    """How far the calibration moved the effective input at signal LEVEL (V): its charges on inp over C_I
+    less its charges on top over C_T, at the sampling levels nearest LEVEL."""
+    notes = parameters.notes
+    index = int(np.argmin(np.abs(np.asarray(parameters.signal_levels) - level)))
+    return notes["calibration_inp"][index] / parameters.c_inp - notes["calibration_top"][index] / parameters.c_top
 
 
 # --- linearity ---------------------------------------------------------------------------------
@@ -255,7 +272,7 @@ def fresh_waveform(path, started):
 def agree(parameters_given=None, run=spice.run):
     """The agreement bench: the model's codes and positions on the staircase's samples against the
     transistors' codes, printed once every figure is computed."""
-    parameters_now = parameters_given or parameters()
+    parameters_now = parameters_given or parameters(cells=True)
     folder = spice.environment("SIGNOFF_DIR")
     deck = staircase_deck(spice.environment("SIGNOFF_HEADER"), spice.environment("SIGNOFF_NETLIST"),
                           spice.project_root())

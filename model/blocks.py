@@ -660,8 +660,9 @@ xk_cmp cmp q vdd 0 sg13g2_buf_1
 .csparam logic_high={{vdd}}
 * reltol 2e-4, trtol 25, vntol 10 uV and 40 ns steps: the charges as at reltol 1e-4 and 10 ns; at reltol
 * 1e-3 decisions went wrong by up to 8 mV at ff_hot, and at 5e-4 one mismatch sample there stopped with
-* 'timestep too small' in the bias cell
-.option method=gear {SAMPLING_OPTIONS} klu
+* 'timestep too small' in the bias cell. KLU, not with the column's own bank: it took 22 s a microsecond
+* of the sequence at tt, the default solver 1.2 s
+.option method=gear {SAMPLING_OPTIONS}{"" if cells else " klu"}
 
 .control
 set numdgt=12
