@@ -699,3 +699,62 @@ file before the run and fails unless the run wrote it anew.
 "0 -0.32" as a difference, and vectors made before a transient belong to the plot of the analysis before
 it, so the sampling run's loop found none of them once the transient had started. The deck now writes
 each value of the trials itself.
+
+The model with the drawn core and bias at every corner
+------------------------------------------------------
+**The offset bisection's first strobe and window.** With the repairs merged on the drawn core and bias,
+5 of 10 mismatch samples at ff_hot stopped with the comparator's offset outside the bisection's 2 mV
+window (``signoff sim signoff/column.toml model --corner ff_hot``). Once the window was 20 mV each side,
+two samples still ended within one step of the preamplifier's balance (sample 6: -4.957 to -4.938 mV
+about a balance of -4.938 mV), while their sampling runs balanced 3 to 4 mV away. A scratch copy of
+sample 6's comparator deck, strobed at set inputs, gave the cause: the first strobe after the operating
+point decides wrong (1 at the balance, where every later strobe decides 0 up to 3.0 mV above it), and the
+bisection's first step is that strobe. At the bisection's pace (20 ns strobes every 60 ns) the decision
+also kept a memory of about 1 mV (0 at 4.4 mV above the balance after a run of zeros, 1 at 3.0 mV after
+a run of ones); with 60 ns strobes every 120 ns it flips at +3.2 mV to within 0.1 mV from either side, as
+with the column's own 500 ns strobes every microsecond. The bisection now follows two warm-up strobes,
+takes one strobe every 120 ns, and searches 20 mV each side of that sample's own balance in eleven steps
+(an interval of 20 uV); a flip at the window's edge still fails the run. All 30 samples then pass at the
+three corners (``signoff sim signoff/column.toml model --corner tt,ss_cold`` and ``--corner ff_hot``).
+
+**A sampling run that stopped at ff_hot.** Sample 8 at ff_hot then stopped with 'timestep too small' in
+the bias cell 39.5 us into the sampling run, at reltol 5e-4. At reltol 2e-4 (or trtol 7) it runs. On
+sample 6 at ff_hot, reltol 2e-4 against 5e-4 moved the six charges left on top by 0.05 to 0.12 fC and the
+decision states by about 1 mV (their codes by one to three), for 21 % more time (22.6 against 18.7 s,
+run side by side). The sampling run is now at reltol 2e-4.
+
+**The equivalent capacitors' charge, three attempts.** The sampling run's two cap_cmim in place of the
+bank and C_R left the model 0.17 to 0.18 mV (0.3 LSB) above the column at 0.75 V on tt, and the
+agreement residual read 0.59 LSB at ff_hot against 0.5. Each attempt ran one conversion at 0.75 V on tt
+with nominal devices, from scratch copies of the sampling deck of ``signoff sim signoff/column.toml
+model --corner tt --samples 0``; each figure is the charge left on top and on inp, moved to the same
+decision state, and the effective input that they give (model, with the column's cells where named):
+
+1. The plate drivers' impedance. With the equivalent capacitors' plates through 100 Ohm, 1 kOhm and
+   10 kOhm: top -47.71, -45.78 and -44.80 fC, inp -2.74, -1.28 and -0.57 fC; with the column's own bank
+   and C_R, -50.79 and -6.21 fC. At 1 kOhm the effective input came within 0.03 mV of the column's cells,
+   but only because two errors of 5 fC cancelled: a higher plate impedance moves both charges away from
+   the cells'. Not the cause.
+2. The plate drivers themselves. The bank's and C_R's own 1024 unit capacitors, each bit's plate driven
+   through 100 Ohm by an ideal copy of its logic line scaled to vref (a scratch deck, no driver): top
+   -50.90 fC, inp -6.18 fC, as with the drivers (-50.79 and -6.21). The drivers are not the cause; the
+   units are. The same 1024 units all on one plate, under KLU: top -47.53, inp -3.94 fC; the units on
+   their bit plates under KLU: -49.64 and -4.64 fC, against -50.90 and -6.18 fC with the default solver.
+   The charge moved with the solver.
+3. The kit's series resistor. The kit's cap_cmim puts 55 mOhm in series with each capacitor, so each top
+   plate hangs on 1024 resistors of 18 S each. The same units with that resistor left out, or made 1 Ohm:
+   top -48.17 and -48.28 fC, inp -3.27 and -3.39 fC, within 0.5 fC of the single equivalent capacitor
+   (-47.71 and -2.74 fC), and their effective input within 0.035 mV of it. A resistor with a time
+   constant of 1e-16 s cannot change a charge that settles over microseconds: the 3 fC that each input
+   of the column loses is ngspice's, on a floating node held by 1024 stiff branches, at reltol 2e-4 and at
+   reltol 1e-4 with abstol 1e-12 alike (-50.41 and -5.75 fC). The transistor staircase has the same
+   bank and C_R and loses the same charge (the earlier scratch runs put the column's own inp - top within
+   0.005 mV of the cells run's).
+
+The model's sampling run keeps its two equivalent capacitors, which hold the charge, so its DNL and INL
+are those of the circuit. The agreement bench, which judges the model against the transistor staircase,
+runs the sampling sequence a second time at 0.55, 0.75 and 0.9 V with the column's own bank and C_R and
+moves the equivalent run's charges by the difference (linear between those levels, the nearest one's
+beyond), so that the model it compares carries the staircase's numerical charge loss too. That run costs
+about 40 s at tt with the default solver; under KLU it took 22 s for each microsecond of the sequence
+against 1.2 s, so it runs without KLU.

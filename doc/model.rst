@@ -78,14 +78,30 @@ and the wire loads of top and inp from the column's analog subcircuit in ``spice
    * - ``comparator``
      - core, bias
      - the comparator's input capacitances (charge meters on both inputs, each held through a noiseless
-       1 kOhm), its offset by seven bisection steps about the preamplifier's balance, and its noise by
-       .noise, all at the sampling run's mean common mode
+       1 kOhm), its offset, and its noise by .noise, all at the sampling run's mean common mode. The
+       offset is bisected in eleven steps across 20 mV each side of that sample's own preamplifier
+       balance, one 60 ns strobe every 120 ns, after two warm-up strobes whose decisions are not read
+   * - ``sampling_cells``
+     - core, bias, bank, cref
+     - agree only: the ``sampling`` sequence again at 0.55, 0.75 and 0.9 V (the levels that need no
+       shift of the top plate), with the column's own bank and C_R, each bit and the pedestal through a
+       kit buffer, and the column's wire loads; the default solver, not KLU
 
 The charge of each sampling state is moved to the comparator's decision state by its input
 capacitances; a state whose common mode lies more than 20 mV from it, or whose inp - top lies more than
 3 mV from the offset (the steps those capacitances were measured with), fails the run. The bias cell and
 the core are the first devices of both the comparator and the sampling deck, so that both draw the same
 comparator for a mismatch seed.
+
+The agreement bench moves the ``sampling`` run's charges by the difference between the ``sampling_cells``
+run's charges and its own at the same levels (linear between them, the nearest one's beyond) before it
+computes the model's codes. The kit's cap_cmim holds 55 mOhm in series with each capacitor, and on a
+floating top plate of 1024 such units ngspice loses about 3 fC from each input over a conversion; the
+single equivalent capacitor does not. The transistor staircase loses the same charge, so the model that
+agree compares is calibrated to carry it, while the ``model`` bench's DNL and INL are taken without it
+(design notes, "The model with the drawn core and bias at every corner"). The calibration runs with
+nominal devices only: the cells run would draw the bank's mismatch in another order than the capacitors
+deck.
 
 Cost
 ----

@@ -592,6 +592,22 @@ def test_cells_control_sets_the_banks_own_bits():
     assert "cw_top top 0 1.000000e-14" in deck and "cw_inp" not in deck and "cap_cmim" not in deck
 
 
+def test_calibration_shift_known_answer():
+    notes = {"calibration_levels": [0.55, 0.75, 0.9], "calibration_top": [-3e-15, -2e-15, -1e-15, 0, 0, 0],
+             "calibration_inp": [-4e-15, -3.4e-15, -2e-15, 0, 0, 0]}
+    parameters = column(signal_levels=[0.35, 0.55, 0.75, 0.9, 1.0, 1.05], top_charge=[0.0] * 6,
+                        inp_charge=[0.0] * 6, notes=notes)
+    # one value for each sampling level: at 0.75 V, the third, -2 fC on inp over C_I less -1 fC on top
+    # over C_T, both 1024 units; at 0.55 V, -3.4 fC less -2 fC
+    assert bench.calibration_shift(parameters) == pytest.approx((-2e-15 + 1e-15) / (1024 * UNIT), rel=1e-12)
+    assert bench.calibration_shift(parameters, 0.55) == pytest.approx((-3.4e-15 + 2e-15) / (1024 * UNIT), rel=1e-12)
+    lines = bench.describe(parameters)
+    calibrated = [line for line in lines if "calibrated by" in line]
+    assert len(calibrated) == 1 and "-3.400" in calibrated[0] and "-0.4581 mV" in calibrated[0]
+    assert lines[-1].startswith(bench.PARAMETERS_LINE)
+    assert not any("calibrated by" in line for line in bench.describe(column()))
+
+
 def test_block_runs_calibrated_by_the_cells_run(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     (tmp_path / "H.spice").write_text("* tt\n.lib cornerMOSlv.lib mos_tt\n")
@@ -646,6 +662,23 @@ def test_bench_values_are_read_from_their_files(tmp_path):
         stimulus.write_text(text)
         with pytest.raises(SimulationError):
             blocks.bench_reset(str(stimulus))
+
+
+def test_bisection_follows_warm_up_strobes_across_its_window():
+    schedule = blocks.Decision(0.9765)
+    assert len(schedule.strobes) == blocks.WARM_UP_STROBES + blocks.OFFSET_STEPS
+    np.testing.assert_allclose(np.diff(schedule.strobes), blocks.STROBE_PERIOD)
+    # the strobe is high for half of each period, and the decision read before it falls
+    assert blocks.STROBE_HIGH == pytest.approx(blocks.STROBE_PERIOD / 2)
+    assert blocks.STROBE_HIGH - 5e-9 < blocks.STROBE_READ < blocks.STROBE_HIGH
+    deck = blocks.comparator_deck("H.spice", "N.spice", schedule, RESET)
+    # the first decision read is that of the strobe after the warm-up ones, at the window's middle
+    first = schedule.strobes[blocks.WARM_UP_STROBES] + blocks.STROBE_READ
+    assert f"let read_at = {first:.6e}\n" in deck
+    assert f"repeat {blocks.OFFSET_STEPS}\n" in deck
+    assert f"let lower_now = balance - {blocks.OFFSET_WINDOW}\n" in deck
+    assert f"let upper_now = balance + {blocks.OFFSET_WINDOW}\n" in deck
+    assert schedule.stop == pytest.approx(schedule.strobes[-1] + blocks.STROBE_PERIOD)
 
 
 def test_comparator_deck_senses_without_noise():
