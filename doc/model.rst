@@ -45,8 +45,9 @@ zero when the two codes agree.
 Parameters and their block runs
 -------------------------------
 
-Each run includes the sign-off's header and cells, so the samplers, preamplifier and latch come from the
-extraction of their layout and the bank, C_R and the bias cell from their schematics. The bench's own
+Each run includes the sign-off's header and cells, so the core (samplers, preamplifier and latch) and
+the bias cell come from the extractions of their layouts and the bank and C_R from their schematics (the
+``cells.spice`` of each run folder). The bench's own
 values come from the files that set them: vref from the source ``vs_vref`` in
 ``benches/bench_supplies.spice``, the reset level from ``reset_v`` in the standard staircase's stimulus,
 and the wire loads of top and inp from the column's analog subcircuit in ``spice/column.spice``.
@@ -106,18 +107,24 @@ deck.
 Cost
 ----
 
-A model run takes 9 to 12 CPU-seconds on average at the three corners (16 s at most in thirty runs):
-about 0.9 s for the capacitors, 0.6 s for the sampler, 2.5 s for the comparator, 4 to 6 s for the sampling
-deck and 1 s of Python. The row runs it ten times at each of the
-three corners, and the planted fault as often again, so the model adds about 11 CPU-minutes to CI.
-The agree bench runs the same block runs and then ``benches/std_stair.sp`` as it is: 4.8 to 5.7 CPU-minutes
-at each corner in two runs each, of which the staircase's analysis is 276 to 333 s.
+From ``signoff sim signoff/column.toml model --corner tt,ss_cold,ff_hot`` (ten mismatch samples at each
+corner, three at a time on a shared machine), timed by ``python3 .ci/bench_minutes.py`` on its run
+folder: 13.5 CPU-minutes for the 30 samples, 27 s a run on average (26, 25 and 31 s at tt, ss_cold and
+ff_hot), 36 s at most. A nominal run at tt alone took 33.5 CPU-seconds, of which the sampling deck 21.3 s,
+the comparator 4.6 s, the capacitors and the sampler 0.65 s each. The sampling deck is at reltol 2e-4,
+which took 10 % longer than 5e-4 on the same deck. The planted bank fault reruns the nominal row
+``model_dnl_nominal`` alone, one run at tt.
+
+The agree bench runs the same block runs, the ``sampling_cells`` calibration (31 to 33 s of analysis at
+the three corners) and then ``benches/std_stair.sp`` as it is (319 to 341 s of analysis):
+19.7 CPU-minutes for the three corners (``signoff sim signoff/column.toml agree --corner
+tt,ss_cold,ff_hot``, timed the same way).
 
 Figures
 -------
 
 From the model, ten mismatch samples at each corner
-(``signoff sim signoff/column.toml model --corner tt,ss_cold,ff_hot --samples 10``):
+(``signoff sim signoff/column.toml model --corner tt,ss_cold,ff_hot``):
 
 .. list-table::
    :header-rows: 1
@@ -133,30 +140,38 @@ From the model, ten mismatch samples at each corner
      - 0.17 to 0.55
      - 0.9 (stretch 0.5)
    * - worst \|INL\|, LSB
-     - 0.71 to 1.05
-     - 0.72 to 1.08
-     - 0.76 to 1.07
+     - 0.76 to 0.93
+     - 0.76 to 0.99
+     - 0.81 to 1.00
      - 1.5
    * - LSB, mV
-     - 0.544
-     - 0.547
-     - 0.541
+     - 0.5446 to 0.5450
+     - 0.5476 to 0.5480
+     - 0.5411 to 0.5415
+     -
+   * - comparator offset, mV
+     - -4.0 to +5.4
+     - -4.9 to +5.7
+     - -4.5 to +5.4
      -
    * - noise estimate, LSB rms
-     - 0.17
-     - 0.14
-     - 0.20
+     - 0.16
+     - 0.14 to 0.15
+     - 0.19 to 0.20
      -
 
-The bank's unit capacitors draw the same mismatch for a seed at every corner, so the DNL of a sample
-hardly moves from corner to corner; the worst DNL is at code 511 in 21 of the 30 samples. Without
-mismatch the INL is 0.84 LSB at tt, all of it from the charge that sampling and the comparator leave on
-the top plate, whose slope falls from 159 fF/V below 0.8 V of signal level to 121 fF/V between 1.0 and 1.05 V, so
-the first transitions, the darkest pixels, bend away from the line. The worst INL is at transitions 1 to
-4 in every sample.
+The stretch DNL of 0.5 LSB is missed in 3 of the 30 samples. The bank's unit capacitors draw the same
+mismatch for a seed at every corner, so the DNL of a sample hardly moves from corner to corner; the worst
+DNL is at code 511 in 21 of the 30 samples. With nominal devices (the same command's nominal runs, and row
+``model_dnl_nominal``) the worst DNL is 0.010, 0.011 and 0.009 LSB and the INL 0.83, 0.87 and 0.89 LSB at
+tt, ss_cold and ff_hot, all of it from the charge that sampling and the comparator leave on the top
+plate, whose slope falls from 157 fF/V between 0.35 and 0.75 V of signal level to 117 fF/V between 1.0
+and 1.05 V at tt, so the first transitions, the darkest pixels, bend away from the line. The worst INL is
+at transitions 1 to 4 in every run.
 
-Model against transistors (``signoff sim signoff/column.toml agree --corner C``, nominal devices, the
-staircase on the column with the extracted core):
+Model against transistors (``signoff sim signoff/column.toml agree --corner tt,ss_cold,ff_hot``, nominal
+devices, the staircase on the column with the extracted core, the model calibrated by its
+``sampling_cells`` run):
 
 .. list-table::
    :header-rows: 1
@@ -165,20 +180,36 @@ staircase on the column with the extracted core):
      - transistor codes
      - model codes
      - worst difference
+     - mean difference
+     - residual, LSB
+     - calibration at 0.75 V, mV
    * - tt
-     - 59 970 190 842 321 712 452 582
-     - 59 971 190 842 321 713 452 583
+     - 59 969 190 841 321 712 451 582
+     - 59 970 190 841 321 712 452 582
      - 1
+     - +0.25
+     - 0.22
+     - -0.17
    * - ss_cold
-     - 58 961 187 834 317 706 447 577
-     - 58 962 188 834 318 706 448 577
+     - 58 961 187 833 317 705 447 576
+     - 58 961 187 834 317 705 447 577
      - 1
+     - +0.25
+     - 0.23
+     - -0.10
    * - ff_hot
-     - 60 978 192 849 325 719 456 588
-     - 61 979 193 850 325 720 457 589
+     - 61 977 192 849 324 718 456 588
+     - 60 978 193 849 325 719 456 588
      - 1
+     - +0.375
+     - 0.27
+     - -0.25
 
-The model's LSB (0.5442, 0.5472 and 0.5406 mV) is within 0.06 % of the staircase's best-fit LSB on
-transistors (0.5445, 0.5475 and 0.5408 mV), with no fit of the model to the staircase.
+The residual is how far the model's real-valued position lies outside the transistor code, at most 0.5
+LSB in row ``agree_residual``; the calibration is how far the ``sampling_cells`` run moved the model's
+effective input. The charges that it moved were -3.0 to -3.1 fC on top and -3.2 to -3.5 fC on inp at tt,
+-0.7 to -0.9 and -0.7 to -1.1 fC at ss_cold, -3.9 to -4.2 and -4.3 to -4.6 fC at ff_hot. The model's LSB
+in these runs is 0.5446, 0.5477 and 0.5412 mV.
 
-The failures met while writing the model are in the design notes, section "Error and noise model".
+The failures met while writing the model are in the design notes, sections "Error and noise model",
+"Model repairs after the review" and "The model with the drawn core and bias at every corner".

@@ -1,7 +1,8 @@
 """Block runs that give the model its parameters, at the sign-off's corner and seed.
 
-Four short ngspice decks, each including $SIGNOFF_HEADER (models, corner, seed) and $SIGNOFF_NETLIST
-(the cells). Each reports its values as 'model_result NAME VALUE' lines in its log.
+Four short ngspice decks, and for the agreement bench a fifth, each including $SIGNOFF_HEADER (models,
+corner, seed) and $SIGNOFF_NETLIST (the cells). Each reports its values as 'model_result NAME VALUE'
+lines in its log.
 
 | deck | cells | gives |
 |---|---|---|
@@ -11,6 +12,8 @@ Four short ngspice decks, each including $SIGNOFF_HEADER (models, corner, seed) 
   before the last of the bit trials that the deck's own decisions set |
 | comparator | core, bias | input capacitances, offset (bisection) and noise in the decision state, at the common
   mode of the sampling run |
+| sampling_cells | core, bias, bank, cref | agree only: the sampling sequence with the column's own bank and
+  C_R at three levels, whose charges calibrate the equivalent capacitors' |
 
 The bench's values come from the files that set them: vref from benches/bench_supplies.spice, the reset
 level from the staircase's stimulus, the wire loads from spice/column.spice.
