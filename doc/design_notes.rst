@@ -714,14 +714,18 @@ also kept a memory of about 1 mV (0 at 4.4 mV above the balance after a run of z
 a run of ones); with 60 ns strobes every 120 ns it flips at +3.2 mV to within 0.1 mV from either side, as
 with the column's own 500 ns strobes every microsecond. The bisection now follows two warm-up strobes,
 takes one strobe every 120 ns, and searches 20 mV each side of that sample's own balance in eleven steps
-(an interval of 20 uV); a flip at the window's edge still fails the run. All 30 samples then pass at the
-three corners (``signoff sim signoff/column.toml model --corner tt,ss_cold`` and ``--corner ff_hot``).
+(an interval of 20 uV); a flip at the window's edge still fails the run. Nine of the ten samples at
+ff_hot then passed; the tenth is the next note.
 
 **A sampling run that stopped at ff_hot.** Sample 8 at ff_hot then stopped with 'timestep too small' in
 the bias cell 39.5 us into the sampling run, at reltol 5e-4. At reltol 2e-4 (or trtol 7) it runs. On
 sample 6 at ff_hot, reltol 2e-4 against 5e-4 moved the six charges left on top by 0.05 to 0.12 fC and the
 decision states by about 1 mV (their codes by one to three), for 21 % more time (22.6 against 18.7 s,
-run side by side). The sampling run is now at reltol 2e-4.
+run side by side). The sampling run is now at reltol 2e-4. With both repairs all 30 samples pass at the
+three corners (``signoff sim signoff/column.toml model --corner tt,ss_cold,ff_hot``: worst DNL 0.17 to
+0.55 LSB, worst INL 0.76 to 1.00 LSB, model figures), and the agreement bench, calibrated as below, holds
+its residual to 0.22, 0.23 and 0.27 LSB at tt, ss_cold and ff_hot with a worst code difference of one
+(``signoff sim signoff/column.toml agree --corner tt,ss_cold,ff_hot``).
 
 **The equivalent capacitors' charge, three attempts.** The sampling run's two cap_cmim in place of the
 bank and C_R left the model 0.17 to 0.18 mV (0.3 LSB) above the column at 0.75 V on tt, and the
@@ -748,8 +752,8 @@ decision state, and the effective input that they give (model, with the column's
    constant of 1e-16 s cannot change a charge that settles over microseconds: the 3 fC that each input
    of the column loses is ngspice's, on a floating node held by 1024 stiff branches, at reltol 2e-4 and at
    reltol 1e-4 with abstol 1e-12 alike (-50.41 and -5.75 fC). The transistor staircase has the same
-   bank and C_R and loses the same charge (the earlier scratch runs put the column's own inp - top within
-   0.005 mV of the cells run's).
+   bank and C_R and loses the same charge: the earlier scratch runs ("The equivalent capacitors" under
+   "Model repairs after the review") put the column's own inp - top within 0.005 mV of the cells run's.
 
 The model's sampling run keeps its two equivalent capacitors, which hold the charge, so its DNL and INL
 are those of the circuit. The agreement bench, which judges the model against the transistor staircase,
