@@ -316,9 +316,12 @@ run of the column's own sampling sequence at six signal levels, and the comparat
 bisection), input capacitances and noise (.noise) from a run of the preamplifier and latch. Each run
 takes these from the sign-off's header and cells at the corner and mismatch seed it is given, then
 computes all 1023 code transitions. The ``model`` bench gives the DNL and INL rows over 10 samples at
-each corner (about 10 CPU-seconds a sample); the ``agree`` bench runs the same block runs and the
-standard staircase on transistors in one command, and compares the model's codes for the staircase's
-sampled inputs with the transistors' codes, with no fit between them.
+each corner (about 27 CPU-seconds a sample on a shared machine, the model's description, section
+"Cost"); the ``agree`` bench runs the same block runs, the sampling sequence again with the column's own
+bank and C_R at three levels, whose charges replace those of the sampling run's two equivalent
+capacitors, and the standard staircase on transistors in one command, and compares the model's codes
+and real-valued positions for the staircase's sampled inputs with the transistors' codes, with no fit to
+those codes.
 
 .. image:: model_dnl_inl.png
 

@@ -728,7 +728,7 @@ its residual to 0.22, 0.23 and 0.27 LSB at tt, ss_cold and ff_hot with a worst c
 (``signoff sim signoff/column.toml agree --corner tt,ss_cold,ff_hot``).
 
 **The equivalent capacitors' charge, three attempts.** The sampling run's two cap_cmim in place of the
-bank and C_R left the model 0.17 to 0.18 mV (0.3 LSB) above the column at 0.75 V on tt, and the
+bank and C_R left the model 0.17 to 0.19 mV (0.3 LSB) above the column at 0.75 V on tt, and the
 agreement residual read 0.59 LSB at ff_hot against 0.5. Each attempt ran one conversion at 0.75 V on tt
 with nominal devices, from scratch copies of the sampling deck of ``signoff sim signoff/column.toml
 model --corner tt --samples 0``; each figure is the charge left on top and on inp, moved to the same
@@ -748,7 +748,7 @@ decision state, and the effective input that they give (model, with the column's
 3. The kit's series resistor. The kit's cap_cmim puts 55 mOhm in series with each capacitor, so each top
    plate hangs on 1024 resistors of 18 S each. The same units with that resistor left out, or made 1 Ohm:
    top -48.17 and -48.28 fC, inp -3.27 and -3.39 fC, within 0.5 fC of the single equivalent capacitor
-   (-47.71 and -2.74 fC), and their effective input within 0.035 mV of it. A resistor with a time
+   (-47.71 and -2.74 fC), and their effective input within 0.04 mV of it. A resistor with a time
    constant of 1e-16 s cannot change a charge that settles over microseconds: the 3 fC that each input
    of the column loses is ngspice's, on a floating node held by 1024 stiff branches, at reltol 2e-4 and at
    reltol 1e-4 with abstol 1e-12 alike (-50.41 and -5.75 fC). The transistor staircase has the same
