@@ -318,7 +318,7 @@ takes these from the sign-off's header and cells at the corner and mismatch seed
 computes all 1023 code transitions. The ``model`` bench gives the DNL and INL rows over 10 samples at
 each corner (about 27 CPU-seconds a sample on a shared machine, the model's description, section
 "Cost"); the ``agree`` bench runs the same block runs, the sampling sequence again with the column's own
-bank and C_R at three levels, whose charges replace those of the sampling run's two equivalent
+bank and C_R at three levels, whose charges calibrate those of the sampling run's two equivalent
 capacitors, and the standard staircase on transistors in one command, and compares the model's codes
 and real-valued positions for the staircase's sampled inputs with the transistors' codes, with no fit to
 those codes.
