@@ -719,8 +719,8 @@ ff_hot then passed; the tenth is the next note.
 
 **A sampling run that stopped at ff_hot.** Sample 8 at ff_hot then stopped with 'timestep too small' in
 the bias cell 39.5 us into the sampling run, at reltol 5e-4. At reltol 2e-4 (or trtol 7) it runs. On
-sample 6 at ff_hot, reltol 2e-4 against 5e-4 moved the six charges left on top by 0.05 to 0.12 fC and the
-decision states by about 1 mV (their codes by one to three), for 21 % more time (22.6 against 18.7 s,
+sample 6 at ff_hot, reltol 2e-4 against 5e-4 moved the six charges left on top by 0.04 to 0.12 fC and the
+decision states by about 1 mV (their codes by one or two), for 21 % more time (22.6 against 18.7 s,
 run side by side). The sampling run is now at reltol 2e-4. With both repairs all 30 samples pass at the
 three corners (``signoff sim signoff/column.toml model --corner tt,ss_cold,ff_hot``: worst DNL 0.17 to
 0.55 LSB, worst INL 0.76 to 1.00 LSB, model figures), and the agreement bench, calibrated as below, holds
@@ -750,7 +750,7 @@ decision state, and the effective input that they give (model, with the column's
    top -48.17 and -48.28 fC, inp -3.27 and -3.39 fC, within 0.5 fC of the single equivalent capacitor
    (-47.71 and -2.74 fC), and their effective input within 0.04 mV of it. A resistor with a time
    constant of 1e-16 s cannot change a charge that settles over microseconds: the 3 fC that each input
-   of the column loses is ngspice's, on a floating node held by 1024 stiff branches, at reltol 2e-4 and at
+   of the column loses at tt is ngspice's, on a floating node held by 1024 stiff branches, at reltol 2e-4 and at
    reltol 1e-4 with abstol 1e-12 alike (-50.41 and -5.75 fC). The transistor staircase has the same
    bank and C_R and loses the same charge: the earlier scratch runs ("The equivalent capacitors" under
    "Model repairs after the review") put the column's own inp - top within 0.005 mV of the cells run's.
@@ -759,6 +759,7 @@ The model's sampling run keeps its two equivalent capacitors, which hold the cha
 are those of the circuit. The agreement bench, which judges the model against the transistor staircase,
 runs the sampling sequence a second time at 0.55, 0.75 and 0.9 V with the column's own bank and C_R and
 moves the equivalent run's charges by the difference (linear between those levels, the nearest one's
-beyond), so that the model it compares carries the staircase's numerical charge loss too. That run costs
-about 40 s at tt with the default solver; under KLU it took 22 s for each microsecond of the sequence
-against 1.2 s, so it runs without KLU.
+beyond), so that the model it compares carries the staircase's numerical charge loss too (-3.0 to -3.5 fC
+at tt, -0.7 to -1.1 fC at ss_cold, -3.9 to -4.6 fC at ff_hot). That run takes 31 to 33 s of analysis at
+the three corners with the default solver; under KLU it took 22 s for each microsecond of the sequence
+against 1.2 s, so it runs without KLU. The staircase benches carry the same loss against the circuit.
