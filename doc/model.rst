@@ -97,7 +97,7 @@ comparator for a mismatch seed.
 The agreement bench moves the ``sampling`` run's charges by the difference between the ``sampling_cells``
 run's charges and its own at the same levels (linear between them, the nearest one's beyond) before it
 computes the model's codes. The kit's cap_cmim holds 55 mOhm in series with each capacitor, and on a
-floating top plate of 1024 such units ngspice loses about 3 fC from each input over a conversion; the
+floating top plate of 1024 such units ngspice loses about 3 fC from each input over a conversion at tt; the
 single equivalent capacitor does not. The transistor staircase loses the same charge, so the model that
 agree compares is calibrated to carry it, while the ``model`` bench's DNL and INL are taken without it
 (design notes, "The model with the drawn core and bias at every corner"). The calibration runs with
