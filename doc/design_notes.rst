@@ -627,6 +627,11 @@ the cause was not looked for further. The bias at 3h saves 5.2 pJ a standard con
 129.9 pJ at tt), and the standard offset's mean moved from -1.2 to -4.8 mV, because the turn-on kick
 now lands with both samples held, as in fast mode.
 
+The model's sampling run still enables the bias as S opens (2h), where the column now enables it with
+b9 (3h). A copy of the model with its bias at 3h gave an agreement residual of 0.470 LSB against 0.449
+at tt (``signoff sim signoff/column.toml model agree --corner tt``), no closer, so the run was left as it
+is; its schedule and the column's differ in that one edge.
+
 CI's time with the drawn core and the repairs
 ---------------------------------------------
 The clean-clone ``.ci/run`` with the drawn core and bias cell, the six-step offset bisection and the
@@ -804,3 +809,126 @@ minutes on one core with its fault ``layout_slip`` in 9 s (``signoff run signoff
 and wrote nothing outside build/signoff/core, so CI now runs it beside the column's sign-off; a make
 target a cell would save some 10 s a fault and is left for the array, whose extraction is to be
 measured first.
+
+Model repairs after the review
+------------------------------
+**The trial history in the sampling run.** The sampling run now tries the bits itself on the column's
+standard schedule (one trial a microsecond, strobed in its second half) and reads the state before the
+last strobe. Against the earlier run, which stepped the plates once to a balance estimated from constants
+and never strobed, the charge on inp - top moved by 0.06 mV at most over the six levels at tt (-0.004 to
++0.063 mV). The history is therefore not what makes the model read one code high (see "The equivalent
+capacitors" below).
+
+**Fast trials that lost the balance.** Trials at the offset bisection's pace (a plate, 40 ns, a 20 ns
+strobe) took 15 s and ended 11 mV from balance at 0.35 V and at code 511 for both dark levels: after the
+first steps of 0.3 to 0.6 V the preamplifier had not recovered within 40 ns. The trials take the column's
+own microsecond.
+
+**Decisions at the sampling run's tolerance.** At reltol 1e-3 the deck's comparator decided 0 at
++0.32 mV and 1 at -0.47 mV at tt (the offset -0.016 mV), and at ff_hot its last states lay 2 to 8 mV
+from the offset, past the 3 mV step of the input capacitances, so every run there failed (``signoff sim
+signoff/column.toml model agree --corner ff_hot``). The charge itself, moved to balance, differed by
+0.07 mV at most from a run at reltol 1e-4. At reltol 5e-4 with trtol 25, vntol 10 uV and 40 ns steps,
+every state at ff_hot lay within 0.6 mV of the offset, as at reltol 1e-4 and 10 ns steps, in a third of
+their time (12 s against 41 s, scratch copies of the deck).
+
+**Two comparators in one model.** The leftover check (inp - top within 3 mV of the offset) failed at
+five of ten mismatch samples at tt: with offsets of +3.1 mV and -3.1 mV, the sampling runs balanced
+4.5 mV below and 6.2 mV above them (``signoff sim signoff/column.toml model --corner tt``). The kit's
+mismatch is drawn device by device in the order of the netlist, and the two decks had different kit
+buffers before the core, so each drew another comparator for the same seed, and the model had combined
+the offset of one with the charges of another in every mismatch run. The bias cell and the core are now
+the first devices of both decks; in five samples every state then lay within 1.7 mV of its offset.
+
+**The equivalent capacitors.** The one-sided code difference comes from the sampling run's two cap_cmim
+of the bank's and C_R's size. Scratch copies of that run at 0.75 V on tt, at reltol 1e-4, with the
+column's own bank, C_R, wire loads and switch interlock in their place, gave the column's own inp - top
+to 0.005 mV; with the equivalent capacitors (through 100 Ohm) it was 0.18 mV higher, and with their plates
+through 1 Ohm 0.22 mV higher. The real cells take about 3 fC more from each input than the single
+capacitors (-2.8 fC on top, -3.2 fC on inp), and the difference of the two is 0.16 mV, 0.3 LSB. Part of it
+appears as each sampler opens: 500 ns after R opened, inp on C_R sat 0.27 mV below inp on its equivalent
+capacitor, and 300 ns after S opened, top on the bank 0.14 mV below. A sampler opening onto 1024 unit cap_cmim and onto one
+of the bank's size left the same charge to 2 uV, so the cause lies in the floating inputs with the
+comparator attached, and it is not found yet. The real cells would make the sampling run ten times
+slower (58 s at tt), so the run keeps the equivalent capacitors, the agreement bench prints the mean of
+the model's position against the transistor code's middle (``position_mean_lsb``, about +0.4 LSB) and the
+signed mean code difference, and the row ``agree_residual`` holds the model within half an LSB of every
+transistor code.
+
+**Sense resistors in the noise.** The comparator deck held both inputs through 1 kOhm that the column
+does not have, and .noise counted them: 0.0663 mV of input-referred preamplifier noise at tt against
+0.0645 mV with the resistors noiseless (``noisy=0``), against 0.0641 mV from the ``noise`` bench, which
+drives the preamplifier through noiseless controlled sources.
+
+**An old waveform.** The agreement bench read ``column.dat`` from its folder without removing an earlier
+copy, so a staircase run that wrote nothing would have been judged on the last one. It now removes the
+file before the run and fails unless the run wrote it anew.
+
+**ngspice's control language.** ``compose v values 0 -0.32 -0.37`` made a vector of five, reading
+"0 -0.32" as a difference, and vectors made before a transient belong to the plot of the analysis before
+it, so the sampling run's loop found none of them once the transient had started. The deck now writes
+each value of the trials itself.
+
+The model with the drawn core and bias at every corner
+------------------------------------------------------
+**The offset bisection's first strobe and window.** With the repairs merged on the drawn core and bias,
+5 of 10 mismatch samples at ff_hot stopped with the comparator's offset outside the bisection's 2 mV
+window (``signoff sim signoff/column.toml model --corner ff_hot``). Once the window was 20 mV each side,
+two samples still ended within one step of the preamplifier's balance (sample 6: -4.957 to -4.938 mV
+about a balance of -4.938 mV), while their sampling runs balanced 3 to 4 mV away. A scratch copy of
+sample 6's comparator deck, strobed at set inputs, gave the cause: the first strobe after the operating
+point decides wrong (1 at the balance, where every later strobe decides 0 up to 3.0 mV above it), and the
+bisection's first step is that strobe. At the bisection's pace (20 ns strobes every 60 ns) the decision
+also kept a memory of about 1 mV (0 at 4.4 mV above the balance after a run of zeros, 1 at 3.0 mV after
+a run of ones); with 60 ns strobes every 120 ns it flips at +3.2 mV to within 0.1 mV from either side, as
+with the column's own 500 ns strobes every microsecond. The bisection now follows two warm-up strobes,
+takes one strobe every 120 ns, and searches 20 mV each side of that sample's own balance in eleven steps
+(an interval of 20 uV); a flip at the window's edge still fails the run. Nine of the ten samples at
+ff_hot then passed; the tenth is the next note.
+
+**A sampling run that stopped at ff_hot.** Sample 8 at ff_hot then stopped with 'timestep too small' in
+the bias cell 39.5 us into the sampling run, at reltol 5e-4. At reltol 2e-4 (or trtol 7) it runs. On
+sample 6 at ff_hot, reltol 2e-4 against 5e-4 moved the six charges left on top by 0.04 to 0.12 fC and the
+decision states by about 1 mV (their codes by one or two), for 21 % more time (22.6 against 18.7 s,
+run side by side). The sampling run is now at reltol 2e-4. With both repairs all 30 samples pass at the
+three corners (``signoff sim signoff/column.toml model --corner tt,ss_cold,ff_hot``: worst DNL 0.17 to
+0.55 LSB, worst INL 0.76 to 1.00 LSB, model figures), and the agreement bench, calibrated as below, holds
+its residual to 0.22, 0.23 and 0.27 LSB at tt, ss_cold and ff_hot with a worst code difference of one
+(``signoff sim signoff/column.toml agree --corner tt,ss_cold,ff_hot``).
+
+**The equivalent capacitors' charge, three attempts.** The sampling run's two cap_cmim in place of the
+bank and C_R left the model 0.17 to 0.19 mV (0.3 LSB) above the column at 0.75 V on tt, and the
+agreement residual read 0.59 LSB at ff_hot against 0.5. Each attempt ran one conversion at 0.75 V on tt
+with nominal devices, from scratch copies of the sampling deck of ``signoff sim signoff/column.toml
+model --corner tt --samples 0``; each figure is the charge left on top and on inp, moved to the same
+decision state, and the effective input that they give (model, with the column's cells where named):
+
+1. The plate drivers' impedance. With the equivalent capacitors' plates through 100 Ohm, 1 kOhm and
+   10 kOhm: top -47.71, -45.78 and -44.80 fC, inp -2.74, -1.28 and -0.57 fC; with the column's own bank
+   and C_R, -50.79 and -6.21 fC. At 1 kOhm the effective input came within 0.03 mV of the column's cells,
+   but only because two errors of 5 fC cancelled: a higher plate impedance moves both charges away from
+   the cells'. Not the cause.
+2. The plate drivers themselves. The bank's and C_R's own 1024 unit capacitors, each bit's plate driven
+   through 100 Ohm by an ideal copy of its logic line scaled to vref (a scratch deck, no driver): top
+   -50.90 fC, inp -6.18 fC, as with the drivers (-50.79 and -6.21). The drivers are not the cause; the
+   units are. The same 1024 units all on one plate, under KLU: top -47.53, inp -3.94 fC; the units on
+   their bit plates under KLU: -49.64 and -4.64 fC, against -50.90 and -6.18 fC with the default solver.
+   The charge moved with the solver.
+3. The kit's series resistor. The kit's cap_cmim puts 55 mOhm in series with each capacitor, so each top
+   plate hangs on 1024 resistors of 18 S each. The same units with that resistor left out, or made 1 Ohm:
+   top -48.17 and -48.28 fC, inp -3.27 and -3.39 fC, within 0.5 fC of the single equivalent capacitor
+   (-47.71 and -2.74 fC), and their effective input within 0.04 mV of it. A resistor with a time
+   constant of 1e-16 s cannot change a charge that settles over microseconds: the 3 fC that each input
+   of the column loses at tt is ngspice's, on a floating node held by 1024 stiff branches, at reltol 2e-4 and at
+   reltol 1e-4 with abstol 1e-12 alike (-50.41 and -5.75 fC). The transistor staircase has the same
+   bank and C_R and loses the same charge: the earlier scratch runs ("The equivalent capacitors" under
+   "Model repairs after the review") put the column's own inp - top within 0.005 mV of the cells run's.
+
+The model's sampling run keeps its two equivalent capacitors, which hold the charge, so its DNL and INL
+are those of the circuit. The agreement bench, which judges the model against the transistor staircase,
+runs the sampling sequence a second time at 0.55, 0.75 and 0.9 V with the column's own bank and C_R and
+moves the equivalent run's charges by the difference (linear between those levels, the nearest one's
+beyond), so that the model it compares carries the staircase's numerical charge loss too (-3.0 to -3.5 fC
+at tt, -0.7 to -1.1 fC at ss_cold, -3.9 to -4.6 fC at ff_hot). That run takes 31 to 33 s of analysis at
+the three corners with the default solver; under KLU it took 22 s for each microsecond of the sequence
+against 1.2 s, so it runs without KLU. The staircase benches carry the same loss against the circuit.

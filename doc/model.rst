@@ -32,15 +32,25 @@ w_k = vref C_k / C_T a trial is kept when
 and the greedy search from the MSB gives the code. The code transitions in u follow from the weights
 alone (``equations.transitions``); with Vr held at the specification's 0.95 V, each is mapped back to an
 input Vr - Vs, and DNL and INL are taken against the best-fit line through all 1023 transitions, whose
-slope is the LSB. The noise is not in the transitions: it is printed as an estimate, the comparator's
-.noise referred to its input plus kT/C of both samples. ``bench.linearity_from_log`` gives the DNL and
-INL arrays from the parameters that every run prints on its ``model_parameters`` line.
+slope is the LSB. The noise is not in the transitions: it is printed as an estimate
+(``noise_estimate_lsb``), the comparator's .noise referred to its input plus kT/C of both samples.
+``bench.linearity_from_log`` gives the DNL and INL arrays from the parameters that every run prints on
+its ``model_parameters`` line.
+
+For a conversion the model also gives a real-valued position (``equations.positions``): its code plus
+how far u lies across that code's width between its two transitions. The agreement bench compares it
+with the transistor code c: the residual of a conversion is how far the position lies outside [c, c + 1),
+zero when the two codes agree.
 
 Parameters and their block runs
 -------------------------------
 
-Each run includes the sign-off's header and cells, so the samplers, preamplifier and latch come from the
-extraction of their layout and the bank, C_R and the bias cell from their schematics.
+Each run includes the sign-off's header and cells, so the core (samplers, preamplifier and latch) and
+the bias cell come from the extractions of their layouts and the bank and C_R from their schematics (the
+``cells.spice`` of each run folder). The bench's own
+values come from the files that set them: vref from the source ``vs_vref`` in
+``benches/bench_supplies.spice``, the reset level from ``reset_v`` in the standard staircase's stimulus,
+and the wire loads of top and inp from the column's analog subcircuit in ``spice/column.spice``.
 
 .. list-table::
    :header-rows: 1
@@ -57,32 +67,64 @@ extraction of their layout and the bank, C_R and the bias cell from their schema
      - sampler
      - the charge that the sampler leaves as it opens, at five bus levels, onto a cap_cmim of the bank's
        size (printed as the samplers' share of Q_T and Q_I)
-   * - ``comparator``
-     - core, bias
-     - the comparator's input capacitances in the decision state (charge meters on both inputs), its
-       offset by seven bisection steps about the preamplifier's balance, and its noise by .noise
    * - ``sampling``
      - core, bias
-     - Q_T and Q_I at six signal levels: the column's own standard sequence (idle, R, S, bias on, plates
-       stepped) between the pixel bench's bus and two cap_cmim of the bank's and C_R's size
+     - Q_T and Q_I at six signal levels: the column's own standard sequence (idle, R, S, bias on as S
+       opens, pedestal and b9 a half-cycle later) between the pixel bench's bus and two cap_cmim of the
+       bank's and C_R's size, whose plates the deck steps by vref C_k / C_T and vref C_ped / C_I. The
+       deck tries the ten bits itself, one a microsecond, each strobed in its second half, keeping a bit
+       when cmp is high, and reads both inputs 1 ns before the last trial's strobe. A level outside the
+       middle of the bank's range gets a shift of its top plate that brings it to half scale, so every
+       state read lies near balance.
+   * - ``comparator``
+     - core, bias
+     - the comparator's input capacitances (charge meters on both inputs, each held through a noiseless
+       1 kOhm), its offset, and its noise by .noise, all at the sampling run's mean common mode. The
+       offset is bisected in eleven steps across 20 mV each side of that sample's own preamplifier
+       balance, one 60 ns strobe every 120 ns, after two warm-up strobes whose decisions are not read
+   * - ``sampling_cells``
+     - core, bias, bank, cref
+     - agree only: the ``sampling`` sequence again at 0.55, 0.75 and 0.9 V (the levels that need no
+       shift of the top plate), with the column's own bank and C_R, each bit and the pedestal through a
+       kit buffer, and the column's wire loads; the default solver, not KLU
 
-The wire load of the top plate in ``spice/column.spice`` (10 fF) is read from that file and added to C_T.
+The charge of each sampling state is moved to the comparator's decision state by its input
+capacitances; a state whose common mode lies more than 20 mV from it, or whose inp - top lies more than
+3 mV from the offset (the steps those capacitances were measured with), fails the run. The bias cell and
+the core are the first devices of both the comparator and the sampling deck, so that both draw the same
+comparator for a mismatch seed.
+
+The agreement bench moves the ``sampling`` run's charges by the difference between the ``sampling_cells``
+run's charges and its own at the same levels (linear between them, the nearest one's beyond) before it
+computes the model's codes. The kit's cap_cmim holds 55 mOhm in series with each capacitor, and on a
+floating top plate of 1024 such units ngspice loses about 3 fC from each input over a conversion at tt; the
+single equivalent capacitor does not. The transistor staircase loses the same charge, so the model that
+agree compares is calibrated to carry it, while the ``model`` bench's DNL and INL are taken without it
+(design notes, "The model with the drawn core and bias at every corner"). The calibration runs with
+nominal devices only: the cells run would draw the bank's mismatch in another order than the capacitors
+deck.
 
 Cost
 ----
 
-A model run takes 9 to 12 CPU-seconds on average at the three corners (16 s at most in thirty runs):
-about 0.9 s for the capacitors, 0.6 s for the sampler, 2.5 s for the comparator, 4 to 6 s for the sampling
-deck and 1 s of Python. The row runs it ten times at each of the
-three corners, and the planted fault as often again, so the model adds about 11 CPU-minutes to CI.
-The agree bench runs the same block runs and then ``benches/std_stair.sp`` as it is: 4.8 to 5.7 CPU-minutes
-at each corner in two runs each, of which the staircase's analysis is 276 to 333 s.
+From ``signoff sim signoff/column.toml model --corner tt,ss_cold,ff_hot`` (ten mismatch samples at each
+corner, three at a time on a shared machine), timed by ``python3 .ci/bench_minutes.py`` on its run
+folder: 13.5 CPU-minutes for the 30 samples, 27 s a run on average (26, 25 and 31 s at tt, ss_cold and
+ff_hot), 36 s at most. A nominal run at tt alone took 33.5 CPU-seconds, of which the sampling deck 21.3 s,
+the comparator 4.6 s, the capacitors and the sampler 0.65 s each. The sampling deck is at reltol 2e-4,
+which took 10 % longer than 5e-4 on the same deck. The planted bank fault reruns the nominal row
+``model_dnl_nominal`` alone, one run at tt.
+
+The agree bench runs the same block runs, the ``sampling_cells`` calibration (31 to 33 s of analysis at
+the three corners) and then ``benches/std_stair.sp`` as it is (319 to 341 s of analysis):
+19.7 CPU-minutes for the three corners (``signoff sim signoff/column.toml agree --corner
+tt,ss_cold,ff_hot``, timed the same way).
 
 Figures
 -------
 
 From the model, ten mismatch samples at each corner
-(``signoff sim signoff/column.toml model --corner tt,ss_cold,ff_hot --samples 10``):
+(``signoff sim signoff/column.toml model --corner tt,ss_cold,ff_hot``):
 
 .. list-table::
    :header-rows: 1
@@ -98,30 +140,38 @@ From the model, ten mismatch samples at each corner
      - 0.17 to 0.55
      - 0.9 (stretch 0.5)
    * - worst \|INL\|, LSB
-     - 0.71 to 1.05
-     - 0.72 to 1.08
-     - 0.76 to 1.07
+     - 0.76 to 0.93
+     - 0.76 to 0.99
+     - 0.81 to 1.00
      - 1.5
    * - LSB, mV
-     - 0.544
-     - 0.547
-     - 0.541
+     - 0.5446 to 0.5450
+     - 0.5476 to 0.5480
+     - 0.5411 to 0.5415
+     -
+   * - comparator offset, mV
+     - -4.0 to +5.4
+     - -4.9 to +5.7
+     - -4.5 to +5.4
      -
    * - noise estimate, LSB rms
-     - 0.17
-     - 0.14
-     - 0.20
+     - 0.16
+     - 0.14 to 0.15
+     - 0.19 to 0.20
      -
 
-The bank's unit capacitors draw the same mismatch for a seed at every corner, so the DNL of a sample
-hardly moves from corner to corner; the worst DNL is at code 511 in 21 of the 30 samples. Without
-mismatch the INL is 0.84 LSB at tt, all of it from the charge that sampling and the comparator leave on
-the top plate, whose slope falls from 159 fF/V below 0.8 V of signal level to 121 fF/V between 1.0 and 1.05 V, so
-the first transitions, the darkest pixels, bend away from the line. The worst INL is at transitions 1 to
-4 in every sample.
+The stretch DNL of 0.5 LSB is missed in 3 of the 30 samples. The bank's unit capacitors draw the same
+mismatch for a seed at every corner, so the DNL of a sample hardly moves from corner to corner; the worst
+DNL is at code 511 in 21 of the 30 samples. With nominal devices (the same command's nominal runs, and row
+``model_dnl_nominal``) the worst DNL is 0.010, 0.011 and 0.009 LSB and the INL 0.83, 0.87 and 0.89 LSB at
+tt, ss_cold and ff_hot, all of it from the charge that sampling and the comparator leave on the top
+plate, whose slope falls from 157 fF/V between 0.35 and 0.75 V of signal level to 117 fF/V between 1.0
+and 1.05 V at tt, so the first transitions, the darkest pixels, bend away from the line. The worst INL is
+at transitions 1 to 4 in every run.
 
-Model against transistors (``signoff sim signoff/column.toml agree --corner C``, nominal devices, the
-staircase on the column with the extracted core):
+Model against transistors (``signoff sim signoff/column.toml agree --corner tt,ss_cold,ff_hot``, nominal
+devices, the staircase on the column with the extracted core, the model calibrated by its
+``sampling_cells`` run):
 
 .. list-table::
    :header-rows: 1
@@ -130,20 +180,36 @@ staircase on the column with the extracted core):
      - transistor codes
      - model codes
      - worst difference
+     - mean difference
+     - residual, LSB
+     - calibration at 0.75 V, mV
    * - tt
-     - 59 970 190 842 321 712 452 582
-     - 59 971 190 842 321 713 452 583
+     - 59 969 190 841 321 712 451 582
+     - 59 970 190 841 321 712 452 582
      - 1
+     - +0.25
+     - 0.22
+     - -0.17
    * - ss_cold
-     - 58 961 187 834 317 706 447 577
-     - 58 962 188 834 318 706 448 577
+     - 58 961 187 833 317 705 447 576
+     - 58 961 187 834 317 705 447 577
      - 1
+     - +0.25
+     - 0.23
+     - -0.10
    * - ff_hot
-     - 60 978 192 849 325 719 456 588
-     - 61 979 193 850 325 720 457 589
+     - 61 977 192 849 324 718 456 588
+     - 60 978 193 849 325 719 456 588
      - 1
+     - +0.375
+     - 0.27
+     - -0.25
 
-The model's LSB (0.5442, 0.5472 and 0.5406 mV) is within 0.06 % of the staircase's best-fit LSB on
-transistors (0.5445, 0.5475 and 0.5408 mV), with no fit of the model to the staircase.
+The residual is how far the model's real-valued position lies outside the transistor code, at most 0.5
+LSB in row ``agree_residual``; the calibration is how far the ``sampling_cells`` run moved the model's
+effective input. The charges that it moved were -3.0 to -3.1 fC on top and -3.2 to -3.5 fC on inp at tt,
+-0.7 to -0.9 and -0.7 to -1.1 fC at ss_cold, -3.9 to -4.2 and -4.3 to -4.6 fC at ff_hot. The model's LSB
+in these runs is 0.5446, 0.5477 and 0.5412 mV.
 
-The failures met while writing the model are in the design notes, section "Error and noise model".
+The failures met while writing the model are in the design notes, sections "Error and noise model",
+"Model repairs after the review" and "The model with the drawn core and bias at every corner".
