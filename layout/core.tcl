@@ -80,15 +80,18 @@ proc draw_core {} {
 
     # --- inp and top: sampler out to the preamplifier's input track -------------------------
     # sampler out: Metal3 stub at local x 11.615, y 1..3; preamplifier inp: Metal2 track at
-    # y 4.6 from x 3.0, and inn its mirror image on the right. The path runs at local y 2.0 of
-    # the sampler and drops 0.575 um onto the track, the two paths mirror images
+    # y 4.875 from x 3.0 (inn at 5.475 on the right). The path runs at local y 2.0 of the
+    # sampler, midway between the two tracks, and ends in a 0.3 um jog of its own side
     set yp [ry 2.0]
     set xo [rx 11.615]
     set xj 3.3
-    set ti 4.6
+    set ti 4.875
     both_wire m3 $xo $yp $xj $yp 0.3
-    both m3 [expr {$xj - 0.15}] [expr {$ti - 0.15}] [expr {$xj + 0.15}] [expr {$yp + 0.15}]
-    both_via via2 $xj $ti
+    rect m3 [expr {$xj - 0.15}] [expr {$ti - 0.15}] [expr {$xj + 0.15}] [expr {$yp + 0.15}]
+    via via2 $xj $ti
+    set tn 5.475
+    rect m3 [mx [expr {$xj + 0.15}]] [expr {$yp - 0.15}] [mx [expr {$xj - 0.15}]] [expr {$tn + 0.15}]
+    via via2 [mx $xj] $tn
 
     # gnd shield: Metal3 lines 0.4 um either side, a bar between the samplers' stubs and the
     # end of their 3.3 V gate line, Metal2 under and Metal4 over the path
@@ -188,10 +191,9 @@ proc draw_core {} {
     port_patch phi_s m3 [mx [rx 2.0]] [ry 2.6] [mx [rx 1.0]] [ry 2.8]
     port_patch clr_r m3 [rx 12.5] [ry 4.8] [rx 12.9] [ry 5.0]
     port_patch clr_s m3 [mx [rx 12.9]] [ry 4.8] [mx [rx 12.5]] [ry 5.0]
-    # the preamplifier's tail track (Metal2, y 2.1 from x 3.0) and hi line (Metal1, y 84.45, moved with
-    # the switch to the axis)
+    # the preamplifier's tail track (Metal2, y 2.1 from x 3.0) and hi line (Metal1, y 84.45)
     port_patch tail m2 3.0 1.95 3.6 2.25
-    port_patch hi m1 29.19 84.35 29.59 84.55
+    port_patch hi m1 52.2 84.35 52.6 84.55
 }
 
 gds readonly true
