@@ -647,8 +647,9 @@ Preamplifier drawn as its own mirror image
 the cell's 64 um at 0.25 um, and its columns (A B B A A B B A) and tracks were not mirror images, with
 R3/R4, the switch and the mid risers on one side. The core's extraction put 12.93 fF between inp and
 top, and mirror couplings differed by up to 95 % (outn-ap 8.08 fF against outp-an 0.43 fF, tail-an
-11.60 against tail-ap 5.37 fF; RV33, RV34). The cell is now the mirror image of itself with the two
-sides' nets exchanged: columns D A B B A | B A A B D in the pair rows and A B B A | B A A B in the loads,
+11.60 against tail-ap 5.37 fF; RV33, RV34). A version of the cell was drawn as the mirror image of
+itself with the two sides' nets exchanged (it is not in the design: see "The mirrored preamplifier and
+the first conversion after an idle" below): columns D A B B A | B A A B D in the pair rows and A B B A | B A A B in the loads,
 the halves 0.8 um apart at the axis; each pair's tracks cross there (one net jogs on Metal2, the other
 goes over on Metal3, the roles alternating between the rows so that each net has one of each); a gnd
 track runs between inp and inn, with inp over the axis on Metal3 and inn under it on Metal1; R1 and R2
@@ -932,3 +933,32 @@ beyond), so that the model it compares carries the staircase's numerical charge 
 at tt, -0.7 to -1.1 fC at ss_cold, -3.9 to -4.6 fC at ff_hot). That run takes 31 to 33 s of analysis at
 the three corners with the default solver; under KLU it took 22 s for each microsecond of the sequence
 against 1.2 s, so it runs without KLU. The staircase benches carry the same loss against the circuit.
+
+The mirrored preamplifier and the first conversion after an idle
+-----------------------------------------------------------------
+With the preamplifier drawn as its own mirror image, the clean-clone ``.ci/run`` missed the
+specification's fast linearity at ss_cold: 1.058 LSB against 1 (``signoff run signoff/column.toml``,
+extracted core). The same build with the preamplifier as drawn before read 0.589 LSB, and the trtol
+setting made no difference (1.062 LSB without ``set xtrtol=7``), so the drawing moved it. The fast
+offset's mean moved too, from about 8.5 to 12.8 mV at tt and to 23.4 mV at ss_cold with nominal devices
+(``signoff sim signoff/column.toml offset --corner tt,ss_cold --samples 0``), since the tail now couples
+alike to both sides, and the staircase's codes moved with it.
+
+The worst point is the run's first conversion, the probe that reads 127 at 255.33 mV. A copy of the fast
+staircase deck at ss_cold that also wrote inp - top shows its MSB decision taken 0.08 mV below balance,
+which is right, and its residue after b2 leaves it at 127.86 in real value. Fitted by the same line,
+the real-valued positions of the other staircase conversions lie within 0.3 LSB of it, the half-scale
+pair after its 20 us idle 0.36 LSB below it, and the first conversion 0.72 LSB below it. The first
+conversion after the operating point, and less so the first after 20 us of idle, therefore samples
+about 1.6 mV (0.7 LSB) low at ss_cold: the preamplifier's nodes that drift while its bias is off
+change the kick that the bias turn-on leaves on the floating inputs. With the earlier drawing the same
+conversion is 0.52 LSB low in codes, where the probe level happens to fall inside its code. Setting
+b9 one half-cycle earlier in fast mode (8h, so the MSB settles for 100 ns) left every code as it was
+(a copy of the RTL and the stimulus, ``signoff sim signoff/column.toml fast_stair --corner
+tt,ss_cold,ff_hot``).
+
+The mirrored preamplifier is not in the design: the preamplifier is back to its earlier drawing with
+its metal-fill keep-out, and RV33 and RV34 stay open in ``signoff/pending`` (the core's bench
+``couplings`` prints 12.93 fF and 94.7 %). The first conversion after an idle has to be mended before
+the mirrored drawing can land, for example by holding the preamplifier's outputs and midpoint at their
+working levels while the bias is off.

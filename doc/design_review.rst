@@ -51,7 +51,8 @@ on ``signoff/pending``.
      - Bit k is 2^k unit instances, each on its own line with no m, plus a dummy unit.
      - The bank's netlist (1024 unit lines); ``model_dnl`` over 10 samples at each corner (``model``
        bench, bit weights from an ac run of the bank with mismatch); planted fault ``bank_bit8_unit``
-       (bit 8 one unit short) caught by ``model_dnl``.
+       (bit 8 one unit short) caught by ``model_dnl_nominal`` (the model's DNL of the nominal bank at
+       tt, one run).
      - met: model DNL 0.17 to 0.55 LSB at the three corners (stretch 0.5 missed in 3 of 30 samples),
        INL 0.71 to 1.08 LSB; the fault is caught
    * - DR5
@@ -210,7 +211,7 @@ specification's ranges. Each finding below failed in one of those runs or on pap
      - Both circuit faults are in cells that stay schematic: the fast tail's switches on en in the bias
        cell, and bit 8 of the bank one unit short, which moves a figure of the model.
      - ``[[fault]] bias_fast_on_en``, caught by ``bias_tail_std``; ``[[fault]] bank_bit8_unit``, caught
-       by ``model_dnl``.
+       by ``model_dnl_nominal``.
      - met: both faults' copies fail their rows (faults check passed)
    * - RV10
      - The preamplifier's gain rows ran at 0.95 V, the column at about 0.99 V.

@@ -77,10 +77,10 @@ beside it as the core's bench `antenna` (the kit's KLayout antenna deck on each 
 `antenna_violations`: 0 on every cell); density is not run on the drawn cells, which fill 1 to 4 %
 of their box against the kit's 35 % (`signoff/pending`). Metal fill is kept out of the samplers, the
 preamplifier, the latch and the inp and top paths by the kit's NoMetFiller layer; Activ and GatPoly
-fill are not kept out (`signoff/pending`). The core's bench `couplings` reads its extraction: inp to
-top 0.75 fF (row `core_input_coupling`, 1 fF at most) and mirror couplings of each pair equal within
-2.97 % (row `core_pair_imbalance`, 5 % at most). Areas from its figures (sign-off's own measure of each
-cell):
+fill are not kept out (`signoff/pending`). The core's bench `couplings` reads its extraction: inp and
+top are coupled by 12.93 fF, almost all of it between the preamplifier's side-by-side input tracks, and
+the preamplifier's mirror couplings differ by up to 94.7 %; 1 fF and 5 % are aimed at, and are open in
+`signoff/pending`. Areas from its figures (sign-off's own measure of each cell):
 
 | cell | area | row on the extraction |
 |---|---|---|
