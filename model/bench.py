@@ -30,7 +30,12 @@ RESET_V = 0.95
 # the log line that carries the parameters, for a datasheet script to redraw DNL and INL
 PARAMETERS_LINE = "model_parameters"
 
-STAIRCASE_DECK = "benches/std_stair.sp"
+STAIRCASE_DECK = blocks.STAIRCASE
+
+# the standard sequence's times from phi_r (s): R opens, S opens, the first trial's plates, its strobe,
+# and a trial's length; the staircase deck's shunt takes charge from each input along them
+STANDARD_TIMES = tuple(half * blocks.HALF for half in (blocks.SIGNAL_HALF, blocks.ENABLE_HALF,
+                                                       blocks.FIRST_TRIAL_HALF, blocks.FIRST_TRIAL_HALF + 1, 2))
 
 
 def figure(name, value):
@@ -119,6 +124,10 @@ def describe(parameters, reset=RESET_V):
               f"  comparator offset {parameters.offset * 1e3:.4f} mV, noise {parameters.noise * 1e3:.4f} mV rms, "
               f"kT/C of both samples {parameters.ktc_noise() * 1e3:.4f} mV rms at {parameters.temperature:.2f} K",
               f"{PARAMETERS_LINE} {to_json(parameters)}"]
+    if parameters.shunt_top or parameters.shunt_inp:
+        lines.insert(-1, f"  the staircase deck's rshunt of {(parameters.notes or {}).get('rshunt', 0):g} Ohm on every "
+                         f"node: {parameters.shunt_top * 1e9:.4f} nS on top and {parameters.shunt_inp * 1e9:.4f} "
+                         f"nS on inp")
     notes = parameters.notes or {}
     if "calibration_levels" in notes:
         lines[-1:-1] = [
@@ -247,8 +256,9 @@ def agreement(parameters_now, resets, signals, transistor_codes):
     model's code minus the transistors', the worst |residual| of the model's real-valued position
     against the transistor code, and the mean of that position less the middle of the transistor code."""
     transistor_codes = np.asarray(transistor_codes, dtype=int)
-    model_codes = equations.codes(parameters_now, resets, signals)
-    positions = equations.positions(parameters_now, resets, signals)
+    shift = equations.shunt_shift(parameters_now, resets, signals, STANDARD_TIMES)
+    model_codes = equations.codes(parameters_now, resets, signals, shift)
+    positions = equations.positions(parameters_now, resets, signals, shift)
     if not np.array_equal(np.floor(positions).astype(int), model_codes):
         raise SimulationError("the model's positions do not fall in its own codes")
     worst, index = worst_difference(model_codes, transistor_codes)
@@ -257,7 +267,8 @@ def agreement(parameters_now, resets, signals, transistor_codes):
                "mean_code_diff_lsb": float(np.mean(model_codes - transistor_codes)),
                "residual_lsb": float(np.max(np.abs(left))),
                "position_mean_lsb": float(np.mean(positions - transistor_codes - 0.5))}
-    details = {"model_codes": model_codes, "positions": positions, "residuals": left, "worst_index": index}
+    details = {"model_codes": model_codes, "positions": positions, "residuals": left, "worst_index": index,
+               "shunt_shift": shift}
     return figures, details
 
 
@@ -298,6 +309,8 @@ def agree(parameters_given=None, run=spice.run):
         "transistor codes: " + " ".join(str(code) for code in transistor_codes),
         "model codes: " + " ".join(str(code) for code in details["model_codes"]),
         "model positions: " + " ".join(f"{value:.3f}" for value in details["positions"]),
+        "the staircase deck's shunt moved the model's effective input by, mV: " +
+        " ".join(f"{value * 1e3:+.4f}" for value in details["shunt_shift"]),
         "residuals outside the transistor code, LSB: " + " ".join(f"{value:+.3f}" for value in details["residuals"]),
         f"worst difference at conversion {details['worst_index'] + 1}"]
     for line in lines:

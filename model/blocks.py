@@ -171,6 +171,74 @@ def capacitors(values):
     return bits, values["c_bank"], values["c_cref"], values["c_ped"]
 
 
+# --- the staircase deck's shunt ----------------------------------------------------------------------
+
+# the deck that the agreement bench runs, whose options set a resistor from every node to gnd
+STAIRCASE = "benches/std_stair.sp"
+
+
+def deck_shunt(path):
+    """The resistance that '.option rshunt=VALUE' puts from every node to gnd in a deck (Ohm), or None
+    when the deck sets none."""
+    found = []
+    with open(path) as handle:
+        for line in handle:
+            if line.lower().startswith(".option"):
+                found += re.findall(r"\brshunt\s*=\s*(\S+)", line, re.IGNORECASE)
+    if len(found) > 1:
+        raise SimulationError(f"{path}: {len(found)} rshunt options, one at most expected")
+    if not found:
+        return None
+    try:
+        value = spice_number(found[0])
+    except ValueError:
+        raise SimulationError(f"{path}: rshunt {found[0]!r} is not a number") from None
+    if not value > 0:
+        raise SimulationError(f"{path}: rshunt {value:g} Ohm is not a resistance")
+    return value
+
+
+SHUNT_RESULTS = ["g_top", "g_inp"]
+
+
+def shunt_deck(header, netlist, vref, rshunt):
+    """The bank and C_R with the staircase deck's rshunt: each top plate held at 1 V, every plate at gnd;
+    the current into it is the conductance that rshunt hangs on it, its own and that of every unit's
+    node behind the kit's series resistor."""
+    bits = "\n".join(f"vb{bit} b{bit} 0 dc 0" for bit in range(BITS))
+    return f"""* hodsar model: the conductance to gnd that the staircase deck's rshunt puts on top and inp
+{includes(header, netlist)}
+vs_vdd vdd 0 {{vdd}}
+vs_vref vref 0 dc {vref:g}
+{bits}
+vped ped 0 dc 0
+vtop top 0 dc 1
+vinp inp 0 dc 1
+xbank top b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 vref vdd 0 bank
+xcref inp ped vref vdd 0 cref
+.option rshunt={rshunt:g}
+
+.control
+set numdgt=12
+op
+let g_top = -i(vtop)
+let g_inp = -i(vinp)
+echo "{spice.RESULT} g_top $&g_top"
+echo "{spice.RESULT} g_inp $&g_inp"
+.endc
+.end
+"""
+
+
+def shunts(values, rshunt):
+    """(top, inp) conductances (S) of the shunt deck: each at least that of one node, and finite."""
+    found = values["g_top"], values["g_inp"]
+    for name, value in zip(SHUNT_RESULTS, found):
+        if not value >= 0.99 / rshunt:
+            raise SimulationError(f"{name} = {value:g} S: less than one node's rshunt of {rshunt:g} Ohm")
+    return found
+
+
 # --- sampler ------------------------------------------------------------------------------------
 
 # each cycle clears the hold node, samples the bus for 150 ns and opens
@@ -850,6 +918,7 @@ def run_blocks(folder, header, netlist, temperature_c, run=spice.run, root=None,
     top_charge, inp_charge = balanced_charges(rows, common_mode, capacitances, offset)
     top_per_common, inp_per_common, top_per_difference, inp_per_difference = capacitances
     calibrated = {}
+    shunt_top = shunt_inp = 0.0
     if cells:
         with open(header) as handle:
             if "_mismatch" in handle.read():
@@ -863,7 +932,11 @@ def run_blocks(folder, header, netlist, temperature_c, run=spice.run, root=None,
         top_shift, inp_shift = calibration(signal, (signal, top_charge, inp_charge),
                                            (cell_rows[:, 1], cell_top, cell_inp))
         top_charge, inp_charge = top_charge + top_shift, inp_charge + inp_shift
-        calibrated = {"calibration_levels": cell_rows[:, 1].tolist(), "calibration_top": top_shift.tolist(),
+        rshunt = deck_shunt(os.path.join(root, STAIRCASE))
+        if rshunt is not None:
+            shunt_top, shunt_inp = shunts(simulate(shunt_deck(header, netlist, vref, rshunt), "shunt",
+                                                   SHUNT_RESULTS), rshunt)
+        calibrated = {"rshunt": rshunt, "calibration_levels": cell_rows[:, 1].tolist(), "calibration_top": top_shift.tolist(),
                       "calibration_inp": inp_shift.tolist(),
                       "cells_difference": (cell_rows[:, 2] - cell_rows[:, 3]).tolist(),
                       "cells_codes": [int(cell_values[f"code{index}"]) for index in range(len(CALIBRATION_LEVELS))]}
@@ -875,7 +948,7 @@ def run_blocks(folder, header, netlist, temperature_c, run=spice.run, root=None,
         top_per_common=top_per_common, inp_per_common=inp_per_common,
         top_per_difference=top_per_difference, inp_per_difference=inp_per_difference,
         offset=offset, noise=noise, temperature=temperature_c + 273.15,
-        sampler_levels=sampler_levels, sampler_charge=sampler_charge,
+        sampler_levels=sampler_levels, sampler_charge=sampler_charge, shunt_top=shunt_top, shunt_inp=shunt_inp,
         notes={"gain": values["gain"], "c_hold": c_hold, "wire_top": c_top_wire, "wire_inp": c_inp_wire,
                "reset": reset, "c_top_equivalent": sampled["c_top_equivalent"],
                "c_inp_equivalent": sampled["c_inp_equivalent"], "sampled_difference": (inp - top).tolist(),

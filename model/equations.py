@@ -51,6 +51,8 @@ class Parameters:
     temperature: float = 300.15
     sampler_levels: np.ndarray = None   # q_S, the samplers' share of Q_T and Q_I
     sampler_charge: np.ndarray = None
+    shunt_top: float = 0.0       # agree only: the staircase deck's conductance to gnd on each input (S),
+    shunt_inp: float = 0.0       # its rshunt on every node that hangs on it
     notes: dict = field(default_factory=dict)
 
     def __post_init__(self):
@@ -169,22 +171,56 @@ def transitions(weights):
 
 # --- the column -------------------------------------------------------------------------------
 
-def codes(parameters, reset, signal):
-    """The codes of conversions whose samples were Vr = RESET and Vs = SIGNAL (V)."""
-    return sar_code(parameters.effective_input(reset, signal), parameters.weights)
+def codes(parameters, reset, signal, shift=0.0):
+    """The codes of conversions whose samples were Vr = RESET and Vs = SIGNAL (V), the effective input
+    moved by SHIFT (V)."""
+    return sar_code(parameters.effective_input(reset, signal) + shift, parameters.weights)
 
 
-def positions(parameters, reset, signal):
+def positions(parameters, reset, signal, shift=0.0):
     """The real-valued code of conversions whose samples were Vr = RESET and Vs = SIGNAL: the code, plus
-    how far the effective input lies across that code's width between its two transitions (the end
-    codes take the mean width). Its integer part is the code."""
-    target = np.atleast_1d(np.asarray(parameters.effective_input(reset, signal), dtype=float))
+    how far the effective input (moved by SHIFT) lies across that code's width between its two
+    transitions (the end codes take the mean width). Its integer part is the code."""
+    target = np.atleast_1d(np.asarray(parameters.effective_input(reset, signal) + shift, dtype=float))
     threshold = transitions(parameters.weights)
     width = (threshold[-1] - threshold[0]) / (threshold.size - 1)
     edges = np.concatenate(([threshold[0] - width], threshold, [threshold[-1] + width]))
     code = np.searchsorted(threshold, target, side="right")
     lower, upper = edges[code], edges[code + 1]
     return code + (target - lower) / (upper - lower)
+
+
+def shunt_shift(parameters, reset, signal, times):
+    """How far a conductance to gnd on each floating input (shunt_top, shunt_inp) moves the effective
+    input by the last trial's strobe (V), along the conversion's own trials. TIMES (s) are those of the
+    standard sequence: R opens, S opens, the first trial's plates, its strobe, and each trial's length.
+    inp floats from R's opening at Vr, then at its decision state; top floats from S's opening at Vs,
+    then at each trial at inp - offset - u + the trial's weights, which the greedy search without the
+    leak gives."""
+    reset = np.atleast_1d(np.asarray(reset, dtype=float))
+    signal = np.atleast_1d(np.asarray(signal, dtype=float))
+    reset_open, signal_open, first_plates, first_strobe, period = times
+    if not reset_open < signal_open < first_plates < first_strobe or not period > 0:
+        raise ValueError("the sequence's times are not in order")
+    if parameters.shunt_top == 0 and parameters.shunt_inp == 0:
+        return np.zeros(reset.shape)
+    target = np.atleast_1d(parameters.effective_input(reset, signal))
+    inp, _ = parameters.decision_inputs(reset, signal)
+    inp = np.atleast_1d(inp)
+    weights = parameters.weights
+    kept = np.zeros(target.shape)
+    top_area = signal * (first_plates - signal_open)
+    for bit in range(BITS - 1, -1, -1):
+        trial = kept + weights[bit]
+        top = inp - parameters.offset - target + trial
+        # the last trial until its strobe, the others for a whole period
+        top_area = top_area + top * (first_strobe - first_plates if bit == 0 else period)
+        kept = np.where(trial < target, trial, kept)
+    last_strobe = first_strobe + (BITS - 1) * period
+    inp_area = reset * (first_plates - reset_open) + inp * (last_strobe - first_plates)
+    charge_inp = -parameters.shunt_inp * inp_area
+    charge_top = -parameters.shunt_top * top_area
+    return charge_inp / parameters.c_inp - charge_top / parameters.c_top
 
 
 def input_transitions(parameters, reset, points=20001):

@@ -771,3 +771,94 @@ def test_linearity_prints_no_figure_when_one_cannot_be_computed(capsys):
     with pytest.raises(SimulationError):
         bench.linearity(parameters)
     assert " = " not in capsys.readouterr().out
+
+
+# --- the staircase deck's shunt ------------------------------------------------------------------
+
+TIMES = (0.5e-6, 1.0e-6, 1.5e-6, 2.0e-6, 1.0e-6)
+
+
+def test_shunt_on_inp_takes_its_charge_from_rs_opening_to_the_last_strobe():
+    g = 0.8e-9
+    parameters = column(shunt_inp=g)
+    signal = RESET - (300.5 * STEP - PEDESTAL)
+    # inp at Vr from R's opening to the first plates (1 us), then at Vr + pedestal to the last strobe
+    # (9.5 us); the charge lost lowers u
+    expected = -g * (RESET * 1.0e-6 + (RESET + PEDESTAL) * 9.5e-6) / (1024 * UNIT)
+    assert equations.shunt_shift(parameters, RESET, signal, TIMES)[0] == pytest.approx(expected, rel=1e-9)
+
+
+def test_shunt_on_top_follows_the_trials_of_the_conversion():
+    g = 0.9e-9
+    parameters = column(shunt_top=g)
+    # u at 512.5 steps: b9 kept, every later trial above u; top sits at Vs from S's opening to the first
+    # plates (0.5 us), then at Vs plus each trial's weights: 512, 768, 640, ... 514 steps a microsecond
+    # and 513 for the last half microsecond; the charge lost raises u
+    signal = RESET - (512.5 * STEP - PEDESTAL)
+    trials = [512, 768, 640, 576, 544, 528, 520, 516, 514]
+    area = signal * 10e-6 + STEP * (sum(trials) * 1e-6 + 513 * 0.5e-6)
+    shift = equations.shunt_shift(parameters, RESET, signal, TIMES)[0]
+    assert shift == pytest.approx(g * area / (1024 * UNIT), rel=1e-9)
+    # a code's own trials: at 100.5 steps the path differs, and so does the charge
+    other = equations.shunt_shift(parameters, RESET, RESET - (100.5 * STEP - PEDESTAL), TIMES)[0]
+    assert other != pytest.approx(shift, rel=1e-3)
+
+
+def test_no_shunt_no_shift_and_times_in_order():
+    parameters = column()
+    np.testing.assert_array_equal(equations.shunt_shift(parameters, [RESET] * 2, [0.6, 0.8], TIMES), [0, 0])
+    with pytest.raises(ValueError):
+        equations.shunt_shift(column(shunt_top=1e-9), RESET, 0.6, (1.0e-6, 0.5e-6, 1.5e-6, 2.0e-6, 1e-6))
+
+
+def test_agreement_moves_the_model_by_the_shunt():
+    g = 1e-9
+    parameters = column(shunt_top=g, shunt_inp=0.5 * g)
+    positions = np.array([60.3, 512.5, 842.5])
+    signals = RESET - (positions * STEP - PEDESTAL)
+    shift = equations.shunt_shift(parameters, np.full(3, RESET), signals, bench.STANDARD_TIMES)
+    assert np.all(np.abs(shift) > 0.1 * STEP)
+    figures, details = bench.agreement(parameters, np.full(3, RESET), signals, [60, 512, 842])
+    np.testing.assert_allclose(details["positions"], positions + shift / STEP, atol=1e-6)
+    np.testing.assert_allclose(details["shunt_shift"], shift)
+
+
+def test_standard_times_are_the_sampling_runs():
+    # R opens at 1h, S at 2h, the first plates at 3h and its strobe at 4h, a trial two halves
+    assert bench.STANDARD_TIMES == pytest.approx((0.5e-6, 1.0e-6, 1.5e-6, 2.0e-6, 1.0e-6))
+
+
+def test_staircase_shunt_read_from_its_deck(tmp_path):
+    assert blocks.deck_shunt(os.path.join(spice.project_root(), blocks.STAIRCASE)) == 1e12
+    deck = tmp_path / "deck.sp"
+    deck.write_text(".option method=gear reltol=1e-4\n.tran 1n 1u\n")
+    assert blocks.deck_shunt(str(deck)) is None
+    for text in (".option rshunt=1e12\n.option rshunt=1e9\n", ".option rshunt=abc\n", ".option rshunt=-5\n"):
+        deck.write_text(text)
+        with pytest.raises(SimulationError):
+            blocks.deck_shunt(str(deck))
+
+
+def test_shunts_known_answer_and_refused_below_one_node():
+    assert blocks.shunts({"g_top": 8.7e-10, "g_inp": 8.2e-10}, 1e12) == (8.7e-10, 8.2e-10)
+    for values in ({"g_top": 0.5e-12, "g_inp": 8.2e-10}, {"g_top": 8.7e-10, "g_inp": -1e-9}):
+        with pytest.raises(SimulationError):
+            blocks.shunts(values, 1e12)
+
+
+def test_shunt_deck_holds_both_plates_under_the_staircases_rshunt():
+    deck = blocks.shunt_deck("H.spice", "N.spice", 0.6, 1e12)
+    assert ".option rshunt=1e+12" in deck and "vtop top 0 dc 1" in deck and "vinp inp 0 dc 1" in deck
+    assert deck.startswith("* hodsar model") and ".include H.spice\n.include N.spice\n" in deck
+
+
+def test_block_runs_for_agree_carry_the_shunt(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "H.spice").write_text("* tt\n.lib cornerMOSlv.lib mos_tt\n")
+    plain = blocks.run_blocks(str(tmp_path), "H.spice", "N.spice", 27.0, run=canned_run())
+    assert plain.shunt_top == 0 and plain.shunt_inp == 0
+    calibrated = blocks.run_blocks(str(tmp_path), "H.spice", "N.spice", 27.0, run=canned_run(), cells=True)
+    assert (calibrated.shunt_top, calibrated.shunt_inp) == (8.70614e-10, 8.19568e-10)
+    assert calibrated.notes["rshunt"] == 1e12
+    with pytest.raises(SimulationError):
+        blocks.run_blocks(str(tmp_path), "H.spice", "N.spice", 27.0, run=canned_run({"g_inp": "nan"}), cells=True)
