@@ -932,3 +932,64 @@ beyond), so that the model it compares carries the staircase's numerical charge 
 at tt, -0.7 to -1.1 fC at ss_cold, -3.9 to -4.6 fC at ff_hot). That run takes 31 to 33 s of analysis at
 the three corners with the default solver; under KLU it took 22 s for each microsecond of the sequence
 against 1.2 s, so it runs without KLU. The staircase benches carry the same loss against the circuit.
+
+The model against the staircase after the preamplifier's mirrored layout
+--------------------------------------------------------------------------
+With the preamplifier drawn as its own mirror image, a clean-clone CI run read the agreement residual at
+0.20, 0.54 and 0.31 LSB at tt, ss_cold and ff_hot (row ``agree_residual``, at most 0.5). At ss_cold the
+worst was the brightest conversion (495 mV): transistor code 950, model position 951.54, and the
+residuals grew with the code, as a gain difference of about 0.15 % would.
+
+**What the layout changed in the model.** Every block run sees the drawn core through the sign-off's
+cells: the capacitors by ac on the schematic bank and C_R, the sampler, and the sampling and comparator
+runs on the extracted core. The one constant, the 10 fF wire load on top, is read from
+``spice/column.spice``, which the staircase runs too. Against the same block runs on the earlier layout
+(ss_cold), the slope of the charge left on top between 0.35 and 0.75 V fell from 156.8 to 151.5 fF/V
+(top's wiring fell from 34.7 to 29.6 fF), the charge left on inp went from -4.1 to -4.6 fC to -15.3 to
+-15.9 fC, and the model's LSB went from 0.54767 to 0.54870 mV; the transistor codes fell by 9 to 11.
+The model followed the layout; the gain difference lay elsewhere.
+
+**The staircase deck's shunt.** A scratch copy of the agreement's staircase deck at ss_cold (the CI run's
+header and cells, inp and top written out) gave the transistors' decision state at each conversion's
+last trial. Both inputs sat about 5 mV below the model's (12 fC on each), and both fell by 0.47 mV/us
+through every trial, while the sampling run's inputs held to 10 uV over a trial. The deck's
+``.option rshunt=1e12`` (the fast staircase's operating point at tt needed it) puts 1 TOhm on every node,
+and each of the bank's and C_R's cap_cmim units has a node of its own behind its 55 mOhm. In a scratch
+deck of the bank and C_R alone, both plates held at 1 V draw 0.87 and 0.82 nA with rshunt; floated from
+1 V, they lose 4.56 mV in 9 us with rshunt (1.21 nS) and 1.32 mV without it (0.35 nS: the numerical
+loss of the note above, which is in proportion to the level as well, 0.66 mV from 0.5 V). Top loses
+charge at its own levels through the trials, which depend on the code: integrated over the staircase's
+own waveforms from each input's opening to the last strobe with the held conductances, the leak moves
+the effective input by +0.17 mV at the darkest conversion and -0.19 mV at the brightest, and the
+difference of the model's effective input from the one that the transistors' decision states give falls
+from -0.17 to +0.34 mV over the eight conversions to a near constant, -0.01 to +0.17 mV. The
+trend was there with the earlier layout too (the same correction takes its residual at ss_cold from
+0.225 to 0.148 LSB); on the new one the brightest conversion's transistor position lies at 950.96 (from
+its decision state), near the top of its code, and the model's 0.58 LSB above it crossed the edge.
+
+The fix: for agree, a block run (``shunt``) measures the conductance that the staircase deck's rshunt,
+read from ``benches/std_stair.sp``, hangs on each plate, with both plates held at 1 V (0.8706 nS on top,
+0.8196 nS on inp, every corner), and the model follows each conversion's trials, takes the charge each
+conductance draws at those levels on the standard schedule, and moves the effective input by it
+(``equations.shunt_shift``). The held conductance is the one taken: the floating plates' 1.21 nS holds
+the numerical loss as well, which the ``sampling_cells`` calibration already carries in part (with 1.2
+nS on both plates the residual at ss_cold was 0.15 LSB, but the model's positions lay 0.29 LSB below the
+transistors' decision-state positions on average, and 0.24 above with the held values).
+
+1. Bias enabled with b9. The sampling run turns the bias on as S opens (2h), while the sequencer turns
+   it on with b9 and the pedestal (3h). A scratch copy of the block runs at ss_cold with the bias at 3h:
+   LSB 0.54862 against 0.54870 mV, charges within 0.2 fC; residual 0.649 LSB without the shunt (0.538
+   with 2h) and 0.288 with it (0.177). Not the cause, not taken; the sampling run's sequence still
+   differs from the column's there.
+2. The shunt, as above: ``signoff sim signoff/column.toml agree --corner ss_cold``, residual 0.177 LSB
+   (model 951.18 against code 950), worst code difference 1. At the three corners (``signoff sim
+   signoff/column.toml agree --corner tt,ss_cold,ff_hot``): 0.044, 0.177 and 0.268 LSB, worst code
+   difference 1 at each, the worst at ff_hot now the darkest conversion (51.27 against 50); 17.5
+   CPU-minutes for the three, the shunt run 0.6 s of them. The ``model`` bench does not run it:
+   ``signoff sim signoff/column.toml model --corner tt --samples 0`` gave DNL 0.0094 and INL 0.775 LSB,
+   LSB 0.54588 mV (model, extracted core).
+
+What is left: the model's effective input lies about 0.12 mV (0.2 LSB) above the one of the
+transistors' decision states at ss_cold, nearly the same at every conversion (the staircase's numerical
+loss under its own options against the ``sampling_cells`` run's, not measured apart), and the bias's
+half-cycle in the sampling run.

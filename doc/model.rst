@@ -87,6 +87,11 @@ and the wire loads of top and inp from the column's analog subcircuit in ``spice
      - agree only: the ``sampling`` sequence again at 0.55, 0.75 and 0.9 V (the levels that need no
        shift of the top plate), with the column's own bank and C_R, each bit and the pedestal through a
        kit buffer, and the column's wire loads; the default solver, not KLU
+   * - ``shunt``
+     - bank, cref
+     - agree only: the conductance to gnd that the staircase deck's ``.option rshunt`` (read from
+       ``benches/std_stair.sp``) puts on top and on inp, by the current into each top plate held at 1 V
+       by an operating point, every plate at gnd
 
 The charge of each sampling state is moved to the comparator's decision state by its input
 capacitances; a state whose common mode lies more than 20 mV from it, or whose inp - top lies more than
@@ -104,6 +109,19 @@ agree compares is calibrated to carry it, while the ``model`` bench's DNL and IN
 nominal devices only: the cells run would draw the bank's mismatch in another order than the capacitors
 deck.
 
+The staircase deck also puts 1 TOhm (``.option rshunt=1e12``) from every node to gnd, and each of the
+kit's cap_cmim units has a node of its own behind its series resistor, so the units of the bank and of
+C_R hang 0.87 nS on top and 0.82 nS on inp (the ``shunt`` run, the same at every corner). While the inputs float they
+lose charge through it, about 8 fC each over a conversion, and top loses it along its own trials: its
+level from S's opening to the first plates is Vs, and in each trial inp - offset - u plus that trial's
+weights, so a bright conversion, whose top sits low through its first trials, loses less from top than a
+dark one. For agree the model follows each conversion's trials without the leak
+(``equations.shunt_shift``), takes the charge that each conductance draws at those levels from R's
+opening (inp, at Vr and then at its decision state) and from S's opening (top) to the last trial's strobe,
+on the sampling run's standard schedule, and moves the effective input by the charge on inp over C_I less
+the charge on top over C_T before it computes codes and positions (+0.19 mV at the darkest conversion to
+-0.21 mV at the brightest, ss_cold). The ``model`` bench's DNL and INL are taken without it.
+
 Cost
 ----
 
@@ -115,10 +133,10 @@ the comparator 4.6 s, the capacitors and the sampler 0.65 s each. The sampling d
 which took 10 % longer than 5e-4 on the same deck. The planted bank fault reruns the nominal row
 ``model_dnl_nominal`` alone, one run at tt.
 
-The agree bench runs the same block runs, the ``sampling_cells`` calibration (31 to 33 s of analysis at
-the three corners) and then ``benches/std_stair.sp`` as it is (319 to 341 s of analysis):
-19.7 CPU-minutes for the three corners (``signoff sim signoff/column.toml agree --corner
-tt,ss_cold,ff_hot``, timed the same way).
+The agree bench runs the same block runs, the ``sampling_cells`` calibration (29 to 31 s of analysis at
+the three corners), the ``shunt`` run (0.6 s) and then ``benches/std_stair.sp`` as it is (252 to 265 s of
+analysis): 17.5 CPU-minutes for the three corners (``signoff sim signoff/column.toml agree --corner
+tt,ss_cold,ff_hot`` with the preamplifier drawn as its own mirror image, timed the same way).
 
 Figures
 -------
@@ -170,8 +188,8 @@ and 1.05 V at tt, so the first transitions, the darkest pixels, bend away from t
 at transitions 1 to 4 in every run.
 
 Model against transistors (``signoff sim signoff/column.toml agree --corner tt,ss_cold,ff_hot``, nominal
-devices, the staircase on the column with the extracted core, the model calibrated by its
-``sampling_cells`` run):
+devices, the staircase on the column with the extracted core, the preamplifier drawn as its own mirror
+image, the model calibrated by its ``sampling_cells`` run and carrying the staircase deck's shunt):
 
 .. list-table::
    :header-rows: 1
@@ -183,33 +201,42 @@ devices, the staircase on the column with the extracted core, the model calibrat
      - mean difference
      - residual, LSB
      - calibration at 0.75 V, mV
+     - shunt, darkest and brightest, mV
    * - tt
-     - 59 969 190 841 321 712 451 582
-     - 59 970 190 841 321 712 452 582
+     - 50 958 180 830 311 701 441 572
+     - 50 958 180 830 311 701 442 572
      - 1
-     - +0.25
-     - 0.22
+     - +0.125
+     - 0.04
      - -0.17
+     - +0.20, -0.24
    * - ss_cold
-     - 58 961 187 833 317 705 447 576
-     - 58 961 187 834 317 705 447 577
+     - 49 950 179 823 308 695 438 567
+     - 50 951 179 824 309 696 438 567
      - 1
-     - +0.25
-     - 0.23
-     - -0.10
+     - +0.625
+     - 0.18
+     - -0.07
+     - +0.19, -0.21
    * - ff_hot
-     - 61 977 192 849 324 718 456 588
-     - 60 978 193 849 325 719 456 588
+     - 50 965 182 837 314 707 445 577
+     - 51 965 182 837 314 707 445 577
      - 1
-     - +0.375
+     - +0.125
      - 0.27
-     - -0.25
+     - -0.21
+     - +0.22, -0.25
 
 The residual is how far the model's real-valued position lies outside the transistor code, at most 0.5
 LSB in row ``agree_residual``; the calibration is how far the ``sampling_cells`` run moved the model's
-effective input. The charges that it moved were -3.0 to -3.1 fC on top and -3.2 to -3.5 fC on inp at tt,
--0.7 to -0.9 and -0.7 to -1.1 fC at ss_cold, -3.9 to -4.2 and -4.3 to -4.6 fC at ff_hot. The model's LSB
-in these runs is 0.5446, 0.5477 and 0.5412 mV.
+effective input, and the shunt how far the staircase deck's rshunt moved it at the darkest (0 mV) and the
+brightest (495 mV) conversion. The charges that the calibration moved were -2.9 to -3.1 fC on top and
+-3.0 to -3.5 fC on inp at tt, -0.7 to -1.0 and -0.7 to -1.1 fC at ss_cold, -4.1 to -4.2 and -4.4 to
+-4.6 fC at ff_hot. The model's LSB in these runs is 0.5457, 0.5487 and 0.5423 mV. The worst residual is
+at the brightest conversion at ss_cold (model 951.18 against code 950) and at the darkest at ff_hot
+(51.27 against 50). Without the shunt, the same block runs gave 0.20, 0.54 and 0.31 LSB (the clean-clone
+CI run before this repair).
 
 The failures met while writing the model are in the design notes, sections "Error and noise model",
-"Model repairs after the review" and "The model with the drawn core and bias at every corner".
+"Model repairs after the review", "The model with the drawn core and bias at every corner" and "The
+model against the staircase after the preamplifier's mirrored layout".
