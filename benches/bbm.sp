@@ -7,7 +7,7 @@
 .include spice/column.spice
 
 .option method=gear reltol=1e-4
-* same as the staircase decks: the extracted column's operating point needs it
+* as in the staircase decks, whose comment says what it costs; over these 2 us it moves no edge
 .option rshunt=1e12
 
 .param fast=1 vr=0.95 d=0.29
