@@ -25,9 +25,14 @@ that neither table knows, a missing pair net or a line that cannot be read is an
 """
 
 import os
+import pathlib
 import re
 import sys
 from collections import defaultdict
+
+# the extraction's line reader, shared with the finger merge beside this script
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from extracted import logical_lines  # noqa: E402
 
 CELL = "core"
 
@@ -69,17 +74,6 @@ def spice_number(text):
     if not match:
         raise CouplingError(f"not a number: {text!r}")
     return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
-
-
-def logical_lines(text):
-    """SPICE lines with '+' continuations joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.rstrip())
-    return lines
 
 
 def cell_body(text, cell=CELL):
