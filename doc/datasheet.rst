@@ -216,13 +216,13 @@ Column rows are from the whole column or its analog part with the extracted core
      - 0
      - ``fast_stair``, extracted
    * - offset sigma, fast setting (the specification's figure), 30 samples
-     - 2.58 mV
+     - 2.53 mV
      -
      -
      - 4 mV (stretch 2)
      - ``offset``, extracted
    * - offset sigma, standard setting, 30 samples
-     - 2.53 mV
+     - 2.50 mV
      -
      -
      - 4 mV
@@ -257,10 +257,11 @@ Column rows are from the whole column or its analog part with the extracted core
      - 29.3 / 33.6 ns
      - 150 / 100 ns
      - ``bias``, extracted bias cell
-   * - break-before-make of the samplers, least gap
-     - 3.17 ns
-     - 5.77 ns
-     - 2.04 ns
+   * - break-before-make of the samplers, least gap (the column driven by the sequencer's RTL; each
+       switch's edge at a threshold above the level it holds)
+     - 3.16 ns
+     - 5.85 ns
+     - 1.96 ns
      - 1 ns
      - ``bbm``, extracted core
    * - model: worst \|DNL\| over all codes, 10 samples
@@ -270,9 +271,9 @@ Column rows are from the whole column or its analog part with the extracted core
      - 0.9 LSB (stretch 0.5)
      - ``model``, model
    * - model: worst \|INL\| over all codes, 10 samples
+     - 0.93 LSB
      - 0.99 LSB
      - 1.00 LSB
-     - 1.03 LSB
      - 1.5 LSB
      - ``model``, model
    * - model against transistors, standard staircase: worst code difference
@@ -281,11 +282,17 @@ Column rows are from the whole column or its analog part with the extracted core
      - 1 LSB
      - 1 LSB
      - ``agree``, model and extracted
-   * - sequencer: failed checks of the self-checking bench; unknown outputs after reset; output pulses under reset
-     - 0; 0; 0
+   * - model against transistors: the model's real-valued position outside the transistor code, worst
+     - 0.07 LSB
+     - 0.15 LSB
+     - 0.24 LSB
+     - 0.5 LSB (own row)
+     - ``agree``, model and extracted
+   * - sequencer: failed checks of the self-checking bench (the bias order included); unknown outputs after reset; output pulses under reset or from release to start; wrong codes after release
+     - 0; 0; 0; 0
      -
      -
-     - 0; 0; 0
+     - 0; 0; 0; 0
      - ``logic`` (Verilator, Icarus)
    * - sequencer routed: violations (the kit's DRC without density included); worst setup and hold slack over the slow and fast corners, 5 % derate
      - 0; 2.112 ns, 0.141 ns
@@ -293,11 +300,11 @@ Column rows are from the whole column or its analog part with the extracted core
      -
      - 0; 0 ns, 0 ns
      - ``flow``, flow
-   * - sequencer routed: output delays missing; reset test on the routed netlist, pulses and unknown bits
-     - 0; 0, 0
+   * - sequencer routed: output delays missing; reset test on the routed netlist, pulses, unknown bits and wrong codes
+     - 0; 0, 0, 0
      -
      -
-     - 0; 0, 0
+     - 0; 0, 0, 0
      - ``flow``, flow and Icarus
 
 The standard staircase reads codes 59, 969, 190, 841, 321, 712, 451 and 582 at tt for 0, 496, 72, 426,

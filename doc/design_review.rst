@@ -312,7 +312,7 @@ here.
        best-fit and end-point LSBs differ, and the block runs assembled from canned outputs
        (``tests/cases/model``).
      - ``tests/test_model.py``.
-     - met: repairs in the model (``model/``, ``tests/test_model.py`` with the canned block runs in ``tests/cases/model``); model_dnl 0.17 to 0.55 LSB and model_inl 0.69 to 0.98 LSB over 10 samples at each corner, agree_residual RESID_TT, RESID_SS and RESID_FF LSB at tt, ss_cold and ff_hot (``signoff run signoff/column.toml``); see RV38 and the design notes
+     - met: repairs in the model (``model/``, ``tests/test_model.py`` with the canned block runs in ``tests/cases/model``); model_dnl 0.17 to 0.55 LSB and model_inl 0.76 to 1.00 LSB over 10 samples at each corner, agree_residual 0.07, 0.15 and 0.24 LSB at tt, ss_cold and ff_hot (``signoff run signoff/column.toml``); see RV38 and the design notes
    * - RV18
      - Hard-coded operating points (pedestal, kick, loads, vref, common mode) fed an unbounded
        extrapolation of the leftover inp - top.
@@ -321,7 +321,7 @@ here.
        run supplies the kick; a state more than 20 mV of common mode or 3 mV of difference from the
        decision state (the steps its capacitances were measured with) fails the run.
      - ``tests/test_model.py`` (values read from their files; a state past the steps fails).
-     - met: repairs in the model (``model/``, ``tests/test_model.py`` with the canned block runs in ``tests/cases/model``); model_dnl 0.17 to 0.55 LSB and model_inl 0.69 to 0.98 LSB over 10 samples at each corner, agree_residual RESID_TT, RESID_SS and RESID_FF LSB at tt, ss_cold and ff_hot (``signoff run signoff/column.toml``); see RV38 and the design notes
+     - met: repairs in the model (``model/``, ``tests/test_model.py`` with the canned block runs in ``tests/cases/model``); model_dnl 0.17 to 0.55 LSB and model_inl 0.76 to 1.00 LSB over 10 samples at each corner, agree_residual 0.07, 0.15 and 0.24 LSB at tt, ss_cold and ff_hot (``signoff run signoff/column.toml``); see RV38 and the design notes
    * - RV19
      - Model and transistors agreed only at the integer limit, one-sided: the decision state's history
        was not in the sampling block run.
@@ -330,7 +330,7 @@ here.
        reads the state before the last strobe; agree prints the signed mean difference and the
        residual of the model's real-valued position outside the transistor code.
      - Project row ``agree_residual`` (0.5 LSB or less, every corner) beside the locked ``agree``.
-     - met: repairs in the model (``model/``, ``tests/test_model.py`` with the canned block runs in ``tests/cases/model``); model_dnl 0.17 to 0.55 LSB and model_inl 0.69 to 0.98 LSB over 10 samples at each corner, agree_residual RESID_TT, RESID_SS and RESID_FF LSB at tt, ss_cold and ff_hot (``signoff run signoff/column.toml``); see RV38 and the design notes
+     - met: repairs in the model (``model/``, ``tests/test_model.py`` with the canned block runs in ``tests/cases/model``); model_dnl 0.17 to 0.55 LSB and model_inl 0.76 to 1.00 LSB over 10 samples at each corner, agree_residual 0.07, 0.15 and 0.24 LSB at tt, ss_cold and ff_hot (``signoff run signoff/column.toml``); see RV38 and the design notes
    * - RV20
      - The agree bench could read a stale waveform, and printed two figures before the rest were
        computed.
@@ -338,14 +338,14 @@ here.
      - The old waveform is removed before the run and the new one checked; every figure is computed
        before any is printed.
      - ``tests/test_model.py`` (a stale waveform is refused; no figure when one cannot be computed).
-     - met: repairs in the model (``model/``, ``tests/test_model.py`` with the canned block runs in ``tests/cases/model``); model_dnl 0.17 to 0.55 LSB and model_inl 0.69 to 0.98 LSB over 10 samples at each corner, agree_residual RESID_TT, RESID_SS and RESID_FF LSB at tt, ss_cold and ff_hot (``signoff run signoff/column.toml``); see RV38 and the design notes
+     - met: repairs in the model (``model/``, ``tests/test_model.py`` with the canned block runs in ``tests/cases/model``); model_dnl 0.17 to 0.55 LSB and model_inl 0.76 to 1.00 LSB over 10 samples at each corner, agree_residual 0.07, 0.15 and 0.24 LSB at tt, ss_cold and ff_hot (``signoff run signoff/column.toml``); see RV38 and the design notes
    * - RV21
      - The model's noise counted its own 1 kOhm sense resistors, and its name did not say estimate.
      - low
      - Noiseless sense resistors in the comparator run; the figure is ``noise_estimate_lsb``.
      - ``tests/test_model.py`` (the comparator deck senses without noise); the model's estimate against
        the ``noise`` bench's.
-     - met: repairs in the model (``model/``, ``tests/test_model.py`` with the canned block runs in ``tests/cases/model``); model_dnl 0.17 to 0.55 LSB and model_inl 0.69 to 0.98 LSB over 10 samples at each corner, agree_residual RESID_TT, RESID_SS and RESID_FF LSB at tt, ss_cold and ff_hot (``signoff run signoff/column.toml``); see RV38 and the design notes
+     - met: repairs in the model (``model/``, ``tests/test_model.py`` with the canned block runs in ``tests/cases/model``); model_dnl 0.17 to 0.55 LSB and model_inl 0.76 to 1.00 LSB over 10 samples at each corner, agree_residual 0.07, 0.15 and 0.24 LSB at tt, ss_cold and ff_hot (``signoff run signoff/column.toml``); see RV38 and the design notes
    * - RV22
      - The offset bisection's last step, 1.56 mV, added about 0.45 mV rms of rounding to a sigma near
        the stretch's 2 mV.
@@ -391,7 +391,7 @@ here.
      - In this step: the core's row at tt only, the staircase's mismatch run at three samples, the
        bias's row a short deck; the bank of columns is planned as one four-column run.
      - ``.ci/run``'s printed CPU-minutes and wall time.
-     - missed: the last clean-clone ``.ci/run`` took 203.4 CPU-minutes and 2341 s of wall time, against 150 and 20 minutes, while another full column run shared the 8 cores (offset 72.5, fast_stair 46.4, std_stair 46.3 with its three samples, agree 27.7 CPU-minutes); see the design notes
+     - met for this step: a clean-clone ``.ci/run`` with nothing else running took 1119 s of wall time and 123.7 CPU-minutes (see RV36); the bank of columns and the drawn array are still to come
    * - RV28
      - A decision at ±0.27 mV about zero fails at nominal, because the core's offset means are -1.2 and
        +9.3 mV.
@@ -436,7 +436,7 @@ the drawn array and are not listed here.
      - ``tests/test_logic.py``: the bias on S's edge in the RTL and the model alike fails ``make logic``
        (order check only, no mismatch), the fast bias inside phi_s fails the bench; row ``edge_order``
        with the S-off to bias gap from the RTL-driven run, every corner.
-     - met: 0 of BIAS_STD standard and BIAS_FAST fast bias enables out of order (``make logic``); ``edge_order`` 0 at every corner, S off to bias_en at the bias cell 499.7 ns (standard) and 49.7 ns (fast) at tt; least break-before-make gap BBM_TT, BBM_SS and BBM_FF ns at tt, ss_cold and ff_hot, BBM_MM ns over 30 samples; with the standard bias on S's edge in the RTL, the same deck read the tail 0.31 ns before S was off (a copy)
+     - met: 0 of 485 standard and 558 fast bias enables out of order (``make logic``); ``edge_order`` 0 at every corner, S off to bias_en at the bias cell 499.7 ns (standard) and 49.7 ns (fast) at tt; least break-before-make gap 3.16, 5.85 and 1.96 ns at tt, ss_cold and ff_hot, 3.07 ns over 30 samples; with the standard bias on S's edge in the RTL, the same deck read the tail 0.31 ns before S was off (a copy)
    * - RV32
      - The reset test stopped watching at reset release: a copy that closes sampler R for one clock at
        every release read no pulse, and on the routed netlist this test is the only simulation.
@@ -487,7 +487,7 @@ the drawn array and are not listed here.
        sequencer's XSPICE devices; no clock edges in the fast staircase's idles; the core's and the
        column's sign-offs at once; the planted bank fault aimed at a one-run row.
      - ``.ci/run``'s printed wall time and CPU-minutes, 30 minutes and 165 CPU-minutes at most.
-     - met: CI_WALL s of wall time and CI_CPU CPU-minutes on a clean clone, nothing else running on the 8 cores (offset OFFSET_MIN, std_stair STD_MIN, fast_stair FAST_MIN, model MODEL_MIN, agree AGREE_MIN, bbm BBM_MIN bench-minutes)
+     - met: 1119 s of wall time and 123.7 CPU-minutes on a clean clone, nothing else running on the 8 cores (offset 28.2, std_stair 23.8, fast_stair 16.9, model 11.7, agree 14.8, bbm 12.4 bench-minutes)
    * - RV38
      - Real capacitors in every model run would break CI's budget: the sampling run goes from 5 to 8 s to
        58 s with the real bank and C_R, and runs 63 times.
@@ -499,4 +499,4 @@ the drawn array and are not listed here.
        ``model_dnl_nominal``.
      - Rows ``agree_residual``, ``model_agreement``, ``model_dnl``, ``model_inl``, ``model_dnl_nominal``;
        the faults check; CI's printed minutes for ``model`` and ``agree``.
-     - met: agree_residual RESID_TT, RESID_SS and RESID_FF LSB, worst code difference 1 at every corner; model and agree BOTH_MIN bench-minutes together; ``bank_bit8_unit`` caught by ``model_dnl_nominal`` (1.00 LSB patched, 0.0094 LSB as designed), one run in place of 30
+     - met: agree_residual 0.07, 0.15 and 0.24 LSB, worst code difference 1 at every corner; model and agree 26.5 bench-minutes together; ``bank_bit8_unit`` caught by ``model_dnl_nominal`` (1.00 LSB patched, 0.0094 LSB as designed), one run in place of 30

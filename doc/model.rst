@@ -136,7 +136,8 @@ which took 10 % longer than 5e-4 on the same deck. The planted bank fault reruns
 The agree bench runs the same block runs, the ``sampling_cells`` calibration (29 to 31 s of analysis at
 the three corners), the ``shunt`` run (0.6 s) and then ``benches/std_stair.sp`` as it is (252 to 265 s of
 analysis): 17.5 CPU-minutes for the three corners (``signoff sim signoff/column.toml agree --corner
-tt,ss_cold,ff_hot`` with the preamplifier drawn as its own mirror image, timed the same way).
+tt,ss_cold,ff_hot`` with the preamplifier drawn as its own mirror image, timed the same way; 14.8
+bench-minutes for the three corners in the clean-clone ``.ci/run``).
 
 Figures
 -------
@@ -187,9 +188,9 @@ plate, whose slope falls from 157 fF/V between 0.35 and 0.75 V of signal level t
 and 1.05 V at tt, so the first transitions, the darkest pixels, bend away from the line. The worst INL is
 at transitions 1 to 4 in every run.
 
-Model against transistors (``signoff sim signoff/column.toml agree --corner tt,ss_cold,ff_hot``, nominal
-devices, the staircase on the column with the extracted core, the preamplifier drawn as its own mirror
-image, the model calibrated by its ``sampling_cells`` run and carrying the staircase deck's shunt):
+Model against transistors (``signoff run signoff/column.toml`` in a clean-clone ``.ci/run``, nominal
+devices, the staircase on the column with the extracted core, the model calibrated by its
+``sampling_cells`` run and carrying the staircase deck's shunt):
 
 .. list-table::
    :header-rows: 1
@@ -203,39 +204,38 @@ image, the model calibrated by its ``sampling_cells`` run and carrying the stair
      - calibration at 0.75 V, mV
      - shunt, darkest and brightest, mV
    * - tt
-     - 50 958 180 830 311 701 441 572
-     - 50 958 180 830 311 701 442 572
+     - 59 969 190 841 321 712 451 582
+     - 59 969 190 841 321 712 452 582
      - 1
      - +0.125
-     - 0.04
+     - 0.07
      - -0.17
-     - +0.20, -0.24
+     - +0.19, -0.23
    * - ss_cold
-     - 49 950 179 823 308 695 438 567
-     - 50 951 179 824 309 696 438 567
+     - 58 961 187 833 317 705 447 576
+     - 58 961 187 834 317 705 447 577
      - 1
-     - +0.625
-     - 0.18
-     - -0.07
-     - +0.19, -0.21
+     - +0.25
+     - 0.15
+     - -0.10
+     - +0.18, -0.20
    * - ff_hot
-     - 50 965 182 837 314 707 445 577
-     - 51 965 182 837 314 707 445 577
+     - 61 977 192 849 324 718 456 588
+     - 61 977 193 849 325 719 456 588
      - 1
-     - +0.125
-     - 0.27
-     - -0.21
-     - +0.22, -0.25
+     - +0.375
+     - 0.24
+     - -0.25
+     - +0.20, -0.27
 
 The residual is how far the model's real-valued position lies outside the transistor code, at most 0.5
 LSB in row ``agree_residual``; the calibration is how far the ``sampling_cells`` run moved the model's
 effective input, and the shunt how far the staircase deck's rshunt moved it at the darkest (0 mV) and the
-brightest (495 mV) conversion. The charges that the calibration moved were -2.9 to -3.1 fC on top and
--3.0 to -3.5 fC on inp at tt, -0.7 to -1.0 and -0.7 to -1.1 fC at ss_cold, -4.1 to -4.2 and -4.4 to
--4.6 fC at ff_hot. The model's LSB in these runs is 0.5457, 0.5487 and 0.5423 mV. The worst residual is
-at the brightest conversion at ss_cold (model 951.18 against code 950) and at the darkest at ff_hot
-(51.27 against 50). Without the shunt, the same block runs gave 0.20, 0.54 and 0.31 LSB (the clean-clone
-CI run before this repair).
+brightest (495 mV) conversion. The charges that the calibration moved were -3.0 to -3.1 fC on top and
+-3.2 to -3.5 fC on inp at tt, -0.7 to -0.9 and -0.7 to -1.1 fC at ss_cold, -3.9 to -4.2 and -4.3 to
+-4.6 fC at ff_hot. The model's LSB in these runs is 0.5446, 0.5477 and 0.5412 mV. With the preamplifier
+drawn as its own mirror image, which is not in the design (design notes), the same bench gave 0.04,
+0.18 and 0.27 LSB, and 0.20, 0.54 and 0.31 LSB without the shunt.
 
 The failures met while writing the model are in the design notes, sections "Error and noise model",
 "Model repairs after the review", "The model with the drawn core and bias at every corner" and "The

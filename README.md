@@ -49,22 +49,25 @@ not met yet, with its reason.
 | fast conversion time | 1.27 us | 1.27 us | 1.27 us | 1.3 us | `fast_stair` |
 | fast wake-up, bias enable to first strobe | 150 ns | 150 ns | 150 ns | 300 ns | `fast_stair` |
 | fast energy per conversion | 74.1 pJ | | | 250 pJ | `fast_stair` |
-| offset sigma, 30 samples, fast setting (the specification's figure) | 2.58 mV | | | 4 mV (stretch 2) | `offset` |
-| offset sigma, 30 samples, standard setting | 2.53 mV | | | 4 mV | `offset` |
+| offset sigma, 30 samples, fast setting (the specification's figure) | 2.53 mV | | | 4 mV (stretch 2) | `offset` |
+| offset sigma, 30 samples, standard setting | 2.50 mV | | | 4 mV | `offset` |
 | input-referred noise, standard (an estimate from .noise plus kT/C) | 0.16 LSB | 0.14 LSB | 0.19 LSB | 0.4 LSB | `noise` |
 | idle current | | | 66.3 nA | 100 nA (own row 75) | `idle` |
 | preamplifier gain, standard / fast (worse of 0.978 V and 1.0 V in) | 14.6 / 14.9 | 18.1 / 16.9 | 11.4 / 12.2 | 8 (budget) | `preamp` |
-| break-before-make, least gap | 3.17 ns | 5.77 ns | 2.04 ns | 1 ns | `bbm` |
+| break-before-make, least gap (column driven by the sequencer's RTL; switch edges at a threshold above the level held) | 3.16 ns | 5.85 ns | 1.96 ns | 1 ns | `bbm` |
 | model: worst \|DNL\| over all codes, 10 samples (model) | 0.55 LSB | 0.55 LSB | 0.55 LSB | 0.9 LSB (stretch 0.5) | `model` |
-| model: worst \|INL\| over all codes, 10 samples (model) | 0.99 LSB | 1.00 LSB | 1.03 LSB | 1.5 LSB | `model` |
+| model: worst \|INL\| over all codes, 10 samples (model) | 0.93 LSB | 0.99 LSB | 1.00 LSB | 1.5 LSB | `model` |
 | model against transistors, standard staircase codes: worst difference | 1 LSB | 1 LSB | 1 LSB | 1 LSB | `agree` |
-| sequencer bench: failed checks; reset test: unknown outputs; pulses under reset (one run, Verilator and Icarus) | 0; 0; 0 | | | 0; 0; 0 | `logic` |
+| model against transistors: the model's real-valued position outside the transistor code, worst | 0.07 LSB | 0.15 LSB | 0.24 LSB | 0.5 LSB (own row) | `agree` |
+| sequencer bench: failed checks (bias order included); reset test: unknown outputs; pulses under reset or from release to start; wrong codes after release (one run, Verilator and Icarus) | 0; 0; 0; 0 | | | 0; 0; 0; 0 | `logic` |
 | sequencer routed: violations (the kit's DRC included); worst setup, hold slack over slow and fast corners (one run, OpenROAD) | 0; 2.112, 0.141 ns | | | 0; 0, 0 ns | `flow` |
-| sequencer routed: output delays missing; reset test on the routed netlist, pulses and unknown bits | 0; 0, 0 | | | 0; 0, 0 | `flow` |
+| sequencer routed: output delays missing; reset test on the routed netlist, pulses, unknown bits and wrong codes | 0; 0, 0, 0 | | | 0; 0, 0, 0 | `flow` |
 
-The offset's mean is -4.8 mV at the standard setting and +8.5 mV at the fast one (the bias turn-on's
-kick, which in both modes now lands once both samples are held); the bench bisects to 0.39 mV, whose
-rounding is in the sigma. The standard staircase at tt reads codes 59, 969, 190, 841, 321, 712, 451 and 582 for 0, 496, 72,
+The offset's mean is -4.7 mV at the standard setting and +8.7 mV at the fast one (the bias turn-on's
+kick, which in both modes lands once both samples are held). The bench finds each sample's offset as
+the column's own successive approximation does, one sampling and a trial a strobe, then a fine step:
+its last interval is 0.22 to 0.32 mV (row `offset_resolution`, 0.4 mV at most), whose rounding is in the
+sigma. The standard staircase at tt reads codes 59, 969, 190, 841, 321, 712, 451 and 582 for 0, 496, 72,
 426, 143, 356, 214 and 285 mV of Vr - Vs (full scale about 0.56 V, so an LSB is about 0.55 mV; a dark
 pixel reads about code 59 through the 48-unit pedestal). At four crossings of the specification's ranges
 outside the three corners (`make crossings`) the staircases read as in `doc/crossings.rst`.
@@ -106,8 +109,9 @@ Two commands do everything on a fresh machine with the tools below, from the pro
     make test       # the same set-up, then the tests (python3 -m pytest -q tests)
 
 `make signoff` runs the whole sign-off (`signoff/core.toml`, then `signoff/column.toml`), and `.ci/run`
-is what CI runs: it installs the Python packages, builds, tests, runs `signoff run` on each configuration
-in `signoff/` and prints each bench's CPU-minutes, `signoff/pending` and its own time. `make crossings`
+is what CI runs: it installs the Python packages, builds, tests, runs `signoff run` on the configurations
+in `signoff/` at once and prints each bench's minutes, `signoff/pending` and its own time. On a clean
+clone with nothing else running on 8 cores it took 1119 s and 123.7 CPU-minutes. `make crossings`
 runs each block's shortest bench and both staircases at four crossings of the specification's ranges,
 outside CI (`crossings/crossings.toml`; figures in `doc/crossings.rst`). `make logic` runs the
 sequencer's self-checking bench and reset test, `make flow` takes the sequencer through the OpenROAD
