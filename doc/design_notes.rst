@@ -1033,8 +1033,8 @@ kept at 7 beside the sequencer's XSPICE devices, the sequencer-driven break-befo
 sign-offs at once took 1119 s of wall time and 123.7 CPU-minutes (SIGNOFF PASS on both configurations),
 with nothing else running on the machine's 8 cores. By bench, in minutes from each run's first file to
 its last (``.ci/bench_minutes.py``): offset 28.2, standard staircase 23.8 (six runs), fast staircase
-16.9, agree 14.8, bbm 12.4, model 11.7, the rest 13.6. A run of the same code with one more simulation
-beside it for part of the time took 1396 s and 136.2 CPU-minutes, and the standard staircase's nominal
+16.9, agree 14.8, bbm 12.4, model 11.7, the rest 13.6. A run of the code before the model's shunt
+correction, with one more simulation beside it for part of the time, took 1396 s and 136.2 CPU-minutes, and the standard staircase's nominal
 runs took 420 to 431 s of analysis there against 257 to 264 s here, so the figures move with the
 machine's load by a third or more. The three mismatch samples of the standard staircase start last,
 which sets the wall time.
