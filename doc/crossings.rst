@@ -251,4 +251,4 @@ The break-before-make figures above come from the deck as it was for that run, w
 analog part from its own copy of the schedule and took every switch as off below 1.6 V on its gate. The
 deck now runs the whole column from the sequencer's RTL and takes each switch's edges at a threshold
 above the level it holds (design notes, "Break-before-make from the sequencer"); ``make crossings`` has
-not been run with it, nor with the mirrored preamplifier, which is not in the design.
+not been run with it.
