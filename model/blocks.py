@@ -48,6 +48,18 @@ EDGE = 0.5e-9
 
 # --- bench values from the files that set them ---------------------------------------------------
 
+def file_number(path, name, text, fits, meaning):
+    """TEXT, the value of NAME read from the file PATH, as a number for which FITS holds; else an error
+    that says what the value should have been."""
+    try:
+        value = spice_number(text)
+    except ValueError:
+        raise SimulationError(f"{path}: {name} {text!r} is not a number") from None
+    if not fits(value):
+        raise SimulationError(f"{path}: {name} {value:g} {meaning}")
+    return value
+
+
 def bench_vref(path):
     """The reference's source value in the bench supplies: the line 'vs_vref NODE 0 VALUE'."""
     found = []
@@ -60,13 +72,7 @@ def bench_vref(path):
                 found.append(fields[3])
     if len(found) != 1:
         raise SimulationError(f"{path}: {len(found)} vs_vref lines, one expected")
-    try:
-        value = spice_number(found[0])
-    except ValueError:
-        raise SimulationError(f"{path}: vref {found[0]!r} is not a number") from None
-    if not 0 < value < 2:
-        raise SimulationError(f"{path}: vref {value:g} V is not a reference of this column")
-    return value
+    return file_number(path, "vref", found[0], lambda value: 0 < value < 2, "V is not a reference of this column")
 
 
 def bench_reset(path):
@@ -78,13 +84,7 @@ def bench_reset(path):
                 found += re.findall(r"\breset_v\s*=\s*(\S+)", line)
     if len(found) != 1:
         raise SimulationError(f"{path}: {len(found)} reset_v values, one expected")
-    try:
-        value = spice_number(found[0])
-    except ValueError:
-        raise SimulationError(f"{path}: reset_v {found[0]!r} is not a number") from None
-    if not 0.5 < value < 1.5:
-        raise SimulationError(f"{path}: reset level {value:g} V is not a pixel's")
-    return value
+    return file_number(path, "reset_v", found[0], lambda value: 0.5 < value < 1.5, "V is not a pixel's reset level")
 
 
 def includes(header, netlist, *project_files):
@@ -189,13 +189,7 @@ def deck_shunt(path):
         raise SimulationError(f"{path}: {len(found)} rshunt options, one at most expected")
     if not found:
         return None
-    try:
-        value = spice_number(found[0])
-    except ValueError:
-        raise SimulationError(f"{path}: rshunt {found[0]!r} is not a number") from None
-    if not value > 0:
-        raise SimulationError(f"{path}: rshunt {value:g} Ohm is not a resistance")
-    return value
+    return file_number(path, "rshunt", found[0], lambda value: value > 0, "Ohm is not a resistance")
 
 
 SHUNT_RESULTS = ["g_top", "g_inp"]
