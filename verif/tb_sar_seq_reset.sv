@@ -52,27 +52,20 @@ module tb_sar_seq_reset;
   int resets = 0;
 
   always @(outputs) begin
-    if (in_reset) begin
+    if (in_reset || released) begin
       for (int i = 0; i < OUTPUTS; i++)
         if (outputs[i] !== held[i]) begin
-          if (moved[i] || outputs[i] !== IDLE[i]) begin
+          if (released || moved[i] || outputs[i] !== IDLE[i]) begin
             pulses = pulses + 1;
             if (reported < 10) begin
               reported = reported + 1;
-              $display("output %0d moved to %b under reset at %0t", i, outputs[i], $realtime);
+              if (released)
+                $display("output %0d moved to %b after the release, before a start, at %0t", i, outputs[i], $realtime);
+              else
+                $display("output %0d moved to %b under reset at %0t", i, outputs[i], $realtime);
             end
           end
           moved[i] = 1'b1;
-        end
-      held = outputs;
-    end else if (released) begin
-      for (int i = 0; i < OUTPUTS; i++)
-        if (outputs[i] !== held[i]) begin
-          pulses = pulses + 1;
-          if (reported < 10) begin
-            reported = reported + 1;
-            $display("output %0d moved to %b after the release, before a start, at %0t", i, outputs[i], $realtime);
-          end
         end
       held = outputs;
     end
