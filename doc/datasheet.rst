@@ -37,8 +37,10 @@ Functions
   and fast_dark_range).
 - Standard mode: 10 bits, 1 MHz clock, bits tried on the falling edges, standard comparator tail (8 uA).
 - Fast mode: 8 bits (b9 to b2), 10 MHz clock, fast tail (60 uA).
-- Bias enable: the comparator's tail is off between conversions (idle current 66 nA at ff_hot) and is
-  enabled by the sequencer only once both samples are held.
+- Bias enable: the comparator's tail is off between conversions (idle current of the analog part and
+  the kit cells between it and the sequencer 66 nA at ff_hot, read before it has settled; the
+  sequencer's own logic, which a bank of columns shares, is not included) and is enabled by the
+  sequencer only once both samples are held.
 - Break-before-make: kit-cell interlocks hold each sampling switch off until the one before it has
   opened (clear of C_R, then switch R, then switch S).
 
@@ -167,13 +169,15 @@ Column rows are from the whole column or its analog part with the extracted core
      - 11.54 us
      - 12 us
      - ``std_stair``, extracted
-   * - standard energy per conversion, wake-up included
+   * - standard energy per conversion of the analog part and the kit cells between it and the
+       sequencer (the sequencer's own logic, which a bank of columns shares, is not included), wake-up
+       included: power into vdd, vddh, vref and ibias, each at its pin's voltage
      - 124.6 pJ
      -
      -
      - 300 pJ
      - ``std_stair``, extracted
-   * - fast staircase, worst 8-bit code error
+   * - fast staircase, eight levels back to back, worst 8-bit code error
      - 0.37 LSB
      - 0.59 LSB
      - 0.62 LSB
@@ -191,7 +195,9 @@ Column rows are from the whole column or its analog part with the extracted core
      - 150 ns
      - 300 ns
      - ``fast_stair``, extracted
-   * - fast energy per conversion
+   * - fast energy per conversion of the analog part and the kit cells between it and the sequencer
+       (the sequencer's own logic, which a bank of columns shares, is not included), wake-up included:
+       power into vdd, vddh, vref and ibias, each at its pin's voltage
      - 74.1 pJ
      -
      -
@@ -233,7 +239,10 @@ Column rows are from the whole column or its analog part with the extracted core
      - 0.19 LSB
      - 0.4 LSB
      - ``noise``, extracted preamplifier
-   * - idle current, bias disabled, all supply and bias pins
+   * - idle current of the analog part and the kit cells between it and the sequencer (the
+       sequencer's own logic, which a bank of columns shares, is not included), bias disabled, all
+       their supply and bias pins: mean 5 to 10 us after a fast conversion, before the current has
+       settled; it is still rising there
      -
      -
      - 66.3 nA
@@ -310,7 +319,8 @@ Column rows are from the whole column or its analog part with the extracted core
 The standard staircase reads codes 59, 969, 190, 841, 321, 712, 451 and 582 at tt for 0, 496, 72, 426,
 143, 356, 214 and 285 mV of Vr - Vs (full scale about 0.56 V, an LSB about 0.545 mV). Logic and flow
 figures come from one run each: their tools bear no transistor corner (the flow times the kit's slow
-and fast Liberty corners itself).
+and fast Liberty corners itself). A conversion after an idle samples low (``signoff/pending``,
+first_conversion_after_idle), so a staircase with an idle inside it reads a larger error.
 
 .. image:: staircase.png
 

@@ -368,7 +368,7 @@ here.
      - Own plate-driver inverters in the bank and C_R (thick-oxide NMOS, lv PMOS) in place of the kit's
        sg13g2_inv_1.
      - Project row ``idle_margin``: 75 nA or less at ff_hot, 1.32 V, from a transient.
-     - met: 66.3 nA at ff_hot (row ``idle_margin``)
+     - met: 66.3 nA at ff_hot (row ``idle_margin``), the mean 5 to 10 us after a fast conversion, before the current has settled; it is still rising there
    * - RV25
      - One layout file drew three blocks and would pass 2,000 lines with the bias and the core.
      - low

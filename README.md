@@ -44,15 +44,15 @@ not met yet, with its reason.
 | standard staircase, worst code error from the best-fit line | 0.76 LSB | 0.79 LSB | 1.08 LSB | 1.5 LSB | `std_stair` |
 | standard staircase at tt, three mismatch samples: worst | 0.87 LSB | | | 1.5 LSB | `std_stair` |
 | standard conversion time, start to done | 11.54 us | 11.54 us | 11.54 us | 12 us | `std_stair` |
-| standard energy per conversion, wake-up included | 124.6 pJ | | | 300 pJ | `std_stair` |
-| fast staircase, worst 8-bit code error | 0.37 LSB | 0.59 LSB | 0.62 LSB | 1 LSB | `fast_stair` |
+| standard energy per conversion of the analog part and the kit cells between it and the sequencer (the sequencer's own logic, which a bank of columns shares, is not included), wake-up included: power into vdd, vddh, vref and ibias, each at its pin's voltage | 124.6 pJ | | | 300 pJ | `std_stair` |
+| fast staircase, eight levels back to back, worst 8-bit code error | 0.37 LSB | 0.59 LSB | 0.62 LSB | 1 LSB | `fast_stair` |
 | fast conversion time | 1.27 us | 1.27 us | 1.27 us | 1.3 us | `fast_stair` |
 | fast wake-up, bias enable to first strobe | 150 ns | 150 ns | 150 ns | 300 ns | `fast_stair` |
-| fast energy per conversion | 74.1 pJ | | | 250 pJ | `fast_stair` |
+| fast energy per conversion of the analog part and the kit cells between it and the sequencer (the sequencer's own logic, which a bank of columns shares, is not included), wake-up included: power into vdd, vddh, vref and ibias, each at its pin's voltage | 74.1 pJ | | | 250 pJ | `fast_stair` |
 | offset sigma, 30 samples, fast setting (the specification's figure) | 2.53 mV | | | 4 mV (stretch 2) | `offset` |
 | offset sigma, 30 samples, standard setting | 2.50 mV | | | 4 mV | `offset` |
 | input-referred noise, standard (an estimate from .noise plus kT/C) | 0.16 LSB | 0.14 LSB | 0.19 LSB | 0.4 LSB | `noise` |
-| idle current | | | 66.3 nA | 100 nA (own row 75) | `idle` |
+| idle current of the analog part and the kit cells between it and the sequencer (the sequencer's own logic, which a bank of columns shares, is not included): mean 5 to 10 us after a fast conversion, before the current has settled; it is still rising there | | | 66.3 nA | 100 nA (own row 75) | `idle` |
 | preamplifier gain, standard / fast (worse of 0.978 V and 1.0 V in) | 14.6 / 14.9 | 18.1 / 16.9 | 11.4 / 12.2 | 8 (budget) | `preamp` |
 | break-before-make, least gap (column driven by the sequencer's RTL; switch edges at a threshold above the level held) | 3.16 ns | 5.85 ns | 1.96 ns | 1 ns | `bbm` |
 | model: worst \|DNL\| over all codes, 10 samples (model) | 0.55 LSB | 0.55 LSB | 0.55 LSB | 0.9 LSB (stretch 0.5) | `model` |
@@ -62,6 +62,9 @@ not met yet, with its reason.
 | sequencer bench: failed checks (bias order included); reset test: unknown outputs; pulses under reset or from release to start; wrong codes after release (one run, Verilator and Icarus) | 0; 0; 0; 0 | | | 0; 0; 0; 0 | `logic` |
 | sequencer routed: violations (the kit's DRC included); worst setup, hold slack over slow and fast corners (one run, OpenROAD) | 0; 2.112, 0.141 ns | | | 0; 0, 0 ns | `flow` |
 | sequencer routed: output delays missing; reset test on the routed netlist, pulses, unknown bits and wrong codes | 0; 0, 0, 0 | | | 0; 0, 0, 0 | `flow` |
+
+A conversion after an idle samples low (`signoff/pending`, first_conversion_after_idle), so a staircase
+with an idle inside it reads a larger error.
 
 The offset's mean is -4.7 mV at the standard setting and +8.7 mV at the fast one (the bias turn-on's
 kick, which in both modes lands once both samples are held). The bench finds each sample's offset as
